@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# Makefile    chops set-up, tests and main job
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3.11
+VENV    := .venv
+RUN     := $(VENV)/bin/python
+CORNER  ?= tt
+CELLS   ?= nor3_4 a221oi_1 inv_1 nand2_1
+WORKERS ?=
+JOBS    := $(if $(WORKERS),--workers $(WORKERS),)
+
+export TMPDIR := /tmp
+export OMP_NUM_THREADS := 1
+
+.PHONY: all setup test characterise liberty cell signoff sample clean
+
+all: liberty signoff
+
+# Set-up
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(RUN) -m pip install --quiet --upgrade pip
+	$(RUN) -m pip install --quiet -e '.[test]'
+	touch $@
+
+setup: $(VENV)/.installed
+
+# Tests
+test: setup
+	$(RUN) -m pytest -q
+
+# Characterisation and library
+characterise: setup
+	$(RUN) -m chops $(JOBS) --corner $(CORNER) characterise $(CELLS)
+
+liberty: characterise
+	$(RUN) -m chops --corner $(CORNER) liberty $(CELLS)
+
+# One cell again alone, then the library from build/cells
+cell: setup
+	$(RUN) -m chops $(JOBS) --corner $(CORNER) characterise $(CELL)
+	$(RUN) -m chops --corner $(CORNER) liberty $(CELLS)
+
+# Committed sample, a generated file
+sample:
+	cp build/lib/$(CORNER)/chops_$(CORNER).lib liberty/chops_$(CORNER).lib
+
+signoff:
+	signoff run signoff/chops.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# __main__.py    Command line of the chops steps
+# ----------------------------------------------------------------------------
+
+import argparse
+import sys
+import time
+
+from chops import kit
+from chops.spice.runner import SimulationError
+from chops.spice.measure import MeasureError
+
+SAMPLE = ["nor3_4", "a221oi_1", "inv_1", "nand2_1"]
+
+
+def _characterise(arguments):
+    from concurrent.futures import ThreadPoolExecutor
+    from chops.characterise.cell import characterise
+
+    def one(cell):
+        began = time.monotonic()
+        path, record = characterise(cell, arguments.corner, arguments.build, arguments.workers)
+        worst = record["unseen_worst"]
+        verdict = "pass" if record["passed"] else "MISS"
+        print(f"{kit.short_name(record['cell']):10s} {record['transient_points']:5d} points  "
+              f"unseen worst {worst['excess']:.2f} of bound ({worst['pin']} {worst['edge']} "
+              f"delay {worst['delay_error_ps']:+.2f} ps, slew {worst['slew_error_ps']:+.2f} ps)  "
+              f"{verdict}  {time.monotonic() - began:.0f} s  -> {path}", flush=True)
+
+    cells = arguments.cells or SAMPLE
+    with ThreadPoolExecutor(max_workers=len(cells)) as threads:
+        for _ in threads.map(one, cells):
+            pass
+
+
+def _liberty(arguments):
+    from chops.liberty.writer import assemble
+    path, left_out = assemble(arguments.corner, arguments.build, arguments.cells or SAMPLE)
+    print(f"wrote {path}")
+    for row in left_out:
+        print(f"left out: {row}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="chops")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workers", type=int, default=None)
+    steps = parser.add_subparsers(dest="step", required=True)
+    step = steps.add_parser("characterise", help="simulate cells into build/cells")
+    step.add_argument("cells", nargs="*")
+    step.set_defaults(run=_characterise)
+    step = steps.add_parser("liberty", help="assemble build/lib/CORNER/chops_CORNER.lib")
+    step.add_argument("cells", nargs="*")
+    step.set_defaults(run=_liberty)
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (kit.KitError, SimulationError, MeasureError, ValueError) as error:
+        print(f"chops: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

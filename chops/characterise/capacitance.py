@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# capacitance.py    Input pin capacitance as charge over swing
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from chops import kit
+from chops.spice import measure, runner
+
+SETTLE = 200e-12
+
+
+@dataclass(frozen=True)
+class CapPoint:
+    pin: str
+    side: tuple
+    edge: str
+    ramp: float
+    stop: float
+    step: float
+
+    @property
+    def label(self):
+        side = " ".join(f"{name}={value}" for name, value in self.side) or "-"
+        return f"{self.pin} {self.edge} [{side}]"
+
+
+def _sources(inputs, point, vdd, start):
+    low, high = (0.0, vdd) if point.edge == "rise" else (vdd, 0.0)
+    side = dict(point.side)
+    rows = []
+    for pin in inputs:
+        if pin == point.pin:
+            rows.append((pin, f"0 {low:g} {start:.6e} {low:g} {start + point.ramp:.6e} {high:g}"))
+        else:
+            level = vdd if side.get(pin, 0) else 0.0
+            rows.append((pin, f"0 {level:g} 1 {level:g}"))
+    return rows
+
+
+def render(title, corner, inputs, dut, points, vdd, with_models=True, start=20e-12):
+    corner_data = kit.corner(corner)
+    rows = []
+    for number, point in enumerate(points):
+        rows.append({
+            "index": number,
+            "label": point.label,
+            "sources": _sources(inputs, point, vdd, start),
+            "step": f"{point.step:.4e}",
+            "stop": f"{point.stop:.4e}",
+            "pin": point.pin,
+            "file": f"cap_{number:04d}.dat",
+        })
+    return runner.render("pin_cap.sp.j2", title=title, corner=corner,
+                         models=str(kit.model_library()) if with_models else None,
+                         section=corner_data.process,
+                         netlist=str(kit.cell_netlist()) if with_models else None,
+                         temp=corner_data.temp, options=runner.OPTIONS, vdd=vdd, inputs=inputs,
+                         dut=dut, points=rows)
+
+
+def measure_points(folder, points, vdd):
+    """Capacitance of each point in farads: charge drawn from the pin's source over the swing."""
+    values = []
+    for number, point in enumerate(points):
+        waveform = measure.read_wrdata(Path(folder) / f"cap_{number:04d}.dat")
+        current = waveform.get(f"i(v{point.pin.lower()})")
+        if current is None:
+            raise measure.MeasureError(f"no source current for pin {point.pin} in point {point.label}")
+        delivered = measure.charge(waveform["time"], current)
+        sign = 1.0 if point.edge == "rise" else -1.0
+        values.append(sign * delivered / vdd)
+    return values
+
+
+def run(title, corner, inputs, dut, points, vdd, folder, with_models=True):
+    deck = render(title, corner, inputs, dut, points, vdd, with_models)
+    runner.run(deck, folder, title)
+    return measure_points(folder, points, vdd)

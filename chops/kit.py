@@ -1,0 +1,87 @@
+# ----------------------------------------------------------------------------
+# kit.py    Process kit paths and corner table
+# ----------------------------------------------------------------------------
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK = "sky130A"
+LIBRARY = "sky130_fd_sc_hd"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    liberty_suffix: str
+
+
+# Corners
+CORNERS = {
+    "tt": Corner("tt", "tt", 25.0, 1.80, "tt_025C_1v80"),
+}
+
+
+def corner(name):
+    if name not in CORNERS:
+        raise KitError(f"unknown corner '{name}' (known: {', '.join(sorted(CORNERS))})")
+    return CORNERS[name]
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root)
+    if not path.is_dir():
+        raise KitError(f"PDK_ROOT {root} is not a directory")
+    return path
+
+
+def _existing(path, what):
+    if not path.is_file():
+        raise KitError(f"{what} not found: {path}")
+    return path
+
+
+def model_library():
+    return _existing(pdk_root() / PDK / "libs.tech" / "combined" / "sky130.lib.spice",
+                     "device model library")
+
+
+def cell_netlist():
+    return _existing(pdk_root() / PDK / "libs.ref" / LIBRARY / "spice" / f"{LIBRARY}.spice",
+                     "cell SPICE netlist")
+
+
+def kit_liberty(corner_name):
+    suffix = corner(corner_name).liberty_suffix
+    return _existing(pdk_root() / PDK / "libs.ref" / LIBRARY / "lib" / f"{LIBRARY}__{suffix}.lib",
+                     f"kit Liberty for corner {corner_name}")
+
+
+def full_name(cell):
+    return cell if cell.startswith(LIBRARY + "__") else f"{LIBRARY}__{cell}"
+
+
+def short_name(cell):
+    return cell.removeprefix(LIBRARY + "__")
+
+
+def subckt_ports(cell, netlist=None):
+    """Port order of a cell's subcircuit in the kit netlist."""
+    name = full_name(cell)
+    path = netlist or cell_netlist()
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
+                return fields[2:]
+    raise KitError(f"cell {name} not found in {path}")

@@ -1,0 +1,315 @@
+# ----------------------------------------------------------------------------
+# reader.py    Liberty header and cell reader
+# ----------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from chops.kit import KitError, full_name
+
+
+THRESHOLDS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+)
+
+CELL_START = re.compile(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{', re.M)
+
+
+@dataclass
+class Header:
+    name: str
+    source: str
+    thresholds: dict
+    slew_derate: float
+    time_unit: str
+    voltage_unit: str
+    current_unit: str
+    resistance_unit: str
+    leakage_unit: str
+    capacitance_unit: tuple
+    nom_voltage: float
+    nom_temperature: float
+    nom_process: float
+    operating_conditions: dict
+    voltage_map: list
+    driver_waveform: dict
+    delay_model: str
+    default_max_transition: float = None
+
+    @property
+    def time_scale(self):
+        return _scale(self.time_unit, "s")
+
+    @property
+    def capacitance_scale(self):
+        value, unit = self.capacitance_unit
+        return value * _scale("1" + unit, "f")
+
+    def slew_span(self, edge):
+        """Fraction of the swing between the slew thresholds for an edge."""
+        lower = self.thresholds[f"slew_lower_threshold_pct_{edge}"]
+        upper = self.thresholds[f"slew_upper_threshold_pct_{edge}"]
+        return (upper - lower) / 100.0
+
+    def ramp_time(self, slew, edge):
+        """Full 0 to 100 % ramp time for a library slew value."""
+        return slew * self.slew_derate / self.slew_span(edge)
+
+
+@dataclass
+class PinInfo:
+    name: str
+    direction: str
+    function: str = None
+    three_state: str = None
+    capacitance: float = None
+
+
+@dataclass
+class CellInfo:
+    name: str
+    area: float
+    pins: dict
+    pg_pins: dict
+    index: dict = field(default_factory=dict)
+    tables: dict = field(default_factory=dict)
+
+    @property
+    def inputs(self):
+        return [p for p in self.pins.values() if p.direction == "input"]
+
+    @property
+    def outputs(self):
+        return [p for p in self.pins.values() if p.direction in ("output", "inout")]
+
+
+PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def _scale(unit, base):
+    match = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([fpnum]?)" + base + r"s?\s*", unit, re.I)
+    if not match:
+        raise KitError(f"unit {unit!r} is not understood")
+    number = float(match.group(1)) if match.group(1) else 1.0
+    return number * PREFIX[match.group(2).lower()]
+
+
+def _text(value):
+    if value is None:
+        return None
+    inner = getattr(value, "value", value)
+    return str(inner).strip('"')
+
+
+def _number(group, key, source):
+    if key not in group.attributes_dict:
+        raise KitError(f"{source}: attribute {key} is missing")
+    raw = group.attributes_dict[key]
+    try:
+        return float(_text(raw))
+    except (TypeError, ValueError):
+        raise KitError(f"{source}: attribute {key} is not a number ({_text(raw)!r})") from None
+
+
+def _string(group, key, source):
+    if key not in group.attributes_dict:
+        raise KitError(f"{source}: attribute {key} is missing")
+    return _text(group.attributes_dict[key])
+
+
+def _attributes(group):
+    table = {}
+    for attribute in group.attributes:
+        table.setdefault(attribute.name, attribute.value)
+    return table
+
+
+def _parse(text, source):
+    try:
+        group = parse_liberty(text)
+    except Exception as error:
+        raise KitError(f"{source}: Liberty text could not be parsed ({str(error).splitlines()[0]})") from None
+    _index_attributes(group)
+    return group
+
+
+def _index_attributes(group):
+    group.attributes_dict = _attributes(group)
+    for child in group.groups:
+        _index_attributes(child)
+
+
+def _group_end(text, start):
+    depth = 0
+    for position in range(text.index("{", start), len(text)):
+        character = text[position]
+        if character == "{":
+            depth += 1
+        elif character == "}":
+            depth -= 1
+            if depth == 0:
+                return position + 1
+    raise KitError("unterminated Liberty group")
+
+
+def split_library(text):
+    """Header text and the text of each cell group, by cell name."""
+    starts = list(CELL_START.finditer(text))
+    if not starts:
+        return text, {}
+    header = text[:starts[0].start()]
+    cells = {match.group(1): match for match in starts}
+    return header, cells
+
+
+def read_header(path):
+    text = open(path).read()
+    header, _ = split_library(text)
+    return parse_header(header.rstrip().rstrip("}") + "\n}\n", str(path))
+
+
+def parse_header(text, source="<header>"):
+    library = _parse(text, source)
+    thresholds = {key: _number(library, key, source) for key in THRESHOLDS}
+    for key, value in thresholds.items():
+        if not 0.0 < value < 100.0:
+            raise KitError(f"{source}: attribute {key} is out of range ({value})")
+    for edge in ("rise", "fall"):
+        if thresholds[f"slew_lower_threshold_pct_{edge}"] >= thresholds[f"slew_upper_threshold_pct_{edge}"]:
+            raise KitError(f"{source}: slew thresholds for {edge} are not in order")
+    derate = _number(library, "slew_derate_from_library", source)
+    if not derate > 0.0:
+        raise KitError(f"{source}: attribute slew_derate_from_library is not positive ({derate})")
+
+    load_unit = library.attributes_dict.get("capacitive_load_unit")
+    if load_unit is None:
+        raise KitError(f"{source}: attribute capacitive_load_unit is missing")
+
+    conditions = {}
+    for group in library.get_groups("operating_conditions"):
+        conditions[_text(group.args[0])] = {
+            key: _number(group, key, source) for key in ("voltage", "process", "temperature")}
+    if not conditions:
+        raise KitError(f"{source}: group operating_conditions is missing")
+
+    waveforms = library.get_groups("normalized_driver_waveform")
+    if not waveforms:
+        raise KitError(f"{source}: group normalized_driver_waveform is missing")
+    waveform = waveforms[0]
+    _index_attributes(waveform)
+    driver = {
+        "template": _text(waveform.args[0]) if waveform.args else None,
+        "name": _text(waveform.attributes_dict.get("driver_waveform_name")),
+        "index_1": [float(x) for x in np.ravel(waveform.get_array("index_1"))],
+        "index_2": [float(x) for x in np.ravel(waveform.get_array("index_2"))],
+        "values": np.asarray(waveform.get_array("values"), dtype=float).tolist(),
+    }
+
+    voltage_map = [(_text(pair[0]), float(pair[1])) for pair in
+                   (attribute.value for attribute in library.attributes if attribute.name == "voltage_map")]
+
+    max_transition = library.attributes_dict.get("default_max_transition")
+    return Header(
+        name=_text(library.args[0]),
+        source=source,
+        thresholds=thresholds,
+        slew_derate=derate,
+        time_unit=_string(library, "time_unit", source),
+        voltage_unit=_string(library, "voltage_unit", source),
+        current_unit=_string(library, "current_unit", source),
+        resistance_unit=_string(library, "pulling_resistance_unit", source),
+        leakage_unit=_string(library, "leakage_power_unit", source),
+        capacitance_unit=(float(load_unit[0]), _text(load_unit[1])),
+        nom_voltage=_number(library, "nom_voltage", source),
+        nom_temperature=_number(library, "nom_temperature", source),
+        nom_process=_number(library, "nom_process", source),
+        operating_conditions=conditions,
+        voltage_map=voltage_map,
+        driver_waveform=driver,
+        delay_model=_string(library, "delay_model", source),
+        default_max_transition=float(_text(max_transition)) if max_transition is not None else None,
+    )
+
+
+def read_cells(path, names):
+    """CellInfo for each named cell of a Liberty file."""
+    text = open(path).read()
+    _, starts = split_library(text)
+    cells = {}
+    for name in names:
+        cell = full_name(name)
+        if cell not in starts:
+            raise KitError(f"cell {cell} not found in {path}")
+        begin = starts[cell].start()
+        body = text[begin:_group_end(text, begin)]
+        cells[cell] = parse_cell("library (cells) {\n" + body + "\n}\n", cell, str(path))
+    return cells
+
+
+def _merge_axis(values):
+    """Sorted index values, with copies that differ only by rounding merged."""
+    merged = []
+    for value in sorted(values):
+        if merged and abs(value - merged[-1]) <= 1e-5 * max(abs(value), 1e-12):
+            continue
+        merged.append(value)
+    return merged
+
+
+def parse_cell(text, cell, source):
+    library = _parse(text, source)
+    groups = [g for g in library.get_groups("cell") if _text(g.args[0]) == cell]
+    if not groups:
+        raise KitError(f"cell {cell} not found in {source}")
+    group = groups[0]
+    where = f"{source}: cell {cell}"
+    area = _number(group, "area", where)
+
+    pins, index, tables = {}, {}, {}
+    for pin in group.get_groups("pin"):
+        name = _text(pin.args[0])
+        direction = _string(pin, "direction", f"{where} pin {name}")
+        info = PinInfo(name, direction,
+                       function=_text(pin.attributes_dict.get("function")),
+                       three_state=_text(pin.attributes_dict.get("three_state")))
+        if "capacitance" in pin.attributes_dict:
+            info.capacitance = float(_text(pin.attributes_dict["capacitance"]))
+        pins[name] = info
+        for timing in pin.get_groups("timing"):
+            related = _string(timing, "related_pin", f"{where} pin {name} timing")
+            for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                for table in timing.get_groups(table_name):
+                    axes = (tuple(float(x) for x in np.ravel(table.get_array("index_1"))),
+                            tuple(float(x) for x in np.ravel(table.get_array("index_2"))))
+                    if table_name.startswith("cell_"):
+                        index.setdefault((related, name), set()).add(axes)
+                    values = np.asarray(table.get_array("values"), dtype=float)
+                    tables.setdefault((related, name, table_name), []).append((axes[0], axes[1], values))
+    for pin in group.get_groups("pin"):
+        name = _text(pin.args[0])
+        if pins[name].direction == "output" and not pins[name].function:
+            raise KitError(f"{where}: output pin {name} has no function")
+
+    grids = {}
+    for key, axes in index.items():
+        slews = _merge_axis(value for pair in axes for value in pair[0])
+        loads = _merge_axis(value for pair in axes for value in pair[1])
+        grids[key] = (slews, loads)
+
+    pg_pins = {}
+    for pg in group.get_groups("pg_pin"):
+        pg_pins[_text(pg.args[0])] = {
+            key: _text(pg.attributes_dict[key]) for key in ("pg_type", "voltage_name", "related_bias_pin",
+                                                            "physical_connection")
+            if key in pg.attributes_dict}
+    return CellInfo(cell, area, pins, pg_pins, grids, tables)

@@ -1,0 +1,101 @@
+# ----------------------------------------------------------------------------
+# measure.py    Threshold crossings, delay, slew and charge
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            body = handle.read()
+        if not body.strip():
+            raise MeasureError(f"empty waveform file {path}")
+        rows = np.loadtxt(body.splitlines(), ndmin=2)
+    except FileNotFoundError:
+        raise MeasureError(f"no waveform file {path}") from None
+    except ValueError as error:
+        raise MeasureError(f"garbled waveform file {path}: {error}") from None
+    if not names or rows.size == 0 or rows.shape[1] != len(names):
+        raise MeasureError(f"empty or garbled waveform file {path}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"waveform file {path} holds a value that is not finite")
+    return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def crossing(time, voltage, level, edge, after=None, name="signal"):
+    """Time of the first crossing of level in the direction of edge, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if edge == "rise":
+        below, above = voltage[:-1] < level, voltage[1:] >= level
+    elif edge == "fall":
+        below, above = voltage[:-1] > level, voltage[1:] <= level
+    else:
+        raise ValueError(f"edge must be rise or fall, not {edge!r}")
+    candidates = np.flatnonzero(below & above)
+    v0, v1 = voltage[candidates], voltage[candidates + 1]
+    t0, t1 = time[candidates], time[candidates + 1]
+    times = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    if after is not None:
+        times = times[times > after]
+    if times.size == 0:
+        raise MeasureError(f"{name} never crosses {level:.4g} V ({edge})"
+                           + (f" after {after:.4g} s" if after is not None else ""))
+    return float(times[0])
+
+
+def other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def slew(time, voltage, header, vdd, edge, after=None, name="output"):
+    """Library slew of an edge: the time between the slew thresholds over the derate."""
+    lower = header.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100.0 * vdd
+    upper = header.thresholds[f"slew_upper_threshold_pct_{edge}"] / 100.0 * vdd
+    first, second = (lower, upper) if edge == "rise" else (upper, lower)
+    start = crossing(time, voltage, first, edge, after, name)
+    end = crossing(time, voltage, second, edge, start, name)
+    return (end - start) / header.slew_derate
+
+
+def arc(waveform, input_node, output_node, input_edge, output_edge, header, vdd, start=0.0, settle=0.1):
+    """Delay and slew of one arc, measured on one transient."""
+    time = waveform["time"]
+    vin = waveform[f"v({input_node})"]
+    vout = waveform[f"v({output_node})"]
+
+    final = vout[-1]
+    target = vdd if output_edge == "rise" else 0.0
+    if abs(final - target) > settle * vdd:
+        raise MeasureError(f"output {output_node} ends at {final:.3f} V, not settled to {target:.2f} V")
+
+    in_level = header.thresholds[f"input_threshold_pct_{input_edge}"] / 100.0 * vdd
+    out_level = header.thresholds[f"output_threshold_pct_{output_edge}"] / 100.0 * vdd
+    t_in = crossing(time, vin, in_level, input_edge, start, f"input {input_node}")
+    t_out = crossing(time, vout, out_level, output_edge, start, f"output {output_node}")
+    return {
+        "delay": t_out - t_in,
+        "slew": slew(time, vout, header, vdd, output_edge, start, f"output {output_node}"),
+        "input_slew": slew(time, vin, header, vdd, input_edge, start, f"input {input_node}"),
+    }
+
+
+def charge(time, current, start=None, end=None):
+    """Charge delivered by a source over a window (trapezoidal)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    mask = np.ones_like(time, dtype=bool)
+    if start is not None:
+        mask &= time >= start
+    if end is not None:
+        mask &= time <= end
+    if mask.sum() < 2:
+        raise MeasureError("charge window holds fewer than two time points")
+    return -np.trapezoid(current[mask], time[mask])

@@ -1,0 +1,120 @@
+# ----------------------------------------------------------------------------
+# runner.py    Deck rendering and batch ngspice runs
+# ----------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from jinja2 import Environment, FileSystemLoader, StrictUndefined
+
+DECKS = Path(__file__).resolve().parents[2] / "decks"
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def render(template, **values):
+    environment = Environment(loader=FileSystemLoader(str(DECKS)), undefined=StrictUndefined,
+                              keep_trailing_newline=True)
+    return environment.get_template(template).render(**values)
+
+
+def ngspice():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SimulationError("ngspice not found on PATH")
+    return path
+
+
+def run(deck, folder, name):
+    """Run one deck in batch mode in its own folder; the log is kept beside it."""
+    program = ngspice()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = folder / f"{name}.log"
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log_path, "w") as log:
+        result = subprocess.run([program, "-b", deck_path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"job {name}: ngspice exited with {result.returncode}\n{_tail(text)}")
+    if "chops-done" not in text:
+        raise SimulationError(f"job {name}: ngspice stopped before the end of the deck\n{_tail(text)}")
+    return text
+
+
+def _tail(text, lines=12):
+    return "\n".join(text.splitlines()[-lines:])
+
+
+class Session:
+    """An ngspice process in pipe mode that holds one circuit, so that the device models
+    load once and many transients run on it."""
+
+    MARK = "chops-mark"
+
+    def __init__(self, deck, folder, name):
+        program = ngspice()
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        deck_path = self.folder / f"{name}.sp"
+        deck_path.write_text(deck)
+        self.name = name
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen([program, "-p", deck_path.name], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, env=environment)
+        output = self.command(["set wr_singlescale", "set wr_vecnames"])
+        errors = [line for line in output if "rror" in line]
+        if errors:
+            self.close()
+            raise SimulationError(f"session {name}: the circuit did not load\n" + "".join(errors[:12]))
+
+    def alive(self):
+        return self.process.poll() is None
+
+    def command(self, lines):
+        """Send control lines and return what ngspice printed up to the mark."""
+        if not self.alive():
+            raise SimulationError(f"session {self.name}: ngspice is not running")
+        try:
+            self.process.stdin.write("\n".join(lines) + f"\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"session {self.name}: ngspice closed its input") from None
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.process.wait()
+                raise SimulationError(f"session {self.name}: ngspice exited with "
+                                      f"{self.process.returncode}\n" + "".join(output[-12:]))
+            if line.strip() == self.MARK:
+                return output
+            output.append(line)
+
+    def close(self):
+        if self.alive():
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()

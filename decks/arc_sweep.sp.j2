@@ -1,0 +1,15 @@
+* chops arc sweep  {{ cell }}  corner {{ corner }}
+.lib "{{ models }}" {{ section }}
+.include "{{ netlist }}"
+.temp {{ temp }}
+.options {{ options }}
+
+* Supplies and pin sources
+Vsupply vdd 0 {{ vdd }}
+{% for pin in inputs -%}
+V{{ pin }} {{ pin }} 0 pwl(0 0 1 0)
+{% endfor %}
+* Device under test and load
+Xdut {{ ports }} {{ cell }}
+Cload {{ output }} 0 1f
+.end

@@ -1,0 +1,288 @@
+1  Design review
+================
+
+chops characterises sky130_fd_sc_hd cells in ngspice at the tt corner of
+sky130A, writes its own Liberty of them, and compares OpenSTA's stage and path
+delays on small designs with ngspice runs of the same paths at transistor
+level. Before design work the plan was examined against the chops
+specification for faults that can be shown with a concrete case, and the plan
+was then fixed. This section keeps the result.
+
+The kit is built in parts. The first part characterises nor3_4, a221oi_1,
+inv_1 and nand2_1 and signs their Liberty off in CI. A fix that belongs to a
+part not built yet stands on the pending list (signoff/pending) with a plain
+reason until the test or run that covers it is in place.
+
+
+1.1  Findings of the plan review
+--------------------------------
+
+The findings of the plan review are given in the table below. Each failing
+case keeps the figures that showed it on the kit's cells.
+
+.. list-table:: Findings of the plan review
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - a221oi_1 A1 falling (Y rising) at 100 ps into 5 fF gives 221, 242 and
+       272 ps with B1 B2 at 00, 01 and 10. A merged table holds 272 ps while
+       a case may run 00, which puts the own calculator 23% off on a clean
+       design. A single non_unate group for fa_1 A to SUM reads 409 ps
+       against 144 ps (+184%).
+     - high
+     - One timing group per related pin and sense, as in the kit. Each group
+       table holds the slowest side state at every point, and that state is
+       recorded. Every per-state table is kept in build/cells/CELL.json.
+       Cases tie side inputs to the recorded state, and the own calculator
+       reads the table of the state that is tied (the chops architecture,
+       sections 4.2, 5 and 8.2).
+     - The side-state test of a221oi_1 (tests/test_sidestates.py) and the
+       worst-merge test (tests/test_merge.py) in the first part. The cases
+       that tie each state, fa_1 and mux2i_2 in both senses, and one arc tied
+       to a state that is not the slowest come with the cases and stand on
+       the pending list until then.
+   * - R2
+     - On a 3 kOhm net driven by nor3_4 the own pi model gives C1 (near)
+       1.46 fF and C2 (far) 23.15 fF, while report_dcalc prints C2=0.0014
+       and C1=0.0230 (pF), because OpenSTA names the far capacitance C1. A
+       comparison by name fails correct code and passes the planted swap. A
+       second net gives 4.81 and 11.79 fF against OpenSTA's C2=4.78 and
+       C1=11.65 (fF).
+     - high
+     - OpenSTA's pi model names are mapped to chops's by position in the
+       tree, not by name (the chops architecture, sections 6 and 8.4).
+     - The reader test on that net, in the part that writes the cases and
+       their OpenSTA stage tables. Not built yet, and on the pending list
+       until then.
+   * - R3
+     - adder_rtl mapped on the kit Liberty uses and2_0, clkinv_1, maj3_1,
+       xnor2_1 and six other cells that have no own tables, so the own
+       calculator gate cannot run on it. No design is mapped onto a library
+       that chops wrote.
+     - high
+     - adder_rtl is synthesised with abc -liberty on the committed own
+       Liberty sample (the chops architecture, section 5).
+     - The Yosys mapping run in CI, with a test that fails when Yosys picks a
+       cell outside the own sample, in the cases part. The own calculator
+       gate on adder_rtl follows with the own delay calculator. Both stand on
+       the pending list until built.
+   * - R4
+     - After chain_basic is simulated, a far segment is changed from 1 kOhm
+       to 5 kOhm and annotate is run alone. The SDF carries the new SPEF's
+       digest over delays from the old one, and the round trip passes.
+     - medium
+     - The simulate step records the digest of the SPEF that its decks were
+       built from. The SDF writer copies that digest and refuses a changed
+       SPEF, and the round-trip script refuses a stale SDF before read_sdf
+       (the chops architecture, sections 7.1 and 9).
+     - The stale-SDF test, in which the SPEF is edited after simulation and
+       both annotate and read_sdf must refuse. It comes with the SDF writer
+       and stands on the pending list until then.
+   * - R5
+     - A net has a near off-path receiver at 755.1 ps and a far on-path one
+       at 779.5 ps. A check of each row against the previous row's arrival
+       plus its delay fails in either row order (804.2 ps).
+     - medium
+     - Each row is checked against the arrival of its own from-pin, and every
+       net arc is measured from the driver pin (the chops architecture,
+       section 6).
+     - The invariant test on that net, in both row orders and with a planted
+       wrong arrival, in the cases part. On the pending list until then.
+   * - R6
+     - nor3_4 C rising at 1.5 ns on the lightest net measures -11.5 ps in
+       SPICE and +3.6 ps in OpenSTA. The ratio (STA - SPICE) / SPICE reads
+       -131%, optimistic in sign while STA is 15 ps pessimistic, and it is
+       unbounded near 6.7 fF.
+     - medium
+     - Stage error is divided by the larger of the SPICE stage delay's
+       magnitude and 40 ps. The error in ps and the plain ratio are reported
+       beside it (the chops architecture, section 10.1).
+     - The metric test on a negative, a near-zero and a large SPICE delay,
+       each with STA above and below it, in the part that simulates the
+       timed paths. On the pending list until then.
+   * - R7
+     - In tristate with A held at 1, OpenSTA's worst max path to y rising
+       runs through the Z fall enable arc (282 ps), which cannot occur. The
+       deck waits for an edge that never comes, so the gates on that path
+       cannot run.
+     - high
+     - Paths are chosen with -rise_through or -fall_through at Z by the edge
+       that the held A allows. The impossible edge gets set_false_path with
+       its reason beside it, and separate cases hold A at 0 and at 1 (the
+       chops architecture, section 5).
+     - The tristate cases at both levels of A, which follow the
+       characterisation of ebufn_2. ebufn_2 and the tristate cases stand on
+       the pending list until then.
+   * - R8
+     - A 0.5 ps step over 7 ns costs 2.7 s per fa_1 point, so 6,468 points
+       take about 90 minutes on 2 cores. A 10 ps step puts the fa_1 SUM slew
+       13% off at 10 ps and 0.5 fF. The 10/90 fault rebuilt the whole
+       library.
+     - high
+     - Each point gets its own stop time and maximum step from its input
+       slew and expected output slew. A 600 ps span at a 5 ps step held fa_1
+       within 0.5 ps of a 0.2 ps step. Each fault rebuilds one cell only
+       (the chops architecture, sections 4.6, 7.3, 12 and 14).
+     - The step-rule test on inv_1 (tests/test_step_rule.py), which runs the
+       fastest and slowest grid corners at the chosen step and at a tenth of
+       it, and the measured time of the CI run on 2 cores in each closing
+       note. The one-cell rebuild comes with the fault entries, which stand
+       on the pending list until then.
+   * - R9
+     - nor3_4 C rising at 50 ps drives 5 kOhm and 60 fF in four segments.
+       With one ramp at the Ceff slew the near net delay is 27.0 ps against
+       36.4 ps (-26%) and the far one 125.2 ps against 139.8 ps (-10.4%),
+       while the cell delay is within 3.4%.
+     - high
+     - A Thevenin driver (a ramp behind a resistance) is fitted at Ceff, a
+       second Ceff is matched for the slew, and the exact response of the RC
+       tree gives the net delays (the chops architecture, sections 8.2 and
+       8.3).
+     - The own calculator gate on that net in the resistive case, in the
+       part that builds the reducer and the own delay calculator. On the
+       pending list until then.
+   * - R10
+     - A SPICE load taken as total charge over swing is about the total
+       capacitance (64.6 fF on the net of R9). The own Ceff of 16.1 fF then
+       reads as -75%, and the total-C fault would agree with it.
+     - medium
+     - SPICE Ceff is the charge delivered up to the driver pin's threshold
+       crossing over the voltage change to it. The total charge is a column
+       of its own (the chops architecture, section 7.2).
+     - A test of a driver into a single lumped capacitor, where the SPICE
+       Ceff must equal that capacitor within 2%, in the part that simulates
+       the timed paths. On the pending list until then.
+   * - R11
+     - The clamp fault's stage (nor3_4 C at 1.5 ns) gives -2.5 ps with 3 fF
+       of wire and real receivers, and +22.6 ps with 6 fF. At case loads the
+       clamp would change nothing.
+     - medium
+     - That stage gets the lightest line (2 fF, 50 Ohm) and inv_1 receivers,
+       and its SPICE delay is held at -10 ps or below before the fault relies
+       on it (the chops architecture, sections 5 and 12).
+     - The precondition test on that stage, in the part that simulates the
+       timed paths, ahead of the clamp fault's entry. Both stand on the
+       pending list until then.
+
+
+1.2  Cases from the second reading
+----------------------------------
+
+A second reading of the plan and the chops specification raised five more
+cases. They were found by reasoning, and nothing was simulated for them. All
+five hold for the plan. Where the action below differs from the chops
+architecture, the action applies.
+
+The cases are listed in the table below, numbered as they were raised.
+
+.. list-table:: Cases from the second reading
+   :header-rows: 1
+   :widths: 5 35 33 27
+
+   * - ID
+     - Failing case
+     - Action
+     - Covered by
+   * - D1
+     - The kit median gate takes the median of the signed stage error. Five
+       stages of 100 ps in SPICE that OpenSTA puts at 40, 45, 50, 55 and
+       60 ps give a median of -50%, and errors of -60, -50, 0, +50 and +60%
+       give a median of 0. Both pass the 25% bound although their median
+       error size is 50%, and the optimistic set is the one that matters
+       most for margin.
+     - The gate will be the median of the absolute stage error, at most 25%.
+       The signed error stays in the reports.
+     - A test with an all-negative set and a mixed-sign set, added with the
+       kit median gate in the part that simulates the timed paths (the chops
+       architecture, sections 10.1 and 11). Not built yet, and on the
+       pending list until then.
+   * - D2
+     - In adder_rtl the side inputs of a timed path are internal nets, often
+       driven by the switching signal. Take an XOR of p and c built from four
+       nand2_1 (n1 = nand(p, c), n2 = nand(c, n1), n3 = nand(p, n1),
+       y = nand(n2, n3)) with p at 1 and c switching. The path through c, n1,
+       n2 and y has no case value for the side pin c of n2. Wired to the real
+       c, n2 stays at 1 apart from a glitch, so the stage has no valid delay.
+     - For RTL cases a sensitising side state is chosen for each cell arc on
+       each timed path and recorded. The deck ties those pins locally, and
+       the own calculator reads the same record.
+     - The cases, the deck builder and the own calculator (the chops
+       architecture, sections 5, 7.1 and 8.2). Not built yet, and on the
+       pending list until then.
+   * - D3
+     - The plan allows a class of arcs a bound of up to twice the listed one
+       when a reason is measured. An own calculator that misses by 8 ps on
+       100 ps falling arcs fails the 5 ps bound, but passes once a cause is
+       written and 10% is set for the class, and no miss is listed. The same
+       rule would allow a 50% kit median and a 20% timed-path bound.
+     - The bounds are fixed at the chops specification's values. A measured
+       reason is written beside a listed miss and never changes a limit.
+       This replaces the last paragraph of the chops architecture,
+       section 11.
+     - The project's configuration (signoff/chops.toml) sets no wider bound.
+   * - D4
+     - OpenSTA's arrivals include the SDC input delay, and the SPICE
+       arrivals are matched to them. With an input delay of 1.00 ns and a
+       path of 0.30 ns in SPICE and 0.42 ns in the own calculator, the
+       arrivals are 1.30 and 1.42 ns. That is a 9.2% error, which passes the
+       10% gate, while the path delay is 40% off. A larger input delay
+       loosens the gate further.
+     - The timed-path error will be divided by the SPICE path delay, taken
+       from the first input's threshold crossing to the endpoint's crossing
+       with the input delay left out.
+     - The timed-path gate, in the part that builds the own delay calculator
+       (the chops architecture, section 11). Not built yet, and on the
+       pending list until then.
+   * - D5
+     - Refinement tests each interval centre and splits the interval when it
+       misses. An interval whose centre is 4% off is kept, and the final
+       check simulates the same centre again, so it passes by construction.
+       A delay curve that bends both ways inside an interval can be near its
+       table value at the centre and more than 5% off a quarter of the way
+       along, and that check never sees it.
+     - Fixed in the characteriser. Refinement simulates the midpoint of
+       every interval on the grid lines of the other axis and the centre of
+       every grid cell, and it splits an interval whose point misses three
+       quarters of the bound. The unseen check then simulates, in every grid
+       cell, the point at 0.3 of the slew interval and 0.7 of the load
+       interval, and only those points are called unseen. Refinement never
+       simulates a point at those fractions.
+     - The characteriser's unseen-point report, the per-cell results in
+       build/cells/CELL.json and the test of the grid rule, in the first
+       part (tests/test_grid.py, the chops architecture, section 4.3).
+
+
+1.3  Findings of the first characterisation
+-------------------------------------------
+
+The first runs of the characteriser on the four cells showed one more fault of
+the plan, given in the table below with its measured case.
+
+.. list-table:: Findings of the first characterisation
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The plan takes each group's slew from the run with the largest
+       delay. On a221oi_1 A1 with Y falling, at 10 ps and 0.5 fF, the side
+       states B1 B2 = 00 and 10 give 24.82 and 24.84 ps of delay but 27.4
+       and 34.2 ps of slew. The slew table jumps where the slowest state
+       changes, no added grid point can interpolate it, and refinement split
+       the A1 and A2 axes to 49 by 35 points without meeting the bound.
+     - high
+     - The slew table takes the largest slew over the group's side states
+       at every point, on its own. The state that gives each point's delay
+       and slew is kept, and refinement and the unseen check simulate both.
+     - The worst-merge test (tests/test_merge.py) and the unseen points of
+       a221oi_1 in every CI run.

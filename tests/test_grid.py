@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# test_grid.py    Refinement bound and check points
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from chops.characterise import grid
+
+NS = 1e-9
+SLEWS = [0.01, 0.05, 0.2, 1.5]
+LOADS = [0.0005, 0.002, 0.01, 0.05, 0.2]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("direct_ps, error_ps, missed", [
+    (100, 5.01, True), (100, 4.99, False), (10, 2.01, True), (10, 1.99, False),
+])
+def test_misses(sign, direct_ps, error_ps, missed):
+    direct = direct_ps * 1e-3
+    table = direct + sign * error_ps * 1e-3
+    assert grid.misses(table, direct, NS) is missed
+
+
+def test_midpoint_count():
+    n, m = len(SLEWS), len(LOADS)
+    assert len(grid.midpoint_checks(SLEWS, LOADS)) == (n - 1) * m + (m - 1) * n
+    assert len(grid.centre_checks(SLEWS, LOADS)) == (n - 1) * (m - 1)
+
+
+def test_unseen_inside_cells():
+    points = grid.unseen_points(SLEWS, LOADS)
+    assert len(points) == (len(SLEWS) - 1) * (len(LOADS) - 1)
+    checks = grid.midpoint_checks(SLEWS, LOADS) + grid.centre_checks(SLEWS, LOADS)
+    for slew, load, _ in points:
+        i = max(k for k, s in enumerate(SLEWS) if s < slew)
+        j = max(k for k, l in enumerate(LOADS) if l < load)
+        assert SLEWS[i] < slew < SLEWS[i + 1]
+        assert LOADS[j] < load < LOADS[j + 1]
+        assert slew == pytest.approx(SLEWS[i] + 0.3 * (SLEWS[i + 1] - SLEWS[i]))
+        assert load == pytest.approx(LOADS[j] + 0.7 * (LOADS[j + 1] - LOADS[j]))
+        for _, _, s, l, _ in checks:
+            assert not (math.isclose(s, slew) and math.isclose(l, load))
+
+
+def test_refine():
+    assert grid.refine(SLEWS, []) == SLEWS
+    refined = grid.refine(SLEWS, [0, 2])
+    assert refined == pytest.approx(sorted(SLEWS + [0.03, 0.85]))
+    refined = grid.refine(LOADS, range(len(LOADS) - 1))
+    middles = [0.5 * (a + b) for a, b in zip(LOADS, LOADS[1:])]
+    assert refined == pytest.approx(sorted(LOADS + middles))

@@ -1,0 +1,63 @@
+# chops
+
+chops (Correlating Hops Of Path Stages) checks OpenSTA's path delays on sky130_fd_sc_hd against
+ngspice runs of the same paths, for an engineer who must know how much margin the timing tables and
+the delay calculator hold. This release holds its characteriser. It simulates the kit's transistor
+netlists with the kit's tt device models, writes a small Liberty of its own for
+sky130_fd_sc_hd__nor3_4, a221oi_1, inv_1 and nand2_1, and signs that library off.
+
+## 1  Set-up and use
+
+Two commands do all set-up on a fresh machine, from the repository's root. The first runs the main
+job on the shipped sample: it characterises the four cells, assembles `build/lib/tt/chops_tt.lib`
+and runs `signoff run signoff/chops.toml` on it. The second runs the tests.
+
+```
+make
+make test
+```
+
+Both create a Python 3.11 virtual environment in `.venv` and install the package into it. The kit
+is read in place under `$PDK_ROOT` (sky130A), which must be set. The tools below must be on PATH.
+
+| Tool | Use |
+|---|---|
+| ngspice | every simulation, one thread per run |
+| OpenSTA (`sta`) and Yosys | read the written Liberty, through `signoff` |
+| `signoff` | the project's sign-off |
+
+`signoff` is a tool that the project needs and does not contain. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN`, `PARTIAL`, `FAIL` and `ERROR` are not.
+
+One cell can be characterised again alone, after which the library is assembled afresh from
+`build/cells`:
+
+```
+make cell CELL=inv_1
+```
+
+`make WORKERS=2` limits the number of ngspice processes. The committed sample in `liberty/` is a
+generated file, refreshed with `make sample` after a run, and `signoff` compares it with the rebuilt
+library.
+
+## 2  Flow
+
+| Step | Command | Writes |
+|---|---|---|
+| Characterise | `python -m chops characterise CELL...` | `build/cells/CELL.json` with every side state's tables |
+| Assemble | `python -m chops liberty CELL...` | `build/lib/tt/chops_tt.lib` and `left_out.txt` |
+| Sign off | `signoff run signoff/chops.toml` | `build/signoff/chops/report.json` |
+
+A cell whose tables miss the bound at its unseen points is left out of the library and named in
+`left_out.txt`, and it must then stand in `signoff/pending` with its measured error. Parts of the
+specification that are not built yet stand there too, each with its reason, and CI prints the list.
+
+## 3  Packages
+
+The Python packages are numpy, scipy, Jinja2, liberty-parser, tqdm and pytest, all from PyPI
+under the names the specification uses.
+
+## 4  Documents
+
+The design review table is in `doc/design_review.rst` and measured results are in
+`doc/datasheet.rst`.
