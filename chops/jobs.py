@@ -32,10 +32,8 @@ def run_all(function, jobs, count=None, label="jobs"):
     """Run function(job) for every job; results in job order. The first failure stops the run."""
     executor = pool(count)
     results = [None] * len(jobs)
-    show = sys.stderr.isatty() or os.environ.get("CHOPS_PROGRESS") == "1"
     futures = {executor.submit(function, job): position for position, job in enumerate(jobs)}
-    with tqdm(total=len(jobs), desc=label, unit="job", disable=not show, file=sys.stderr,
-              mininterval=1.0 if sys.stderr.isatty() else 30.0) as bar:
+    with _progress(len(jobs), label) as bar:
         for future in as_completed(futures):
             error = future.exception()
             if error is not None:
@@ -45,3 +43,25 @@ def run_all(function, jobs, count=None, label="jobs"):
             results[futures[future]] = future.result()
             bar.update(1)
     return results
+
+
+class _Lines:
+    # A log without a terminal gets one line when a step ends, not a redrawn bar
+    def __init__(self, total, label):
+        self.total, self.label, self.done = total, label, 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *error):
+        if error[0] is None:
+            print(f"{self.label}: {self.done}/{self.total} jobs", file=sys.stderr, flush=True)
+
+    def update(self, count):
+        self.done += count
+
+
+def _progress(total, label):
+    if sys.stderr.isatty():
+        return tqdm(total=total, desc=label, unit="job", file=sys.stderr)
+    return _Lines(total, label)

@@ -26,6 +26,13 @@ class CapPoint:
         return f"{self.pin} {self.edge} [{side}]"
 
 
+def largest(values, points):
+    """Largest capacitance and its point; equal values go to the label that sorts last."""
+    if not values:
+        raise ValueError("no capacitance values to choose from")
+    return max(zip(values, points), key=lambda item: (item[0], item[1].label))
+
+
 def _sources(inputs, point, vdd, start):
     low, high = (0.0, vdd) if point.edge == "rise" else (vdd, 0.0)
     side = dict(point.side)

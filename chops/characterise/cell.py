@@ -115,38 +115,24 @@ class Characteriser:
                         chosen = sorted({winner[node] for node in nodes} | {slew_winner[node] for node in nodes})
                         points = [_point(by_label[label], edge, s, l) for label in chosen]
                         needed += points
-                        table = (float(np.mean([delay[node] for node in nodes])),
-                                 float(np.mean([slew[node] for node in nodes])))
+                        table = (bilinear(slews, loads, delay, s, l), bilinear(slews, loads, slew, s, l))
                         checks.append((key, edge, intervals, points, table))
             self.simulate(needed, f"refine{round_number}")
 
-            split = {}
+            results = {}
             worst = 0.0
-            edge_excess = {}
-            centres = []
             for key, edge, intervals, points, table in checks:
                 direct = _worst(self.results[p] for p in points)
                 excess = max(grid.excess(table[0], direct["delay"], self.header.time_scale),
                              grid.excess(table[1], direct["slew"], self.header.time_scale))
                 worst = max(worst, excess)
-                slew_interval, load_interval = intervals
-                if slew_interval is not None and load_interval is not None:
-                    centres.append((key, edge, intervals, excess))
-                    continue
-                kind, interval = ("slew", slew_interval) if load_interval is None else ("load", load_interval)
-                where = (key, edge, kind, interval)
-                edge_excess[where] = max(edge_excess.get(where, 0.0), excess)
-                if excess > grid.REFINE_TARGET:
-                    split.setdefault((key[0], key[1], kind), set()).add(interval)
-
-            # A centre that misses splits the axis whose midpoints on the cell's edges miss more
-            for key, edge, (i, j), excess in centres:
-                if excess <= grid.REFINE_TARGET:
-                    continue
-                along_slew = edge_excess.get((key, edge, "slew", i), 0.0)
-                along_load = edge_excess.get((key, edge, "load", j), 0.0)
-                kind, interval = ("slew", i) if along_slew >= along_load else ("load", j)
-                split.setdefault((key[0], key[1], kind), set()).add(interval)
+                results.setdefault((key, edge), []).append((*intervals, excess))
+            split = {}
+            for (key, edge), rows in results.items():
+                slew_split, load_split = grid.splits(rows)
+                split.setdefault((key[0], key[1], "slew"), set()).update(slew_split)
+                split.setdefault((key[0], key[1], "load"), set()).update(load_split)
+            split = {where: intervals for where, intervals in split.items() if intervals}
             log.append({"round": round_number, "checks": len(checks), "worst_excess": worst,
                         "split": {f"{pin}->{out} {kind}": sorted(v) for (pin, out, kind), v in split.items()}})
             if not split:
@@ -223,7 +209,7 @@ class Characteriser:
             for edge in EDGES:
                 picked = [(value, point) for value, point in zip(values, points)
                           if point.pin == pin and point.edge == edge]
-                value, point = max(picked, key=lambda item: (item[0], item[1].label))
+                value, point = capacitance.largest([v for v, _ in picked], [p for _, p in picked])
                 rows[pin][edge] = value / scale
                 rows[pin][f"{edge}_state"] = " ".join(f"{n}={v}" for n, v in point.side) or "-"
             rows[pin]["capacitance"] = max(rows[pin]["rise"], rows[pin]["fall"])

@@ -59,6 +59,30 @@ def centre_checks(slews, loads):
     return checks
 
 
+def splits(results):
+    """Slew and load intervals to split, from checked points given as
+    (slew interval or None, load interval or None, excess). A midpoint that misses the target
+    splits its interval. A cell centre that misses splits the axis whose midpoints miss more
+    along that interval, the slew axis on a tie."""
+    slew_split, load_split = set(), set()
+    along = {}
+    for slew_interval, load_interval, excess in results:
+        if slew_interval is not None and load_interval is not None:
+            continue
+        kind, interval = ("slew", slew_interval) if load_interval is None else ("load", load_interval)
+        along[kind, interval] = max(along.get((kind, interval), 0.0), excess)
+        if excess > REFINE_TARGET:
+            (slew_split if kind == "slew" else load_split).add(interval)
+    for slew_interval, load_interval, excess in results:
+        if slew_interval is None or load_interval is None or excess <= REFINE_TARGET:
+            continue
+        if along.get(("slew", slew_interval), 0.0) >= along.get(("load", load_interval), 0.0):
+            slew_split.add(slew_interval)
+        else:
+            load_split.add(load_interval)
+    return slew_split, load_split
+
+
 def refine(axis, intervals):
     """Axis with the midpoint of each named interval added."""
     added = {round(midpoint(axis, interval), 12) for interval in intervals}

@@ -174,8 +174,10 @@ def split_library(text):
 
 def read_header(path):
     text = open(path).read()
-    header, _ = split_library(text)
-    return parse_header(header.rstrip().rstrip("}") + "\n}\n", str(path))
+    header, cells = split_library(text)
+    if not cells:
+        return parse_header(text, str(path))
+    return parse_header(header.rstrip() + "\n}\n", str(path))
 
 
 def parse_header(text, source="<header>"):

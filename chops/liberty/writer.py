@@ -202,7 +202,10 @@ def assemble(corner, build, cells):
         path = build / "cells" / f"{kit.short_name(cell)}.json"
         if not path.is_file():
             raise kit.KitError(f"no characterisation of {cell}: {path} is missing")
-        record = json.loads(path.read_text())
+        try:
+            record = json.loads(path.read_text())
+        except json.JSONDecodeError as error:
+            raise kit.KitError(f"{path} is not a readable characterisation record ({error})") from None
         if record["corner"] != corner:
             raise kit.KitError(f"{path} holds corner {record['corner']}, not {corner}")
         if record["passed"]:

@@ -1,0 +1,183 @@
+1  chops characteriser datasheet
+================================
+
+chops characterises sky130_fd_sc_hd cells at transistor level in ngspice and
+writes a Liberty library of its own, chops_tt, at the tt corner (25 C, 1.80 V).
+Every cell is simulated from the kit's SPICE netlist with the combined sky130A
+device models, section tt. Thresholds, slew derate, units and the driver
+waveform are read from the header of the kit's tt Liberty, which is read in
+place and never copied. The figures below come from run A unless a table says
+otherwise.
+
+.. list-table:: Runs that made the figures
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - What was run
+   * - A
+     - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of
+       commit 7e5095c, two cores, 2026-12-19. Characterisation, library and
+       ``signoff run signoff/chops.toml`` took 689 s in all, and signoff ended
+       SIGNOFF PASS.
+
+
+1.1  Method
+-----------
+
+Each input pin is driven by a straight ramp, the kit's normalized driver
+waveform, whose 0 to 100 % time is the library slew times the derate over the
+slew threshold span. Delay runs from the input's 50 % crossing to the
+output's 50 % crossing, and slew is the time between the 20 % and 80 %
+crossings over the derate. All six thresholds and the derate are taken from
+the header.
+
+The side states of every arc are found by Boolean difference of the pin's
+function. Each state is simulated on both input edges at every grid point and
+kept as its own table in ``build/cells/CELL.json``. The library has one timing
+group per related pin and sense. At every point its delay is the largest over
+the group's states, and its slew is the largest over the same states, taken on
+its own (finding C1 of the design review). The state whose delay is largest at
+the most points is recorded as the slowest.
+
+The grid starts from the kit's index for the arc. Refinement simulates the
+midpoint of every interval on the grid lines and the centre of every grid
+cell, and splits an interval where a table value misses three quarters of the
+specification's bound (5 % or 2 ps, whichever is larger), for at most three
+rounds. The final grid is then checked at one unseen point in every grid
+cell, at 0.3 of the slew interval and 0.7 of the load interval, which
+refinement never simulates. A cell with any unseen point past the bound is
+left out of the library.
+
+Each point's maximum time step is a fortieth of the shorter of its input ramp
+and its expected output transition, at most 10 ps, and its stop time follows
+from the same figures. The expected output figures come from the kit's tables
+and only size the transient. Pin capacitance is the charge drawn from the
+input source over the whole transient divided by the swing, with the output
+loaded by the middle load of the grid, in every side state of the pin. The
+largest value per edge is written.
+
+
+1.2  Library contents
+---------------------
+
+The cells of chops_tt and their sweeps are listed below (run A).
+
+.. list-table:: Cells, grids and sweep size
+   :header-rows: 1
+   :widths: 14 12 12 38 14
+
+   * - Cell
+     - Groups
+     - States
+     - Grid per related pin (slew by load)
+     - Transient points
+   * - nor3_4
+     - 3
+     - 3
+     - A 10 by 7, B 10 by 9, C 12 by 12
+     - 2,876
+   * - a221oi_1
+     - 5
+     - 21
+     - A1 8 by 7, A2 8 by 7, B1 9 by 7, B2 8 by 7, C1 10 by 9
+     - 5,596
+   * - inv_1
+     - 1
+     - 1
+     - A 10 by 13
+     - 1,324
+   * - nand2_1
+     - 2
+     - 2
+     - A 10 by 12, B 9 by 11
+     - 2,100
+
+The four cells took 11,896 transient points. Every ngspice process holds one
+cell's circuit and runs its points in turn, so the models load once per
+worker and cell (eight loads on two cores).
+
+
+1.3  Accuracy
+-------------
+
+The worst unseen point of each cell is given below as a share of the bound,
+with its errors (table minus direct run, run A).
+
+.. list-table:: Unseen points against direct runs
+   :header-rows: 1
+   :widths: 14 12 16 16 18 24
+
+   * - Cell
+     - Points
+     - Worst share
+     - Where
+     - Delay error (ps)
+     - Slew error (ps)
+   * - nor3_4
+     - 494
+     - 0.59
+     - B, Y falling
+     - -1.59
+     - +0.52
+   * - a221oi_1
+     - 492
+     - 0.67
+     - B2, Y falling
+     - -2.94
+     - -0.92
+   * - inv_1
+     - 216
+     - 0.61
+     - A, Y falling
+     - -1.54
+     - +0.25
+   * - nand2_1
+     - 358
+     - 0.62
+     - B, Y falling
+     - -1.43
+     - -0.37
+
+``signoff run signoff/chops.toml`` in run A passed all 99 arc items, whose
+worst lies at 0.66 of the bound (a221oi_1 A1 to Y falling, between grid
+points, 3.7 ps below the slowest state's 111.8 ps). The median error of the
+library against the kit's tt tables is 12.8 % over 3,896 entries, within the
+specification's 25 % for plain netlists. nor3_4 lies furthest from the kit at
+16.8 %. The plain netlists carry no wiring parasitics, and the library's
+input capacitance is 2 % to 15 % below the kit's, as the table below shows.
+
+.. list-table:: Input pin capacitance in fF (run A, kit value for comparison)
+   :header-rows: 1
+   :widths: 16 10 14 14 14
+
+   * - Cell
+     - Pin
+     - Rise
+     - Fall
+     - Kit
+   * - nor3_4
+     - A, B, C
+     - 8.08, 8.09, 8.23
+     - 8.14, 8.15, 8.23
+     - 8.67, 9.00, 8.38
+   * - a221oi_1
+     - A1, A2, B1, B2, C1
+     - 2.02, 1.98, 2.02, 1.99, 2.06
+     - 2.04, 1.98, 2.04, 1.98, 2.06
+     - 2.31, 2.30, 2.33, 2.34, 2.25
+   * - inv_1
+     - A
+     - 2.06
+     - 2.06
+     - 2.30
+   * - nand2_1
+     - A, B
+     - 2.06, 2.02
+     - 2.06, 2.00
+     - 2.32, 2.32
+
+The capacitance measurement is held to a hand value by a testbench on a plain
+5 fF capacitor, which reads 5.00 fF in both edges. The delay and slew
+measurement is held to the analytic response of a ramp into an RC network,
+within 1 %.

@@ -55,7 +55,8 @@ specification that are not built yet stand there too, each with its reason, and 
 ## 3  Packages
 
 The Python packages are numpy, scipy, Jinja2, liberty-parser, tqdm and pytest, all from PyPI
-under the names the specification uses.
+under the names the specification uses. scikit-learn, matplotlib and Dask, which the specification
+names for later steps, are not imported yet and so are not installed.
 
 ## 4  Documents
 
