@@ -100,23 +100,31 @@ class Characteriser:
         tables = {state.label: self.state_tables(state, edge) for state in states}
         return merge(tables)
 
+    # Points off the grid, run in the states that win at the given nodes
+    def probes(self, places):
+        needed, checks = [], []
+        for key, states in self.groups.items():
+            by_label = {state.label: state for state in states}
+            slews, loads = self.axes[key[0], key[1]]
+            for edge in EDGES:
+                delay, slew, _, winner, slew_winner = self.merged(key, edge)
+                for tag, s, l, nodes in places(slews, loads):
+                    labels = sorted({winner[node] for node in nodes} | {slew_winner[node] for node in nodes})
+                    points = [_point(by_label[label], edge, s, l) for label in labels]
+                    needed += points
+                    table = (bilinear(slews, loads, delay, s, l), bilinear(slews, loads, slew, s, l))
+                    checks.append((key, edge, tag, points, table))
+        return needed, checks
+
     # Refinement at midpoints of intervals and centres of grid cells
     def refine(self):
+        def places(slews, loads):
+            return [(intervals, s, l, nodes) for _, intervals, s, l, nodes
+                    in grid.midpoint_checks(slews, loads) + grid.centre_checks(slews, loads)]
+
         log = []
         for round_number in range(REFINE_ROUNDS):
-            needed, checks = [], []
-            for key, states in self.groups.items():
-                by_label = {state.label: state for state in states}
-                slews, loads = self.axes[key[0], key[1]]
-                for edge in EDGES:
-                    delay, slew, _, winner, slew_winner = self.merged(key, edge)
-                    for kind, intervals, s, l, nodes in (grid.midpoint_checks(slews, loads)
-                                                         + grid.centre_checks(slews, loads)):
-                        chosen = sorted({winner[node] for node in nodes} | {slew_winner[node] for node in nodes})
-                        points = [_point(by_label[label], edge, s, l) for label in chosen]
-                        needed += points
-                        table = (bilinear(slews, loads, delay, s, l), bilinear(slews, loads, slew, s, l))
-                        checks.append((key, edge, intervals, points, table))
+            needed, checks = self.probes(places)
             self.simulate(needed, f"refine{round_number}")
 
             results = {}
@@ -149,22 +157,14 @@ class Characteriser:
 
     # Unseen points inside every grid cell
     def unseen(self):
-        needed, checks = [], []
-        for key, states in self.groups.items():
-            by_label = {state.label: state for state in states}
-            slews, loads = self.axes[key[0], key[1]]
-            for edge in EDGES:
-                delay, slew, _, winner, slew_winner = self.merged(key, edge)
-                for s, l, node in grid.unseen_points(slews, loads):
-                    points = [_point(by_label[label], edge, s, l)
-                              for label in sorted({winner[node], slew_winner[node]})]
-                    needed += points
-                    table = (bilinear(slews, loads, delay, s, l), bilinear(slews, loads, slew, s, l))
-                    checks.append((key, edge, points, table))
+        def places(slews, loads):
+            return [(None, s, l, (node,)) for s, l, node in grid.unseen_points(slews, loads)]
+
+        needed, checks = self.probes(places)
         self.simulate(needed, "unseen")
         rows = []
         scale = self.header.time_scale
-        for key, edge, points, table in checks:
+        for key, edge, _, points, table in checks:
             direct = _worst(self.results[point] for point in points)
             rows.append({
                 "pin": key[0], "output": key[1], "sense": key[2], "edge": edge,
