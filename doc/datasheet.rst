@@ -17,9 +17,9 @@ otherwise.
      - What was run
    * - A
      - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of
-       commit 7e5095c, two cores, 2026-12-19. Characterisation, library and
-       ``signoff run signoff/chops.toml`` took 689 s in all, and signoff ended
-       SIGNOFF PASS.
+       commit 0d7d930, two cores, 2026-12-19. Set-up, tests, characterisation,
+       library and ``signoff run signoff/chops.toml`` took 873 s in all, and
+       signoff ended SIGNOFF PASS.
 
 
 1.1  Method
@@ -95,7 +95,8 @@ The cells of chops_tt and their sweeps are listed below (run A).
 
 The four cells took 11,896 transient points. Every ngspice process holds one
 cell's circuit and runs its points in turn, so the models load once per
-worker and cell (eight loads on two cores).
+worker and cell. Run A loaded them twelve times, eight times for the sweeps on
+two workers and once for each cell's capacitance run.
 
 
 1.3  Accuracy

@@ -101,3 +101,24 @@ def test_session_runs_many_transients(tmp_path):
     finally:
         session.close()
     assert not session.alive()
+
+
+def test_failed_measure_fails_the_job_by_name(tmp_path, monkeypatch):
+    from chops.characterise import sweep
+
+    header = reader.read_header(kit.kit_liberty("tt"))
+    hints = {("A", "Y", name): [((0.01, 1.5), (0.0005, 0.2), [[0.02, 0.5], [0.1, 0.9]])]
+             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    setup = sweep.Setup(kit.full_name("inv_1"), "tt", header, ["A"], ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+                        hints)
+    point = sweep.Point("A", "Y", (), "rise", "fall", 0.05, 0.002)
+    monkeypatch.setattr(sweep, "_run", lambda *arguments: None)
+    with pytest.raises(SimulationError, match=r"job probe: point A->Y rise/fall .* no waveform file"):
+        sweep.simulate({"setup": setup, "points": [point], "folder": str(tmp_path), "name": "probe"})
+
+
+def test_command_line_names_unknown_cell(capsys):
+    from chops.__main__ import main
+
+    assert main(["characterise", "nokit_cell"]) == 1
+    assert "nokit_cell" in capsys.readouterr().err

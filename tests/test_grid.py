@@ -51,3 +51,25 @@ def test_refine():
     refined = grid.refine(LOADS, range(len(LOADS) - 1))
     middles = [0.5 * (a + b) for a, b in zip(LOADS, LOADS[1:])]
     assert refined == pytest.approx(sorted(LOADS + middles))
+
+
+def _row(excess, pin="A", slew=0.1):
+    return {"excess": excess, "pin": pin, "edge": "fall", "slew": slew, "load": 0.001}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_unseen_in_both_orders(reverse):
+    rows = [_row(0.4, "A"), _row(0.9, "B")]
+    if reverse:
+        rows.reverse()
+    assert grid.worst(rows)["pin"] == "B"
+
+
+def test_worst_unseen_needs_rows():
+    with pytest.raises(ValueError):
+        grid.worst([])
+
+
+def test_pass_just_past_the_bound():
+    assert grid.passes(_row(1.0))
+    assert not grid.passes(_row(1.0001))

@@ -243,7 +243,7 @@ class Characteriser:
                 tables[edge] = {"delay": delay.tolist(), "slew": slew.tolist()}
             per_state.append({"pin": state.pin, "output": state.output, "sense": state.sense,
                               "state": state.label, "tables": tables})
-        worst = max(unseen, key=lambda row: row["excess"])
+        worst = grid.worst(unseen)
         return {
             "cell": self.cell,
             "corner": self.corner,
@@ -259,7 +259,7 @@ class Characteriser:
             "unseen": unseen,
             "unseen_worst": worst,
             "transient_points": self.simulated,
-            "passed": bool(worst["excess"] <= 1.0),
+            "passed": bool(grid.passes(worst)),
         }
 
 

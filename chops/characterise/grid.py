@@ -32,6 +32,17 @@ def excess(table, direct, time_scale):
     return error / max(BOUND_PCT / 100.0 * abs(direct) * time_scale / 1e-12, BOUND_PS)
 
 
+def worst(rows):
+    """Unseen row furthest past its bound; equal shares go to the row that sorts last."""
+    if not rows:
+        raise ValueError("no unseen points were checked")
+    return max(rows, key=lambda row: (row["excess"], row["pin"], row["edge"], row["slew"], row["load"]))
+
+
+def passes(row):
+    return row["excess"] <= 1.0
+
+
 def midpoint(axis, interval):
     return 0.5 * (axis[interval] + axis[interval + 1])
 

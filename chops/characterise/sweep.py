@@ -30,14 +30,13 @@ class Point:
     load: float
 
     @property
-    def label(self):
-        side = " ".join(f"{name}={value}" for name, value in self.side) or "-"
-        return (f"{self.pin}->{self.output} {self.input_edge}/{self.output_edge} [{side}] "
-                f"slew={self.slew:.6g} load={self.load:.6g}")
-
-    @property
     def state(self):
         return " ".join(f"{name}={value}" for name, value in self.side) or "-"
+
+    @property
+    def label(self):
+        return (f"{self.pin}->{self.output} {self.input_edge}/{self.output_edge} [{self.state}] "
+                f"slew={self.slew:.6g} load={self.load:.6g}")
 
 
 @dataclass
@@ -61,7 +60,6 @@ def _hint(setup, point, kind):
     tables = setup.hints.get((point.pin, point.output, name))
     if not tables:
         raise kit.KitError(f"{setup.cell}: no kit table {name} for {point.pin} to size the transient")
-    index_1, index_2, values = tables[0]
     return max(bilinear(index_1, index_2, values, point.slew, point.load) for index_1, index_2, values in tables)
 
 
