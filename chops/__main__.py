@@ -8,6 +8,7 @@ import time
 
 from chops import kit
 from chops.spice.runner import SimulationError
+from chops.pending import PendingError
 from chops.spice.measure import MeasureError
 
 SAMPLE = ["nor3_4", "a221oi_1", "inv_1", "nand2_1"]
@@ -41,6 +42,17 @@ def _liberty(arguments):
         print(f"left out: {row}")
 
 
+def _pending(arguments):
+    from chops import pending
+    rows = pending.read(arguments.path)
+    for key, reason in rows:
+        print(f"{key:26s} {reason}")
+    standing = pending.gates(rows)
+    for key, _ in standing:
+        print(f"chops: error: accuracy gate {key} stands on {arguments.path}", file=sys.stderr)
+    return 1 if standing else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="chops")
     parser.add_argument("--build", default="build")
@@ -53,13 +65,15 @@ def main(argv=None):
     step = steps.add_parser("liberty", help="assemble build/lib/CORNER/chops_CORNER.lib")
     step.add_argument("cells", nargs="*")
     step.set_defaults(run=_liberty)
+    step = steps.add_parser("pending", help="print the pending list; fail when a gate stands on it")
+    step.add_argument("path", nargs="?", default="signoff/pending")
+    step.set_defaults(run=_pending)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
-    except (kit.KitError, SimulationError, MeasureError, ValueError) as error:
+        return arguments.run(arguments) or 0
+    except (kit.KitError, SimulationError, MeasureError, PendingError, ValueError) as error:
         print(f"chops: error: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

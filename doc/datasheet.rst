@@ -44,10 +44,11 @@ The grid starts from the kit's index for the arc. Refinement simulates the
 midpoint of every interval on the grid lines and the centre of every grid
 cell, and splits an interval where a table value misses three quarters of the
 specification's bound (5 % or 2 ps, whichever is larger), for at most three
-rounds. The final grid is then checked at one unseen point in every grid
-cell, at 0.3 of the slew interval and 0.7 of the load interval, which
-refinement never simulates. A cell with any unseen point past the bound is
-left out of the library.
+rounds. Every check runs each side state that gives the largest delay or
+slew at one of the nodes around it. The final grid is then checked at one
+unseen point in every grid cell, at 0.3 of the slew interval and 0.7 of the
+load interval, which refinement never simulates. A cell with any unseen
+point past the bound is left out of the library.
 
 Each point's maximum time step is a fortieth of the shorter of its input ramp
 and its expected output transition, at most 10 ps, and its stop time follows

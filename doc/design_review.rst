@@ -175,9 +175,9 @@ case keeps the figures that showed it on the kit's cells.
 ----------------------------------
 
 A second reading of the plan and the chops specification raised five more
-cases. They were found by reasoning, and nothing was simulated for them. All
-five hold for the plan. Where the action below differs from the chops
-architecture, the action applies.
+cases. They were found by reasoning. All five hold for the plan, and D5 was
+also shown by a run of the characteriser. Where the action below differs from
+the chops architecture, the action applies.
 
 The cases are listed in the table below, numbered as they were raised.
 
@@ -245,7 +245,10 @@ The cases are listed in the table below, numbered as they were raised.
        check simulates the same centre again, so it passes by construction.
        A delay curve that bends both ways inside an interval can be near its
        table value at the centre and more than 5% off a quarter of the way
-       along, and that check never sees it.
+       along, and that check never sees it. The first inv_1 run showed it.
+       With refinement on midpoints alone every midpoint came within 0.94
+       of the bound, while the off-centre point at 0.39 ns and 1.08 fF
+       (Y falling) missed by 1.10 of it (2.20 ps).
      - Fixed in the characteriser. Refinement simulates the midpoint of
        every interval on the grid lines of the other axis and the centre of
        every grid cell, and it splits an interval whose point misses three

@@ -73,3 +73,8 @@ def test_worst_unseen_needs_rows():
 def test_pass_just_past_the_bound():
     assert grid.passes(_row(1.0))
     assert not grid.passes(_row(1.0001))
+
+
+def test_unseen_point_carries_its_cell_nodes():
+    slew, load, nodes = grid.unseen_points(SLEWS, LOADS)[0]
+    assert nodes == ((0, 0), (1, 0), (0, 1), (1, 1))

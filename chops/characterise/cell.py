@@ -100,7 +100,7 @@ class Characteriser:
         tables = {state.label: self.state_tables(state, edge) for state in states}
         return merge(tables)
 
-    # Points off the grid, run in the states that win at the given nodes
+    # Points off the grid, run in every state that wins delay or slew at the given nodes
     def probes(self, places):
         needed, checks = [], []
         for key, states in self.groups.items():
@@ -158,7 +158,7 @@ class Characteriser:
     # Unseen points inside every grid cell
     def unseen(self):
         def places(slews, loads):
-            return [(None, s, l, (node,)) for s, l, node in grid.unseen_points(slews, loads)]
+            return [(None, s, l, nodes) for s, l, nodes in grid.unseen_points(slews, loads)]
 
         needed, checks = self.probes(places)
         self.simulate(needed, "unseen")

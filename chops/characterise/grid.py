@@ -101,11 +101,11 @@ def refine(axis, intervals):
 
 
 def unseen_points(slews, loads):
-    """One point in every grid cell at fixed fractions of both intervals, with its nearest node."""
+    """One point in every grid cell at fixed fractions of both intervals, with the cell's nodes."""
     points = []
     for i in range(len(slews) - 1):
         for j in range(len(loads) - 1):
             slew = slews[i] + UNSEEN_SLEW * (slews[i + 1] - slews[i])
             load = loads[j] + UNSEEN_LOAD * (loads[j + 1] - loads[j])
-            points.append((slew, load, (i, j + 1)))
+            points.append((slew, load, ((i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1))))
     return points
