@@ -47,6 +47,7 @@ library.
 | Characterise | `python -m chops characterise CELL...` | `build/cells/CELL.json` with every side state's tables |
 | Assemble | `python -m chops liberty CELL...` | `build/lib/tt/chops_tt.lib` and `left_out.txt` |
 | Sign off | `signoff run signoff/chops.toml` | `build/signoff/chops/report.json` |
+| Pending list | `python -m chops pending` | prints `signoff/pending`, fails when an accuracy gate stands on it |
 
 A cell whose tables miss the bound at its unseen points is left out of the library and named in
 `left_out.txt`, and it must then stand in `signoff/pending` with its measured error. Parts of the
