@@ -6,10 +6,10 @@ import argparse
 import sys
 import time
 
-from chops import kit
-from chops.spice.runner import SimulationError
+from chops import kit, pending
 from chops.pending import PendingError
 from chops.spice.measure import MeasureError
+from chops.spice.runner import SimulationError
 
 SAMPLE = ["nor3_4", "a221oi_1", "inv_1", "nand2_1"]
 
@@ -43,7 +43,6 @@ def _liberty(arguments):
 
 
 def _pending(arguments):
-    from chops import pending
     rows = pending.read(arguments.path)
     for key, reason in rows:
         print(f"{key:26s} {reason}")

@@ -25,18 +25,16 @@ def test_worst_takes_delay_and_slew_on_their_own(reverse):
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_largest_capacitance(reverse):
-    values = [2.0e-15, 2.1e-15]
-    points = [_cap(0), _cap(1)]
+    picked = [(2.0e-15, _cap(0)), (2.1e-15, _cap(1))]
     if reverse:
-        values.reverse()
-        points.reverse()
-    value, point = largest(values, points)
+        picked.reverse()
+    value, point = largest(picked)
     assert value == 2.1e-15 and point.side == (("B", 1),)
 
 
 def test_largest_capacitance_needs_values():
     with pytest.raises(ValueError):
-        largest([], [])
+        largest([])
 
 
 def test_split_just_past_target():

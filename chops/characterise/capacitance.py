@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from chops import kit
+from chops.characterise.sidestates import state_label
 from chops.spice import measure, runner
 
 SETTLE = 200e-12
@@ -22,15 +23,14 @@ class CapPoint:
 
     @property
     def label(self):
-        side = " ".join(f"{name}={value}" for name, value in self.side) or "-"
-        return f"{self.pin} {self.edge} [{side}]"
+        return f"{self.pin} {self.edge} [{state_label(self.side)}]"
 
 
-def largest(values, points):
-    """Largest capacitance and its point; equal values go to the label that sorts last."""
-    if not values:
+def largest(picked):
+    """Largest of (capacitance, point) pairs; equal values go to the label that sorts last."""
+    if not picked:
         raise ValueError("no capacitance values to choose from")
-    return max(zip(values, points), key=lambda item: (item[0], item[1].label))
+    return max(picked, key=lambda item: (item[0], item[1].label))
 
 
 def _sources(inputs, point, vdd, start):

@@ -11,7 +11,7 @@ import numpy as np
 from chops import kit
 from chops.characterise import capacitance, grid, sidestates
 from chops.characterise.merge import merge
-from chops.characterise.sweep import Point, Setup, run_points, timing
+from chops.characterise.sweep import Point, Setup, dut_ports, run_points, timing
 from chops.liberty.lookup import bilinear
 from chops.liberty.reader import read_cells, read_header
 
@@ -198,9 +198,7 @@ class Characteriser:
                                                        stop + capacitance.SETTLE, step))
             rows[pin] = {"slew": slew, "load": load}
         load = max(row["load"] for row in rows.values()) * self.header.capacitance_scale
-        nodes = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
-        ports = " ".join(nodes.get(port, port) for port in self.ports)
-        dut = f"Xdut {ports} {self.cell}\nCload {output} 0 {load:.6e}"
+        dut = f"Xdut {dut_ports(self.ports)} {self.cell}\nCload {output} 0 {load:.6e}"
         folder = self.build / "run" / self.corner / self.short / "capacitance"
         values = capacitance.run(f"{self.short}_cap", self.corner, self.inputs, dut, points, vdd, folder)
         self.simulated += len(points)
@@ -209,9 +207,9 @@ class Characteriser:
             for edge in EDGES:
                 picked = [(value, point) for value, point in zip(values, points)
                           if point.pin == pin and point.edge == edge]
-                value, point = capacitance.largest([v for v, _ in picked], [p for _, p in picked])
+                value, point = capacitance.largest(picked)
                 rows[pin][edge] = value / scale
-                rows[pin][f"{edge}_state"] = " ".join(f"{n}={v}" for n, v in point.side) or "-"
+                rows[pin][f"{edge}_state"] = sidestates.state_label(point.side)
             rows[pin]["capacitance"] = max(rows[pin]["rise"], rows[pin]["fall"])
         return rows
 

@@ -11,6 +11,11 @@ POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"
 
 
+def state_label(side):
+    """Text of a side state, such as 'A2=1 B1=0'; '-' where there is no side input."""
+    return " ".join(f"{name}={value}" for name, value in side) or "-"
+
+
 @dataclass(frozen=True)
 class SideState:
     pin: str
@@ -20,7 +25,7 @@ class SideState:
 
     @property
     def label(self):
-        return " ".join(f"{name}={value}" for name, value in self.side) or "-"
+        return state_label(self.side)
 
     def output_edge(self, input_edge):
         if self.sense == POSITIVE:

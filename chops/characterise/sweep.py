@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from chops import jobs, kit
+from chops.characterise.sidestates import state_label
 from chops.liberty.lookup import bilinear
 from chops.spice import measure, runner
 
@@ -31,7 +32,7 @@ class Point:
 
     @property
     def state(self):
-        return " ".join(f"{name}={value}" for name, value in self.side) or "-"
+        return state_label(self.side)
 
     @property
     def label(self):
@@ -93,9 +94,14 @@ def _sources(setup, point, start, ramp):
     return sources
 
 
-def render_circuit(setup, output):
+def dut_ports(ports):
+    """Subcircuit ports as deck nodes, with the supplies and bodies tied to vdd and ground."""
     nodes = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
-    ports = " ".join(nodes.get(port, port) for port in setup.ports)
+    return " ".join(nodes.get(port, port) for port in ports)
+
+
+def render_circuit(setup, output):
+    ports = dut_ports(setup.ports)
     data = kit.corner(setup.corner)
     return runner.render("arc_sweep.sp.j2", cell=kit.full_name(setup.cell), corner=setup.corner,
                          models=kit.model_library(), section=data.process, netlist=kit.cell_netlist(),
