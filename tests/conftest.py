@@ -37,28 +37,47 @@ library ("test_lib") {
     }
     voltage_map("VGND", 0.0);
     voltage_map("VPWR", 1.8);
-    input_threshold_pct_rise : 50.0;
-    input_threshold_pct_fall : 50.0;
-    output_threshold_pct_rise : 50.0;
-    output_threshold_pct_fall : 50.0;
-    slew_lower_threshold_pct_rise : LOWER;
-    slew_lower_threshold_pct_fall : LOWER;
-    slew_upper_threshold_pct_rise : UPPER;
-    slew_upper_threshold_pct_fall : UPPER;
-    slew_derate_from_library : DERATE;
+    input_threshold_pct_rise : {input_threshold_pct_rise};
+    input_threshold_pct_fall : {input_threshold_pct_fall};
+    output_threshold_pct_rise : {output_threshold_pct_rise};
+    output_threshold_pct_fall : {output_threshold_pct_fall};
+    slew_lower_threshold_pct_rise : {slew_lower_threshold_pct_rise};
+    slew_lower_threshold_pct_fall : {slew_lower_threshold_pct_fall};
+    slew_upper_threshold_pct_rise : {slew_upper_threshold_pct_rise};
+    slew_upper_threshold_pct_fall : {slew_upper_threshold_pct_fall};
+    slew_derate_from_library : {slew_derate_from_library};
 }
 """
 
 
-def header_text(lower=30.0, upper=70.0, derate=0.5):
-    return (HEADER.replace("LOWER", f"{lower}").replace("UPPER", f"{upper}")
-            .replace("DERATE", f"{derate}"))
+# Every pair differs (input and output, rise and fall, lower and upper), so a swap shows
+THRESHOLDS = {
+    "input_threshold_pct_rise": 40.0,
+    "input_threshold_pct_fall": 55.0,
+    "output_threshold_pct_rise": 60.0,
+    "output_threshold_pct_fall": 45.0,
+    "slew_lower_threshold_pct_rise": 30.0,
+    "slew_lower_threshold_pct_fall": 25.0,
+    "slew_upper_threshold_pct_rise": 70.0,
+    "slew_upper_threshold_pct_fall": 80.0,
+    "slew_derate_from_library": 0.5,
+}
+
+
+def header_text(**values):
+    unknown = set(values) - set(THRESHOLDS)
+    if unknown:
+        raise KeyError(f"no such header attribute: {sorted(unknown)}")
+    text = HEADER
+    for key, value in (THRESHOLDS | values).items():
+        text = text.replace("{" + key + "}", f"{value}")
+    return text
 
 
 @pytest.fixture
 def make_header():
-    def build(lower=30.0, upper=70.0, derate=0.5):
-        return reader.parse_header(header_text(lower, upper, derate))
+    def build(**values):
+        return reader.parse_header(header_text(**values))
     return build
 
 

@@ -68,3 +68,27 @@ def test_assemble_refuses_garbled_record(tmp_path):
     (tmp_path / "cells" / "inv_1.json").write_text("{\"cell\": ")
     with pytest.raises(KitError, match="inv_1.json"):
         assemble("tt", tmp_path, ["inv_1"])
+
+
+def test_split_at_exactly_the_target():
+    at = grid.REFINE_TARGET
+    assert grid.splits([(2, None, at)]) == (set(), set())
+    assert grid.splits([(None, 3, at)]) == (set(), set())
+    assert grid.splits([(2, None, 0.1), (None, 3, 0.1), (2, 3, at)]) == (set(), set())
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_centre_tie_splits_the_slew_axis(reverse):
+    rows = [(1, None, 0.6), (None, 4, 0.6), (1, 4, 1.2)]
+    if reverse:
+        rows.reverse()
+    assert grid.splits(rows) == ({1}, set())
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_largest_capacitance_tie_goes_to_the_label_that_sorts_last(reverse):
+    picked = [(2.1e-15, _cap(0)), (2.1e-15, _cap(1))]
+    if reverse:
+        picked.reverse()
+    value, point = largest(picked)
+    assert value == 2.1e-15 and point.side == (("B", 1),)

@@ -78,3 +78,40 @@ def test_pass_just_past_the_bound():
 def test_unseen_point_carries_its_cell_nodes():
     slew, load, nodes = grid.unseen_points(SLEWS, LOADS)[0]
     assert nodes == ((0, 0), (1, 0), (0, 1), (1, 1))
+
+
+# Excess is the error over the larger of 5 % of the direct value and 2 ps
+@pytest.mark.parametrize("direct_ps, table_ps, expected", [
+    (100.0, 106.0, 6.0 / 5.0),
+    (100.0, 94.0, 6.0 / 5.0),
+    (10.0, 13.0, 3.0 / 2.0),
+    (-100.0, -103.0, 3.0 / 5.0),
+    (40.0, 42.0, 1.0),
+    (40.0, 38.0, 1.0),
+])
+def test_excess_takes_the_larger_share(direct_ps, table_ps, expected):
+    assert grid.excess(table_ps * 1e-3, direct_ps * 1e-3, NS) == pytest.approx(expected, abs=1e-9)
+
+
+def test_excess_at_the_bound_passes():
+    # Tables in ps, so that the error at the bound is exactly 2
+    assert grid.excess(42.0, 40.0, 1e-12) == 1.0
+    assert grid.passes({"excess": grid.excess(42.0, 40.0, 1e-12)})
+    assert not grid.passes({"excess": grid.excess(42.01, 40.0, 1e-12)})
+
+
+def _tied(**changes):
+    row = {"excess": 0.8, "pin": "A", "edge": "fall", "slew": 0.1, "load": 0.001}
+    return row | changes
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("first, last", [
+    (_tied(pin="A"), _tied(pin="B")),
+    (_tied(edge="fall"), _tied(edge="rise")),
+    (_tied(slew=0.1), _tied(slew=0.2)),
+    (_tied(load=0.001), _tied(load=0.002)),
+])
+def test_worst_unseen_tie_goes_to_the_row_that_sorts_last(reverse, first, last):
+    rows = [first, last][::-1] if reverse else [first, last]
+    assert grid.worst(rows) is last

@@ -54,12 +54,17 @@ def test_extrapolation(i, j, x, y):
     assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected(i, j, x, y), rel=1e-12)
 
 
-def test_bad_tables():
+@pytest.mark.parametrize("index_1, index_2, values", [
+    (INDEX_1, INDEX_2, [row[:3] for row in VALUES]),
+    (INDEX_1, INDEX_2, VALUES[:2]),
+    ([0.1, 1.2, 0.35], INDEX_2, VALUES),
+    ([0.1, 0.1, 1.2], INDEX_2, VALUES),
+    ([0.1], INDEX_2, [VALUES[0]]),
+    (INDEX_1, [0.5, 2.0, 0.9, 4.5], VALUES),
+    (INDEX_1, [0.5, 0.9, 0.9, 4.5], VALUES),
+    (INDEX_1, [0.5], [[row[0]] for row in VALUES]),
+    (INDEX_1, INDEX_2[:3], VALUES),
+])
+def test_bad_tables(index_1, index_2, values):
     with pytest.raises(ValueError):
-        bilinear(INDEX_1, INDEX_2, [row[:3] for row in VALUES], 0.2, 0.6)
-    with pytest.raises(ValueError):
-        bilinear([0.1, 1.2, 0.35], INDEX_2, VALUES, 0.2, 0.6)
-    with pytest.raises(ValueError):
-        bilinear([0.1, 0.1, 1.2], INDEX_2, VALUES, 0.2, 0.6)
-    with pytest.raises(ValueError):
-        bilinear([0.1], INDEX_2, [VALUES[0]], 0.1, 0.6)
+        bilinear(index_1, index_2, values, 0.2, 0.6)

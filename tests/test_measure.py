@@ -39,15 +39,74 @@ def test_never_crosses():
         measure.crossing(TIME, WAVE, 0.9, "rise", after=3.0, name="node_q")
 
 
-def test_negative_delay_kept(make_header):
+PS = 1e-12
+
+
+def _edges(input_edge, output_edge, final=None):
+    """Input ramp of 100 ps from 50 ps and output ramp of 40 ps from 60 ps, full swing."""
     time = np.linspace(0.0, 400e-12, 4001)
-    vin = np.clip((time - 50e-12) / 100e-12, 0.0, 1.0) * 1.8
-    vout = 1.8 - np.clip((time - 60e-12) / 40e-12, 0.0, 1.0) * 1.8
-    waveform = {"time": time, "v(a)": vin, "v(y)": vout}
-    values = measure.arc(waveform, "a", "y", "rise", "fall", make_header(), 1.8)
-    assert values["delay"] == pytest.approx(-20e-12, rel=1e-6)
-    assert values["slew"] == pytest.approx(0.4 * 40e-12 / 0.5, rel=1e-6)
-    assert values["input_slew"] == pytest.approx(80e-12, rel=1e-6)
+    rising_in = np.clip((time - 50e-12) / 100e-12, 0.0, 1.0)
+    rising_out = np.clip((time - 60e-12) / 40e-12, 0.0, 1.0)
+    vin = 1.8 * (rising_in if input_edge == "rise" else 1.0 - rising_in)
+    vout = 1.8 * (rising_out if output_edge == "rise" else 1.0 - rising_out)
+    if final is not None:
+        start = vout[0]
+        vout = start + (vout - start) * (final - start) / (vout[-1] - start)
+    return {"time": time, "v(a)": vin, "v(y)": vout}
+
+
+# Header: input 40 % rise and 55 % fall, output 60 % rise and 45 % fall, slew 30-70 % rise and
+# 25-80 % fall, derate 0.5. Expected figures are worked from the ramps above.
+@pytest.mark.parametrize("input_edge, output_edge, delay_ps, slew_ps, input_slew_ps", [
+    ("rise", "fall", (60 + 0.55 * 40) - (50 + 0.40 * 100), 0.55 * 40 / 0.5, 0.40 * 100 / 0.5),
+    ("fall", "rise", (60 + 0.60 * 40) - (50 + 0.45 * 100), 0.40 * 40 / 0.5, 0.55 * 100 / 0.5),
+    ("rise", "rise", (60 + 0.60 * 40) - (50 + 0.40 * 100), 0.40 * 40 / 0.5, 0.40 * 100 / 0.5),
+    ("fall", "fall", (60 + 0.55 * 40) - (50 + 0.45 * 100), 0.55 * 40 / 0.5, 0.55 * 100 / 0.5),
+])
+def test_arc_reads_each_threshold(make_header, input_edge, output_edge, delay_ps, slew_ps, input_slew_ps):
+    values = measure.arc(_edges(input_edge, output_edge), "a", "y", input_edge, output_edge,
+                         make_header(), 1.8)
+    assert values["delay"] == pytest.approx(delay_ps * PS, abs=0.01 * PS)
+    assert values["slew"] == pytest.approx(slew_ps * PS, abs=0.01 * PS)
+    assert values["input_slew"] == pytest.approx(input_slew_ps * PS, abs=0.01 * PS)
+
+
+def test_negative_delay_kept(make_header):
+    values = measure.arc(_edges("rise", "fall"), "a", "y", "rise", "fall", make_header(), 1.8)
+    assert values["delay"] == pytest.approx(-8 * PS, abs=0.01 * PS)
+
+
+# The output must end within 10 % of the swing from its rail
+@pytest.mark.parametrize("output_edge, final, settled", [
+    ("fall", 0.178, True), ("fall", 0.182, False),
+    ("rise", 1.8 - 0.178, True), ("rise", 1.8 - 0.182, False),
+])
+def test_settle_bound(make_header, output_edge, final, settled):
+    input_edge = "rise" if output_edge == "fall" else "fall"
+    waveform = _edges(input_edge, output_edge, final)
+    if settled:
+        measure.arc(waveform, "a", "y", input_edge, output_edge, make_header(), 1.8)
+    else:
+        with pytest.raises(MeasureError, match="not settled"):
+            measure.arc(waveform, "a", "y", input_edge, output_edge, make_header(), 1.8)
+
+
+def test_crossing_exactly_at_after():
+    # The rise through 0.9 falls exactly on the sample at t = 1
+    time, wave = [0.0, 1.0, 2.0, 3.0], [0.0, 0.9, 1.8, 1.8]
+    assert measure.crossing(time, wave, 0.9, "rise") == 1.0
+    assert measure.crossing(time, wave, 0.9, "rise", after=0.999) == 1.0
+    with pytest.raises(MeasureError):
+        measure.crossing(time, wave, 0.9, "rise", after=1.0)
+
+
+def test_charge_of_a_constant_current():
+    time = np.linspace(0.0, 100e-12, 101)
+    current = np.full_like(time, -2e-6)
+    assert measure.charge(time, current) == pytest.approx(200e-18, abs=0.01e-18)
+    assert measure.charge(time, current, start=20e-12, end=70e-12) == pytest.approx(100e-18, abs=0.01e-18)
+    with pytest.raises(MeasureError):
+        measure.charge(time, current, start=50.5e-12, end=50.9e-12)
 
 
 def test_read_wrdata(tmp_path):

@@ -58,3 +58,19 @@ def test_unequal_shape():
         merge({"a": (np.ones((2, 3)), np.ones((2, 3))), "b": (np.ones((3, 2)), np.ones((3, 2)))})
     with pytest.raises(ValueError):
         merge({"a": (np.ones((2, 3)), np.ones((2, 2)))})
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_full_tie_goes_to_the_label_that_sorts_last(order):
+    states = {"a": ([[2.0, 5.0]], [[9.0, 4.0]]), "b": ([[2.0, 1.0]], [[9.0, 8.0]])}
+    delay, slew, _, winner, slew_winner = merge({label: states[label] for label in order})
+    assert winner.tolist() == [["b", "a"]] and slew_winner.tolist() == [["b", "b"]]
+    assert delay.tolist() == [[2.0, 5.0]] and slew.tolist() == [[9.0, 8.0]]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_slowest_tie_on_wins_and_sum_goes_to_the_label_that_sorts_last(order):
+    states = {"a": ([[5.0, 1.0]], [[1.0, 1.0]]), "b": ([[1.0, 5.0]], [[1.0, 1.0]])}
+    _, _, slowest, winner, _ = merge({label: states[label] for label in order})
+    assert winner.tolist() == [["a", "b"]]
+    assert slowest == "b"

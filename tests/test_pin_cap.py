@@ -12,4 +12,4 @@ def test_plain_capacitor(tmp_path):
     points = [CapPoint("A", (), edge, ramp=100e-12, stop=400e-12, step=1e-12) for edge in ("rise", "fall")]
     values = capacitance.run("plain_cap", "tt", ["A"], "Cdut A 0 5f", points, 1.8, tmp_path,
                              with_models=False)
-    assert values == [pytest.approx(5e-15, rel=0.01)] * 2
+    assert values == [pytest.approx(5e-15, abs=0.01e-15)] * 2

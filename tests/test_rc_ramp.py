@@ -46,17 +46,15 @@ def when(level):
     return brentq(lambda t: response(t) - level, START, START + RAMP + 50 * TAU, xtol=1e-18)
 
 
+# Thresholds of the test header: input 40 % and output 60 % on a rising edge, slew 30 to 70 %,
+# derate 0.5. A tolerance of 0.05 ps is 0.1 % of the delay and catches any swapped threshold.
 def test_rc_ramp(tmp_path, make_header):
     runner.run(DECK, tmp_path, "rc_ramp")
     waveform = measure.read_wrdata(tmp_path / "rc.dat")
-    time, vin, vout = waveform["time"], waveform["v(in)"], waveform["v(out)"]
+    values = measure.arc(waveform, "in", "out", "rise", "rise", make_header(), VDD)
 
-    delay = (measure.crossing(time, vout, 0.5 * VDD, "rise", name="out")
-             - measure.crossing(time, vin, 0.5 * VDD, "rise", name="in"))
-    expected_delay = when(0.5 * VDD) - (START + 0.5 * RAMP)
-    assert delay == pytest.approx(expected_delay, rel=0.01)
-
-    slew = measure.slew(time, vout, make_header(20, 80, 1.0), VDD, "rise")
-    expected_slew = when(0.8 * VDD) - when(0.2 * VDD)
-    assert slew == pytest.approx(expected_slew, rel=0.01)
-    assert measure.slew(time, vin, make_header(20, 80, 1.0), VDD, "rise") == pytest.approx(60e-12, rel=0.01)
+    expected_delay = when(0.6 * VDD) - (START + 0.4 * RAMP)
+    assert values["delay"] == pytest.approx(expected_delay, abs=0.05e-12)
+    expected_slew = (when(0.7 * VDD) - when(0.3 * VDD)) / 0.5
+    assert values["slew"] == pytest.approx(expected_slew, abs=0.05e-12)
+    assert values["input_slew"] == pytest.approx(0.4 * RAMP / 0.5, abs=0.05e-12)

@@ -5,19 +5,29 @@
 import json
 
 import numpy as np
+import pytest
 
+from chops import kit
+from chops.liberty import writer
 from chops.liberty.reader import parse_cell, read_header
 from chops.liberty.writer import assemble
-from chops import kit
 
 SLEWS = [0.01, 0.05, 0.2]
 LOADS = [0.0005, 0.002]
 
 
+def _tables(offset):
+    """Rise and fall tables that differ from each other and from every other table."""
+    tables = {}
+    for number, edge in enumerate(("rise", "fall")):
+        shift = offset + 0.1 * number
+        delay = [[0.010 + shift + 0.1 * s + 2.0 * l + i * 0.001 for i, l in enumerate(LOADS)] for s in SLEWS]
+        slew = [[0.008 + shift + 0.05 * s + 3.0 * l + 0.02 for l in LOADS] for s in SLEWS]
+        tables[edge] = {"delay": delay, "slew": slew, "slowest": "-"}
+    return tables
+
+
 def _record(cell, passed):
-    delay = [[0.010 + 0.1 * s + 2.0 * l + i * 0.001 for i, l in enumerate(LOADS)] for s in SLEWS]
-    slew = [[0.008 + 0.05 * s + 3.0 * l for l in LOADS] for s in SLEWS]
-    tables = {edge: {"delay": delay, "slew": slew, "slowest": "-"} for edge in ("rise", "fall")}
     worst = {"pin": "A", "output": "Y", "edge": "fall", "slew": 0.03, "load": 0.001,
              "excess": 0.4 if passed else 1.3, "delay_error_ps": -2.6, "slew_error_ps": 0.1}
     return {
@@ -26,31 +36,75 @@ def _record(cell, passed):
                  "Y": {"direction": "output", "function": "(!A)", "three_state": None}},
         "pg_pins": {"VGND": {"pg_type": "primary_ground", "voltage_name": "VGND"},
                     "VPWR": {"pg_type": "primary_power", "voltage_name": "VPWR"}},
-        "capacitance": {"A": {"rise": 0.00205, "fall": 0.00206, "capacitance": 0.00206}},
+        "capacitance": {"A": {"rise": 0.00205, "fall": 0.00197, "capacitance": 0.00205}},
         "groups": [{"pin": "A", "output": "Y", "sense": "negative_unate", "index_1": SLEWS,
-                    "index_2": LOADS, "states": ["-"], "tables": tables}],
+                    "index_2": LOADS, "states": ["-"], "tables": _tables(0.0)}],
         "unseen_worst": worst, "passed": passed,
     }
 
 
+def _write(tmp_path, records):
+    (tmp_path / "cells").mkdir(exist_ok=True)
+    for record in records:
+        name = kit.short_name(record["cell"])
+        (tmp_path / "cells" / f"{name}.json").write_text(json.dumps(record))
+    return assemble("tt", tmp_path, [kit.short_name(record["cell"]) for record in records])
+
+
 def test_round_trip_and_left_out(tmp_path):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "inv_1.json").write_text(json.dumps(_record("inv_1", True)))
-    (tmp_path / "cells" / "inv_2.json").write_text(json.dumps(_record("inv_2", False)))
-    path, left_out = assemble("tt", tmp_path, ["inv_1", "inv_2"])
+    path, left_out = _write(tmp_path, [_record("inv_1", True), _record("inv_2", False)])
 
     assert len(left_out) == 1 and left_out[0].startswith("inv_2:") and "1.30 of the bound" in left_out[0]
     text = path.read_text()
     assert "sky130_fd_sc_hd__inv_2" not in text
     cell = parse_cell(text, kit.full_name("inv_1"), str(path))
     assert cell.area == 3.7536
-    assert cell.pins["A"].capacitance == 0.00206
-    ((index_1, index_2, values),) = cell.tables["A", "Y", "cell_fall"]
-    assert list(index_1) == SLEWS and list(index_2) == LOADS
-    assert np.allclose(values, _record("inv_1", True)["groups"][0]["tables"]["fall"]["delay"])
+    assert cell.pins["A"].capacitance == 0.00205
+    assert 'rise_capacitance : 0.0020500000;' in text and 'fall_capacitance : 0.0019700000;' in text
 
     header = read_header(path)
     kit_header = read_header(kit.kit_liberty("tt"))
     assert header.thresholds == kit_header.thresholds
     assert header.slew_derate == kit_header.slew_derate
     assert header.driver_waveform["values"] == kit_header.driver_waveform["values"]
+
+
+@pytest.mark.parametrize("table_name, edge, kind", [
+    ("cell_rise", "rise", "delay"),
+    ("cell_fall", "fall", "delay"),
+    ("rise_transition", "rise", "slew"),
+    ("fall_transition", "fall", "slew"),
+])
+def test_every_table_reads_back_from_its_own_edge(tmp_path, table_name, edge, kind):
+    record = _record("inv_1", True)
+    path, _ = _write(tmp_path, [record])
+    cell = parse_cell(path.read_text(), kit.full_name("inv_1"), str(path))
+    ((index_1, index_2, values),) = cell.tables["A", "Y", table_name]
+    assert list(index_1) == SLEWS and list(index_2) == LOADS
+    expected = np.asarray(record["groups"][0]["tables"][edge][kind])
+    assert np.allclose(values, expected, rtol=0, atol=1e-9)
+    for other_edge in ("rise", "fall"):
+        for other_kind in ("delay", "slew"):
+            if (other_edge, other_kind) != (edge, kind):
+                other = np.asarray(record["groups"][0]["tables"][other_edge][other_kind])
+                assert not np.allclose(values, other, rtol=0, atol=1e-6)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_max_capacitance_is_the_smallest_of_the_largest_loads(tmp_path, reverse):
+    record = _record("nand2_1", True)
+    record["pins"]["B"] = {"direction": "input", "function": None, "three_state": None}
+    record["pins"]["Y"]["function"] = "(!A) | (!B)"
+    record["capacitance"]["B"] = {"rise": 0.0023, "fall": 0.0022, "capacitance": 0.0023}
+    other = dict(record["groups"][0], pin="B", index_2=[0.0005, 0.0015], tables=_tables(0.3))
+    record["groups"].append(other)
+    if reverse:
+        record["groups"].reverse()
+    path, _ = _write(tmp_path, [record])
+    assert "max_capacitance : 0.0015000000;" in path.read_text()
+
+
+def test_number_format_at_a_thousand():
+    assert writer._number(999.5) == "999.5000000000"
+    assert writer._number(1000.0) == "1.000000e+03"
+    assert writer._number(-1000.0) == "-1.000000e+03"

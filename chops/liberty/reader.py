@@ -9,6 +9,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from chops.kit import KitError, full_name
+from chops.liberty.function import Function, FunctionError
 
 
 THRESHOLDS = (
@@ -127,6 +128,15 @@ def _string(group, key, source):
     return _text(group.attributes_dict[key])
 
 
+def _array(group, key, source):
+    if key not in group.attributes_dict:
+        raise KitError(f"{source}: attribute {key} is missing")
+    try:
+        return np.asarray(group.get_array(key), dtype=float)
+    except (TypeError, ValueError):
+        raise KitError(f"{source}: attribute {key} is not a list of numbers") from None
+
+
 def _attributes(group):
     table = {}
     for attribute in group.attributes:
@@ -196,6 +206,10 @@ def parse_header(text, source="<header>"):
     load_unit = library.attributes_dict.get("capacitive_load_unit")
     if load_unit is None:
         raise KitError(f"{source}: attribute capacitive_load_unit is missing")
+    try:
+        load_unit = (float(_text(load_unit[0])), _text(load_unit[1]))
+    except (TypeError, ValueError, IndexError):
+        raise KitError(f"{source}: attribute capacitive_load_unit is not a number and a unit") from None
 
     conditions = {}
     for group in library.get_groups("operating_conditions"):
@@ -209,19 +223,22 @@ def parse_header(text, source="<header>"):
         raise KitError(f"{source}: group normalized_driver_waveform is missing")
     waveform = waveforms[0]
     _index_attributes(waveform)
+    where = f"{source}: normalized_driver_waveform"
     driver = {
         "template": _text(waveform.args[0]) if waveform.args else None,
         "name": _text(waveform.attributes_dict.get("driver_waveform_name")),
-        "index_1": [float(x) for x in np.ravel(waveform.get_array("index_1"))],
-        "index_2": [float(x) for x in np.ravel(waveform.get_array("index_2"))],
-        "values": np.asarray(waveform.get_array("values"), dtype=float).tolist(),
+        "index_1": np.ravel(_array(waveform, "index_1", where)).tolist(),
+        "index_2": np.ravel(_array(waveform, "index_2", where)).tolist(),
+        "values": np.atleast_2d(_array(waveform, "values", where)).tolist(),
     }
+    if np.shape(driver["values"]) != (len(driver["index_1"]), len(driver["index_2"])):
+        raise KitError(f"{where}: values do not fit index_1 and index_2")
 
     voltage_map = [(_text(pair[0]), float(pair[1])) for pair in
                    (attribute.value for attribute in library.attributes if attribute.name == "voltage_map")]
 
     max_transition = library.attributes_dict.get("default_max_transition")
-    return Header(
+    header = Header(
         name=_text(library.args[0]),
         source=source,
         thresholds=thresholds,
@@ -231,7 +248,7 @@ def parse_header(text, source="<header>"):
         current_unit=_string(library, "current_unit", source),
         resistance_unit=_string(library, "pulling_resistance_unit", source),
         leakage_unit=_string(library, "leakage_power_unit", source),
-        capacitance_unit=(float(load_unit[0]), _text(load_unit[1])),
+        capacitance_unit=load_unit,
         nom_voltage=_number(library, "nom_voltage", source),
         nom_temperature=_number(library, "nom_temperature", source),
         nom_process=_number(library, "nom_process", source),
@@ -241,6 +258,14 @@ def parse_header(text, source="<header>"):
         delay_model=_string(library, "delay_model", source),
         default_max_transition=float(_text(max_transition)) if max_transition is not None else None,
     )
+
+    # Units are read here once, so that a garbled one fails the header and not a later step
+    for unit, base in ((header.time_unit, "s"), ("1" + header.capacitance_unit[1], "f")):
+        try:
+            _scale(unit, base)
+        except KitError as error:
+            raise KitError(f"{source}: {error}") from None
+    return header
 
 
 def read_cells(path, names):
@@ -291,16 +316,45 @@ def parse_cell(text, cell, source):
             related = _string(timing, "related_pin", f"{where} pin {name} timing")
             for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 for table in timing.get_groups(table_name):
-                    axes = (tuple(float(x) for x in np.ravel(table.get_array("index_1"))),
-                            tuple(float(x) for x in np.ravel(table.get_array("index_2"))))
+                    source_table = f"{where} pin {name} {table_name} from {related}"
+
+                    # A scalar table (the kit's three_state_disable transitions) has no grid
+                    # to sweep, so it is only checked to hold one number
+                    if table.args and _text(table.args[0]) == "scalar":
+                        if _array(table, "values", source_table).size != 1:
+                            raise KitError(f"{source_table}: a scalar table holds more than one value")
+                        continue
+                    axes = (tuple(np.ravel(_array(table, "index_1", source_table)).tolist()),
+                            tuple(np.ravel(_array(table, "index_2", source_table)).tolist()))
+                    values = _array(table, "values", source_table)
+                    if values.shape != (len(axes[0]), len(axes[1])):
+                        raise KitError(f"{source_table}: values do not fit index_1 ({len(axes[0])} points) "
+                                       f"and index_2 ({len(axes[1])} points)")
                     if table_name.startswith("cell_"):
                         index.setdefault((related, name), set()).add(axes)
-                    values = np.asarray(table.get_array("values"), dtype=float)
                     tables.setdefault((related, name, table_name), []).append((axes[0], axes[1], values))
-    for pin in group.get_groups("pin"):
-        name = _text(pin.args[0])
-        if pins[name].direction == "output" and not pins[name].function:
-            raise KitError(f"{where}: output pin {name} has no function")
+
+    # Pins
+    if not any(pin.direction in ("output", "inout") for pin in pins.values()):
+        raise KitError(f"{where}: the cell has no output pin")
+    inputs = {pin.name for pin in pins.values() if pin.direction == "input"}
+    for pin in pins.values():
+        if pin.direction == "output" and not pin.function:
+            raise KitError(f"{where}: output pin {pin.name} has no function")
+        for kind, expression in (("function", pin.function), ("three_state", pin.three_state)):
+            if not expression:
+                continue
+            try:
+                unknown = set(Function(expression).inputs) - inputs
+            except FunctionError as error:
+                raise KitError(f"{where}: {kind} of pin {pin.name} cannot be read ({error})") from None
+            if unknown:
+                raise KitError(f"{where}: {kind} of pin {pin.name} names {', '.join(sorted(unknown))}, "
+                               f"which is not an input pin of the cell")
+    for related, output in index:
+        if related not in pins or pins[related].direction != "input":
+            raise KitError(f"{where}: timing of pin {output} names related_pin {related}, "
+                           f"which is not an input pin of the cell")
 
     grids = {}
     for key, axes in index.items():
