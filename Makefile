@@ -13,9 +13,9 @@ JOBS    := $(if $(WORKERS),--workers $(WORKERS),)
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup test characterise liberty cell signoff sample clean
+.PHONY: all setup test characterise liberty cell cases stages signoff sample clean
 
-all: liberty signoff
+all: liberty cases stages signoff
 
 # Set-up
 $(VENV)/.installed: pyproject.toml
@@ -41,6 +41,13 @@ liberty: characterise
 cell: setup
 	$(RUN) -m chops $(JOBS) --corner $(CORNER) characterise $(CELL)
 	$(RUN) -m chops --corner $(CORNER) liberty $(CELLS)
+
+# Cases in tests/cases, their ties checked against build/cells, and OpenSTA stage tables
+cases: setup
+	$(RUN) -m chops --corner $(CORNER) cases
+
+stages: setup
+	$(RUN) -m chops --corner $(CORNER) stages
 
 # Committed sample, a generated file
 sample:

@@ -7,6 +7,9 @@ import sys
 import time
 
 from chops import kit, pending
+from chops.cases.netlist import NetlistError
+from chops.cases.ties import TieError
+from chops.sta.runner import StaError
 from chops.pending import PendingError
 from chops.spice.measure import MeasureError
 from chops.spice.runner import SimulationError
@@ -42,6 +45,34 @@ def _liberty(arguments):
         print(f"left out: {row}")
 
 
+def _cases(arguments):
+    from chops.cases import ties
+    from chops.cases.definitions import CASES
+    from chops.cases.generate import write_all
+
+    written = write_all(arguments.cases, arguments.root, f"{arguments.build}/cases", arguments.corner)
+    for name, (design, added) in written.items():
+        judged = ties.check(CASES[name], design, f"{arguments.build}/cells")
+        print(f"{name:12s} {len(design.instances):3d} cells ({len(added)} near loads), {len(design.nets):3d} nets, "
+              f"{len(judged)} ties on the slowest state  -> {arguments.root}/{name}")
+
+
+def _stages(arguments):
+    import csv
+    from chops.cases.definitions import CASES
+    from chops.sta.stages import stage_table
+
+    for name in arguments.cases or CASES:
+        path = stage_table(f"{arguments.root}/{name}", arguments.build, arguments.corner)
+        with open(path) as handle:
+            rows = list(csv.DictReader(handle))
+        paths = len({row["path"] for row in rows})
+        cells = sum(row["kind"] == "cell" for row in rows)
+        off_path = sum(row["on_path"] == "0" for row in rows)
+        print(f"{name:12s} {paths:3d} paths, {cells:3d} cell arcs, {len(rows) - cells:3d} net arcs "
+              f"({off_path} off the path)  -> {path}")
+
+
 def _pending(arguments):
     rows = pending.read(arguments.path)
     for key, reason in rows:
@@ -64,13 +95,22 @@ def main(argv=None):
     step = steps.add_parser("liberty", help="assemble build/lib/CORNER/chops_CORNER.lib")
     step.add_argument("cells", nargs="*")
     step.set_defaults(run=_liberty)
+    step = steps.add_parser("cases", help="write tests/cases and check their ties against build/cells")
+    step.add_argument("cases", nargs="*")
+    step.add_argument("--root", default="tests/cases")
+    step.set_defaults(run=_cases)
+    step = steps.add_parser("stages", help="OpenSTA stage tables of the cases into build/cases")
+    step.add_argument("cases", nargs="*")
+    step.add_argument("--root", default="tests/cases")
+    step.set_defaults(run=_stages)
     step = steps.add_parser("pending", help="print the pending list; fail when a gate stands on it")
     step.add_argument("path", nargs="?", default="signoff/pending")
     step.set_defaults(run=_pending)
     arguments = parser.parse_args(argv)
     try:
         return arguments.run(arguments) or 0
-    except (kit.KitError, SimulationError, MeasureError, PendingError, ValueError) as error:
+    except (kit.KitError, SimulationError, MeasureError, PendingError, NetlistError, TieError, StaError,
+            ValueError) as error:
         print(f"chops: error: {error}", file=sys.stderr)
         return 1
 

@@ -9,7 +9,8 @@ specification for faults that can be shown with a concrete case, and the plan
 was then fixed. This section keeps the result.
 
 The kit is built in parts. The first part characterises nor3_4, a221oi_1,
-inv_1 and nand2_1 and signs their Liberty off in CI. A fix that belongs to a
+inv_1 and nand2_1 and signs their Liberty off in CI. The second writes the
+cases with their SPEF and SDC and times them in OpenSTA. A fix that belongs to a
 part not built yet stands on the pending list (signoff/pending) with a plain
 reason until the test or run that covers it is in place.
 
@@ -57,9 +58,10 @@ case keeps the figures that showed it on the kit's cells.
      - high
      - OpenSTA's pi model names are mapped to chops's by position in the
        tree, not by name (the chops architecture, sections 6 and 8.4).
-     - The reader test on that net, in the part that writes the cases and
-       their OpenSTA stage tables. Not built yet, and on the pending list
-       until then.
+     - tests/test_sta.py reads the report_dcalc text of a nor3_4 net built
+       to these figures (C2=0.0014, C1=0.0230) and maps it to 1.4 fF near
+       and 23.0 fF far. The consistency check against the own pi follows
+       with the reducer.
    * - R3
      - adder_rtl mapped on the kit Liberty uses and2_0, clkinv_1, maj3_1,
        xnor2_1 and six other cells that have no own tables, so the own
@@ -68,10 +70,10 @@ case keeps the figures that showed it on the kit's cells.
      - high
      - adder_rtl is synthesised with abc -liberty on the committed own
        Liberty sample (the chops architecture, section 5).
-     - The Yosys mapping run in CI, with a test that fails when Yosys picks a
-       cell outside the own sample, in the cases part. The own calculator
-       gate on adder_rtl follows with the own delay calculator. Both stand on
-       the pending list until built.
+     - The case step maps adder_rtl in every CI run and fails when Yosys
+       picks a cell outside the own sample, and tests/test_cases.py holds
+       the same rule. The own calculator gate on adder_rtl follows with the
+       own delay calculator and stands on the pending list until then.
    * - R4
      - After chain_basic is simulated, a far segment is changed from 1 kOhm
        to 5 kOhm and annotate is run alone. The SDF carries the new SPEF's
@@ -92,8 +94,8 @@ case keeps the figures that showed it on the kit's cells.
      - Each row is checked against the arrival of its own from-pin, and every
        net arc is measured from the driver pin (the chops architecture,
        section 6).
-     - The invariant test on that net, in both row orders and with a planted
-       wrong arrival, in the cases part. On the pending list until then.
+     - The arrival check of every stage table in CI, and tests/test_sta.py
+       on that net in three row orders and with planted wrong arrivals.
    * - R6
      - nor3_4 C rising at 1.5 ns on the lightest net measures -11.5 ps in
        SPICE and +3.6 ps in OpenSTA. The ratio (STA - SPICE) / SPICE reads
@@ -289,3 +291,46 @@ the plan, given in the table below with its measured case.
        and slew is kept, and refinement and the unseen check simulate both.
      - The worst-merge test (tests/test_merge.py) and the unseen points of
        a221oi_1 in every CI run.
+
+
+1.4  Findings of the first cases
+--------------------------------
+
+Writing the cases showed two more faults of the plan. They are given in the
+table below with their measured cases.
+
+.. list-table:: Findings of the first cases
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The plan ties each side input to the slowest state of the arc's
+       group, but the slowest state is recorded per output edge. On
+       a221oi_1 A1 it is A2 B1 B2 C1 = 1100 for Y rising and 1000 for Y
+       falling (build/cells of the characterisation at commit c9cf002).
+       One case analysis serves both endpoint edges of a case, so one of
+       the two timed paths would run a state that its table does not hold.
+     - medium
+     - A case ties a pin only where one state is the slowest for both
+       output edges (chain_basic uses a221oi_1 B1, whose slowest state is
+       A1 A2 B2 C1 = 1010 on both). The case step checks every tie against
+       build/cells and fails when it is not the slowest state of both
+       edges.
+     - The tie check in ``python -m chops cases`` in every CI run, and
+       tests/test_cases.py with a tie off the slowest state of each edge.
+   * - E2
+     - The plan gives every net a near and a far receiver, but a mapped
+       design has nets with one receiver. In adder_rtl, mapped by Yosys 0.69
+       onto the four-cell sample, 37 of the 67 nets have one (30 a cell
+       pin, 7 an output port).
+     - low
+     - The generator adds an inv_1 load (near_N, output open) at the near
+       end of every switching net with one receiver. Side inputs held by
+       case analysis switch no path and keep their single receiver.
+     - The receiver check of the case step, which fails on a switching net
+       with fewer than two receivers, and tests/test_cases.py.

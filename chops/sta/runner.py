@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# runner.py    OpenSTA runs of the stage table script
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from chops import kit
+
+SCRIPT = Path(__file__).resolve().parents[2] / "tcl" / "stage_table.tcl"
+TIMEOUT = 600
+PROBLEM = re.compile(r"\b(Warning|Error)\b")
+
+
+class StaError(RuntimeError):
+    pass
+
+
+def sta():
+    path = shutil.which("sta")
+    if path is None:
+        raise StaError("sta (OpenSTA) not found on PATH")
+    return path
+
+
+def case_inputs(case_dir):
+    """Case name and its netlist, SDC and SPEF."""
+    case_dir = Path(case_dir).resolve()
+    case = case_dir.name
+    inputs = {
+        "netlist": case_dir / "netlist.v",
+        "SDC":     case_dir / f"{case}.sdc",
+        "SPEF":    case_dir / f"{case}.spef",
+    }
+    for what, path in inputs.items():
+        if not path.is_file():
+            raise StaError(f"case {case}: {what} {path} not found")
+    return case, inputs
+
+
+def check_log(case, text):
+    """Refuse a log with any warning or error, naming its first such line."""
+    for number, line in enumerate(text.splitlines(), 1):
+        if PROBLEM.search(line):
+            raise StaError(f"case {case}: sta log line {number}: {line.strip()}")
+
+
+def run_case(case_dir, build_dir, corner):
+    """Run the stage table script on one case; returns the folder of its raw tables."""
+    case, inputs = case_inputs(case_dir)
+    if not SCRIPT.is_file():
+        raise StaError(f"script {SCRIPT} not found")
+    program = sta()
+    folder = Path(build_dir).resolve() / "cases" / case
+    raw = folder / "sta"
+
+    # Tables of an earlier run must not survive a failed one
+    if raw.exists():
+        shutil.rmtree(raw)
+    raw.mkdir(parents=True)
+
+    environment = dict(os.environ,
+                       TMPDIR="/tmp",
+                       CHOPS_LIBERTY=str(kit.kit_liberty(corner)),
+                       CHOPS_NETLIST=str(inputs["netlist"]),
+                       CHOPS_TOP=case,
+                       CHOPS_SDC=str(inputs["SDC"]),
+                       CHOPS_SPEF=str(inputs["SPEF"]),
+                       CHOPS_OUT=str(raw))
+    log_path = folder / "sta.log"
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run([program, "-no_init", "-exit", str(SCRIPT)], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment,
+                                    timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise StaError(f"case {case}: sta did not finish in {TIMEOUT} s (log {log_path})") from None
+
+    text = log_path.read_text(errors="replace")
+    check_log(case, text)
+    if result.returncode != 0:
+        lines = text.splitlines()
+        last = lines[-1].strip() if lines else "(empty log)"
+        raise StaError(f"case {case}: sta exited with {result.returncode}, last log line {len(lines)}: {last}")
+    return raw

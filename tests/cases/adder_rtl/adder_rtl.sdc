@@ -1,0 +1,36 @@
+# adder_rtl    constraints written by chops.cases
+
+# Virtual clock and port delays
+create_clock -name vclk -period 10
+set_input_delay 0 -clock vclk [get_ports {a[0]}]
+set_input_delay 0 -clock vclk [get_ports {a[1]}]
+set_input_delay 0 -clock vclk [get_ports {a[2]}]
+set_input_delay 0 -clock vclk [get_ports {a[3]}]
+set_input_delay 0 -clock vclk [get_ports {b[0]}]
+set_input_delay 0 -clock vclk [get_ports {b[1]}]
+set_input_delay 0 -clock vclk [get_ports {b[2]}]
+set_input_delay 0 -clock vclk [get_ports {b[3]}]
+set_output_delay 0 -clock vclk [get_ports {sum[0]}]
+set_output_delay 0 -clock vclk [get_ports {sum[1]}]
+set_output_delay 0 -clock vclk [get_ports {sum[2]}]
+set_output_delay 0 -clock vclk [get_ports {sum[3]}]
+set_output_delay 0 -clock vclk [get_ports {carry}]
+set_output_delay 0 -clock vclk [get_ports {less}]
+set_output_delay 0 -clock vclk [get_ports {equal}]
+
+# Input transitions and output loads
+set_input_transition 0.05 [get_ports {a[0]}]
+set_input_transition 0.05 [get_ports {a[1]}]
+set_input_transition 0.05 [get_ports {a[2]}]
+set_input_transition 0.05 [get_ports {a[3]}]
+set_input_transition 0.2 [get_ports {b[0]}]
+set_input_transition 0.2 [get_ports {b[1]}]
+set_input_transition 0.2 [get_ports {b[2]}]
+set_input_transition 0.2 [get_ports {b[3]}]
+set_load 0.005 [get_ports {sum[0]}]
+set_load 0.005 [get_ports {sum[1]}]
+set_load 0.005 [get_ports {sum[2]}]
+set_load 0.005 [get_ports {sum[3]}]
+set_load 0.005 [get_ports {carry}]
+set_load 0.005 [get_ports {less}]
+set_load 0.005 [get_ports {equal}]

@@ -2,15 +2,18 @@
 
 chops (Correlating Hops Of Path Stages) checks OpenSTA's path delays on sky130_fd_sc_hd against
 ngspice runs of the same paths, for an engineer who must know how much margin the timing tables and
-the delay calculator hold. This release holds its characteriser. It simulates the kit's transistor
-netlists with the kit's tt device models, writes a small Liberty of its own for
-sky130_fd_sc_hd__nor3_4, a221oi_1, inv_1 and nand2_1, and signs that library off.
+the delay calculator hold. This release holds its characteriser and its cases. It simulates the
+kit's transistor netlists with the kit's tt device models, writes a small Liberty of its own for
+sky130_fd_sc_hd__nor3_4, a221oi_1, inv_1 and nand2_1, and signs that library off. It writes small
+designs with their SPEF and SDC into `tests/cases`, and times every path of them in OpenSTA with
+the kit's tt Liberty, which gives one stage table per case.
 
 ## 1  Set-up and use
 
 Two commands do all set-up on a fresh machine, from the repository's root. The first runs the main
-job on the shipped sample: it characterises the four cells, assembles `build/lib/tt/chops_tt.lib`
-and runs `signoff run signoff/chops.toml` on it. The second runs the tests.
+job on the shipped sample: it characterises the four cells, assembles `build/lib/tt/chops_tt.lib`,
+writes the cases, times them in OpenSTA and runs `signoff run signoff/chops.toml`. The second runs
+the tests.
 
 ```
 make
@@ -23,7 +26,8 @@ is read in place under `$PDK_ROOT` (sky130A), which must be set. The tools below
 | Tool | Use |
 |---|---|
 | ngspice | every simulation, one thread per run |
-| OpenSTA (`sta`) and Yosys | read the written Liberty, through `signoff` |
+| OpenSTA (`sta`) | stage tables of the cases, and reading the written Liberty through `signoff` |
+| Yosys | mapping of the cases (`adder_rtl` onto the committed own Liberty), run with `TMPDIR=/tmp` |
 | `signoff` | the project's sign-off |
 
 `signoff` is a tool that the project needs and does not contain. Only a last line of
@@ -46,6 +50,8 @@ library.
 |---|---|---|
 | Characterise | `python -m chops characterise CELL...` | `build/cells/CELL.json` with every side state's tables |
 | Assemble | `python -m chops liberty CELL...` | `build/lib/tt/chops_tt.lib` and `left_out.txt` |
+| Cases | `python -m chops cases [CASE...]` | `tests/cases/CASE/{design.v, netlist.v, CASE.spef, CASE.sdc}` |
+| Stage tables | `python -m chops stages [CASE...]` | `build/cases/CASE/sta_stages.csv` |
 | Sign off | `signoff run signoff/chops.toml` | `build/signoff/chops/report.json` |
 | Pending list | `python -m chops pending` | prints `signoff/pending`, fails when an accuracy gate stands on it |
 
