@@ -20,6 +20,13 @@ otherwise.
        commit 0d7d930, two cores, 2026-12-19. Set-up, tests, characterisation,
        library and ``signoff run signoff/chops.toml`` took 873 s in all, and
        signoff ended SIGNOFF PASS.
+   * - B
+     - The same command on a clean clone of commit 2a43740, two cores,
+       2026-12-20. It took 959 s, and signoff ended SIGNOFF PASS with the
+       planted 10/90 fault caught.
+   * - C
+     - The same command on a clean clone of commit 861c487, two cores,
+       2026-12-20, which also writes the cases and their stage tables.
 
 
 1.1  Method
@@ -179,7 +186,132 @@ input capacitance is 2 % to 15 % below the kit's, as the table below shows.
      - 2.06, 2.00
      - 2.32, 2.32
 
-The capacitance measurement is held to a hand value by a testbench on a plain
-5 fF capacitor, which reads 5.00 fF in both edges. The delay and slew
-measurement is held to the analytic response of a ramp into an RC network,
-within 1 %.
+The capacitance measurement is held to a plain 5 fF capacitor in ngspice,
+which reads 5.000 fF on both edges against a tolerance of 0.01 fF. The delay
+and slew measurement is held to the analytic response of a 100 ps ramp into
+1 kOhm and 50 fF, measured with thresholds that differ in every pair (input
+40 %, output 60 %, slew 30 to 70 %, derate 0.5). Both figures agree with the
+analytic ones (63.887 ps of delay and 102.791 ps of slew) within the
+tolerance of 0.05 ps.
+
+
+1.4  Planted faults
+-------------------
+
+The fault below is a patch in tests/faults that ``signoff`` applies to a copy
+of the project, whose build characterises inv_1 again alone. It must fail the
+item named in the table (run B).
+
+.. list-table:: Planted faults of the characteriser
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Fault
+     - Caught by
+     - Figure in the copy
+   * - Slew between 10 % and 90 % of the swing in place of the header's
+       20 % and 80 %
+     - ``arcs`` item inv_1 slew A to Y falling
+     - 16.77 ps in the table at 53.13 ps and 0.5 fF, against 11.58 ps in
+       ngspice (+44.8 %)
+
+
+2  Cases and OpenSTA stage tables
+=================================
+
+chops writes its own small designs into ``tests/cases`` and times them in
+OpenSTA 3.1.0 with the kit's tt Liberty, read in place. Each case holds a
+design, the netlist that Yosys writes from it, a SPEF and an SDC, and writing
+again gives the committed files byte for byte.
+
+
+2.1  Cases
+----------
+
+Every net that switches is a resistive line of equal pi segments from its
+driver, with a near receiver after the first segment and a far one at the
+end. Side inputs are primary inputs held by ``set_case_analysis``, tied to
+the side state that the characteriser recorded as slowest for both output
+edges, and the case step fails when a tie is not. Each held input keeps one
+receiver. The SDC sets a 10 ns virtual clock, zero input and output delays,
+an input transition on every input and 5 fF on every output. The cases are
+listed below.
+
+.. list-table:: Cases
+   :header-rows: 1
+   :widths: 14 40 14 32
+
+   * - Case
+     - Design
+     - Cells
+     - Lines of note
+   * - chain_basic
+     - nor3_4 C, inv_1, a221oi_1 B1 and nand2_1 A in a chain, with
+       inv_1 near receivers. The nor3_4 input has a 1.5 ns transition.
+     - 9
+     - n1 after nor3_4: 50 Ohm, 2 fF, two inv_1 receivers
+   * - resistive
+     - Three drivers on long lines. The R9 net is timed to both receivers.
+     - 16
+     - r9: 5 kOhm, 60 fF in four segments. r2: 3 kOhm, 20 fF in three.
+       m: 1 kOhm, 10 fF.
+   * - adder_rtl
+     - A 4-bit adder with less-than and equal outputs, synthesised with
+       ``synth`` and ``abc -liberty`` onto the committed chops_tt.lib
+     - 96
+     - 300 Ohm, 4 fF on every net
+
+Yosys 0.69 maps adder_rtl onto 33 nand2_1, 22 inv_1 and 4 a221oi_1 of the
+own sample, and the case step fails when it picks any other cell. 37 of its
+67 nets come out of mapping with one receiver, and each gets an inv_1 load
+(near_N) at its near end (finding E2 of the design review).
+
+
+2.2  Stage tables
+-----------------
+
+``tcl/stage_table.tcl`` takes the worst max path to every output, once for a
+rising and once for a falling endpoint, through OpenSTA's path API. Each path
+becomes rows of cell arcs and net arcs in ``build/cases/CASE/sta_stages.csv``,
+every receiver of a net with its own row, marked on or off the path. A cell
+arc carries the pi model of its net (near C1, Rpi, far C2), Ceff, delay and
+slew from report_dcalc, with OpenSTA's C1 and C2 taken by position because
+OpenSTA names the far capacitance C1. Every row's arrival is checked against
+the arrival of its own from-pin plus its delay within 0.005 ps. OpenSTA must
+read every SPEF with no warning. The delay calculator is OpenSTA's default,
+dmp_ceff_elmore, and the run is repeated with it named to show that it is the
+one in use.
+
+The stage tables of run C are summarised below.
+
+.. list-table:: Timed paths and arcs (run C)
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - Case
+     - Paths
+     - Cell arcs
+     - Net arcs
+     - Net arcs off the path
+   * - chain_basic
+     - 2
+     - 8
+     - 20
+     - 10
+   * - resistive
+     - 8
+     - 16
+     - 48
+     - 24
+   * - adder_rtl
+     - 14
+     - 97
+     - 261
+     - 150
+
+On the R9 net OpenSTA puts Ceff at 20.1 fF of the 64.4 fF total for Y
+falling (run C). The kit table gives 50.2 ps of cell delay at Ceff and
+91.1 ps at the total, so loading the total capacitance moves that stage by
+82 %, far past the specification's 5 % or 2 ps. OpenSTA times the slow
+nor3_4 stage of chain_basic (1.5 ns, Y falling) at +3.17 ps.
+
