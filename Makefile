@@ -13,9 +13,9 @@ JOBS    := $(if $(WORKERS),--workers $(WORKERS),)
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup test characterise liberty cell cases stages signoff sample clean
+.PHONY: all setup test characterise liberty cell cases stages paths compare signoff sample clean
 
-all: liberty cases stages signoff
+all: liberty cases stages paths compare signoff
 
 # Set-up
 $(VENV)/.installed: pyproject.toml
@@ -48,6 +48,14 @@ cases: setup
 
 stages: setup
 	$(RUN) -m chops --corner $(CORNER) stages
+
+# Timed paths in ngspice, and OpenSTA against SPICE in build/reports
+paths: setup
+	$(RUN) -m chops $(JOBS) --corner $(CORNER) simulate
+
+compare: setup
+	$(RUN) -m chops $(JOBS) --corner $(CORNER) second
+	$(RUN) -m chops --corner $(CORNER) compare
 
 # Committed sample, a generated file
 sample:

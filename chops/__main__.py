@@ -9,6 +9,9 @@ import time
 from chops import kit, pending
 from chops.cases.netlist import NetlistError
 from chops.cases.ties import TieError
+from chops.analysis.compare import CompareError
+from chops.paths.deck import DeckError
+from chops.paths.second import SecondError
 from chops.sta.runner import StaError
 from chops.pending import PendingError
 from chops.spice.measure import MeasureError
@@ -73,6 +76,44 @@ def _stages(arguments):
               f"({off_path} off the path)  -> {path}")
 
 
+def _simulate(arguments):
+    from chops.cases.definitions import CASES
+    from chops.paths.simulate import simulate
+
+    names = arguments.cases or list(CASES)
+    for name, (path, copies, rows, step) in zip(names, simulate(names, arguments.root, arguments.build,
+                                                                  arguments.corner, arguments.workers)):
+        print(f"{name:12s} {copies:3d} paths, {rows:4d} rows measured, step {step / 1e-12:.2f} ps  -> {path}")
+
+
+def _compare(arguments):
+    from chops.analysis import compare, report
+    from chops.cases.definitions import CASES
+
+    names = arguments.cases or list(CASES)
+    results = [compare.compare_case(name, f"{arguments.root}/{name}", arguments.build) for name in names]
+    median, _, _, _, summary = report.write(results, f"{arguments.build}/reports")
+    print("\n".join(summary))
+    if median > compare.KIT_MEDIAN_PCT:
+        print(f"chops: error: the kit median {median:.2f}% is past {compare.KIT_MEDIAN_PCT:g}%", file=sys.stderr)
+        return 1
+    return 0
+
+
+def _second(arguments):
+    from pathlib import Path
+    from chops.analysis import compare
+
+    _, _, _, misses, lines = compare.second_comparison(arguments.root, arguments.build, arguments.corner,
+                                                      arguments.workers)
+    folder = Path(arguments.build) / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "second.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines[:3]))
+    for label, difference in misses:
+        print(f"listed miss: {label} differs from the chops deck by {difference:+.2f} ps")
+
+
 def _pending(arguments):
     rows = pending.read(arguments.path)
     for key, reason in rows:
@@ -103,6 +144,17 @@ def main(argv=None):
     step.add_argument("cases", nargs="*")
     step.add_argument("--root", default="tests/cases")
     step.set_defaults(run=_stages)
+    step = steps.add_parser("simulate", help="path decks in ngspice into build/cases/CASE/spice_stages.csv")
+    step.add_argument("cases", nargs="*")
+    step.add_argument("--root", default="tests/cases")
+    step.set_defaults(run=_simulate)
+    step = steps.add_parser("compare", help="stage tables and misses in build/reports; fails past the kit median")
+    step.add_argument("cases", nargs="*")
+    step.add_argument("--root", default="tests/cases")
+    step.set_defaults(run=_compare)
+    step = steps.add_parser("second", help="one chain_basic path on OpenSTA's write_path_spice deck")
+    step.add_argument("--root", default="tests/cases")
+    step.set_defaults(run=_second)
     step = steps.add_parser("pending", help="print the pending list; fail when a gate stands on it")
     step.add_argument("path", nargs="?", default="signoff/pending")
     step.set_defaults(run=_pending)
@@ -110,7 +162,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments) or 0
     except (kit.KitError, SimulationError, MeasureError, PendingError, NetlistError, TieError, StaError,
-            ValueError) as error:
+            DeckError, SecondError, CompareError, ValueError) as error:
         print(f"chops: error: {error}", file=sys.stderr)
         return 1
 

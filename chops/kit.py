@@ -79,9 +79,17 @@ def subckt_ports(cell, netlist=None):
     """Port order of a cell's subcircuit in the kit netlist."""
     name = full_name(cell)
     path = netlist or cell_netlist()
+    ports = None
     with open(path) as handle:
         for line in handle:
             fields = line.split()
+            if ports is not None:
+                if fields and fields[0].startswith("+"):
+                    ports += " ".join(fields)[1:].split()
+                    continue
+                return ports
             if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
-                return fields[2:]
+                ports = fields[2:]
+    if ports is not None:
+        return ports
     raise KitError(f"cell {name} not found in {path}")

@@ -315,3 +315,160 @@ falling (run C). The kit table gives 50.2 ps of cell delay at Ceff and
 82 %, far past the specification's 5 % or 2 ps. OpenSTA times the slow
 nor3_4 stage of chain_basic (1.5 ns, Y falling) at +3.17 ps.
 
+
+3  Timed paths in ngspice
+=========================
+
+Every timed path of every case is simulated in ngspice as one chain of the
+kit's subcircuits, so each stage is driven by the real waveform of the stage
+before. The figures of this section come from run D.
+
+
+3.1  Path decks
+---------------
+
+Each case gets one deck that holds a disjoint copy of every timed path. A copy
+holds every net of its path from the SPEF, every cell on the path and every
+receiver of those nets as its kit subcircuit, and a zero-volt source at each
+driver pin. The first input is driven by the Liberty's normalized driver
+waveform at the SDC's input transition. Side inputs are tied to their
+case-analysis values. In adder_rtl, which has none, each cell on the path is
+tied at its side pins to the state that build/cells records as slowest for
+its pin and output edge, and each receiver off the path to the slowest state
+of the pin that the path drives. These ties are recorded in
+``build/cases/CASE/side_states.csv``. The output of a receiver off the path
+is loaded by the Liberty pin capacitance of its own fanout.
+
+Crossings and slews are taken at the thresholds of the Liberty header, the
+output thresholds at driver pins and the input thresholds elsewhere. The
+SPICE Ceff of a cell arc is the charge through its driver's zero-volt source,
+from the moment its input has left the rail by 2 % of the swing until the
+driver pin's threshold crossing, over the voltage change in that time. The
+total charge of the transition is kept in its own column. The maximum time
+step is a fortieth of the shortest ramp in the deck, at most 10 ps, as in the
+characteriser.
+
+
+3.2  OpenSTA against SPICE
+--------------------------
+
+A stage is a cell arc with the net arc to its on-path receiver. Its error is
+the OpenSTA stage delay less the SPICE stage delay, over the larger of the
+SPICE delay's size and 40 ps, and each stage counts once however many paths
+run through it. The kit median is the median of the error's size, and CI
+fails when it is past the specification's 25 %. The results of run D are
+given below.
+
+.. list-table:: OpenSTA with the kit's tt tables against SPICE (run D)
+   :header-rows: 1
+   :widths: 22 14 20 44
+
+   * - Set
+     - Stages
+     - Median of the error size
+     - Note
+   * - chain_basic
+     - 8
+     - 11.8 %
+     -
+   * - resistive
+     - 16
+     - 13.1 %
+     -
+   * - adder_rtl
+     - 66
+     - 7.6 %
+     -
+   * - All (kit median)
+     - 90
+     - 8.3 %
+     - signed median +0.6 %. OpenSTA is later than SPICE on 48 stages and
+       earlier on 42.
+   * - Output rising
+     - 45
+     - 9.5 %
+     - signed median -8.3 %, worst -31.8 %
+   * - Output falling
+     - 45
+     - 6.0 %
+     - signed median +5.1 %, worst +50.5 %
+
+Four stages lie past 25 %. They are listed below with their stage delays.
+
+.. list-table:: Stages past 25 % (run D)
+   :header-rows: 1
+   :widths: 55 15 15 15
+
+   * - Stage
+     - OpenSTA (ps)
+     - SPICE (ps)
+     - Error
+   * - resistive u1 (nor3_4) C rising, Y falling, to the near receiver u2/A
+       of the R9 net
+     - 110.90
+     - 73.69
+     - +50.5 %
+   * - resistive u2 (inv_1) A falling, Y rising, the near receiver of the
+       R9 net
+     - 136.65
+     - 200.29
+     - -31.8 %
+   * - chain_basic u1 (nor3_4) C rising at 1.5 ns, Y falling
+     - 3.39
+     - -11.35
+     - +36.9 %
+   * - resistive u1 (nor3_4) C falling, Y rising, to u2/A
+     - 507.48
+     - 405.48
+     - +25.2 %
+
+The R9 net shows both sides of a resistive line. OpenSTA is 37 ps late at
+the nor3_4 output into the near receiver, and 64 ps early at that receiver's
+own output. How much of the second figure the waveform's tail behind the
+5 kOhm line accounts for is for the ramp rerun to measure, which is not built
+yet. The slow nor3_4 stage of chain_basic keeps a SPICE delay of -11.55 ps
+for its cell arc, against +3.17 ps in OpenSTA.
+
+On 34 path nets SPICE puts the far receiver's slew below the near one's by
+0.002 to 0.054 ps, while its arrival is always later. The near and far
+receivers of these nets differ in kind, side state or output load, and on
+chain_basic n2 a step of 0.2 ps gives the same order, so the receivers' own
+charge sets it and not the time step. The nets are listed by name in
+``build/reports/misses.txt`` and stand on the pending list.
+
+
+3.3  Second simulation
+----------------------
+
+One path is simulated a second time on a deck that chops does not write.
+OpenSTA's ``write_path_spice`` writes the worst max path of chain_basic to y
+rising, with the kit's subcircuits and the SPEF's parasitics, and ngspice
+runs it at 25 C with the same options. OpenSTA 3.1.0 cannot read the kit's
+cell netlist as it stands, so it is given a copy with each subcircuit's lines
+ending in the cell's name, outside the repository. The endpoint arrivals of
+run D are given below.
+
+.. list-table:: chain_basic, y rising, endpoint arrival (run D)
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Deck
+     - Arrival (ps)
+     - Against chops
+   * - chops path deck
+     - 521.90
+     -
+   * - ``write_path_spice`` as written
+     - 477.26
+     - -44.64 ps
+   * - ``write_path_spice`` with the 5 fF SDC load of y added
+     - 521.75
+     - -0.14 ps
+   * - OpenSTA's stage table
+     - 502.24
+     -
+
+OpenSTA's deck leaves out the SDC load of the output port and the gate of
+u0, whose input shares the ideal source's net. With the port load added the
+two decks agree within 0.14 ps. The 44.64 ps of the deck as written stands on
+the pending list as a listed miss.

@@ -83,9 +83,11 @@ case keeps the figures that showed it on the kit's cells.
        built from. The SDF writer copies that digest and refuses a changed
        SPEF, and the round-trip script refuses a stale SDF before read_sdf
        (the chops architecture, sections 7.1 and 9).
-     - The stale-SDF test, in which the SPEF is edited after simulation and
-       both annotate and read_sdf must refuse. It comes with the SDF writer
-       and stands on the pending list until then.
+     - spice_stages.csv records the SHA-256 of the SPEF its decks were
+       built from, and tests/test_paths.py holds it to the committed file.
+       The stale-SDF test, in which the SPEF is edited after simulation and
+       both annotate and read_sdf must refuse, comes with the SDF writer and
+       stands on the pending list until then.
    * - R5
      - A net has a near off-path receiver at 755.1 ps and a far on-path one
        at 779.5 ps. A check of each row against the previous row's arrival
@@ -105,9 +107,9 @@ case keeps the figures that showed it on the kit's cells.
      - Stage error is divided by the larger of the SPICE stage delay's
        magnitude and 40 ps. The error in ps and the plain ratio are reported
        beside it (the chops architecture, section 10.1).
-     - The metric test on a negative, a near-zero and a large SPICE delay,
-       each with STA above and below it, in the part that simulates the
-       timed paths. On the pending list until then.
+     - tests/test_paths.py on a negative, a near-zero and a large SPICE
+       delay, each with STA above and below it. The stage tables in
+       build/reports carry the error in ps and the ratio beside it.
    * - R7
      - In tristate with A held at 1, OpenSTA's worst max path to y rising
        runs through the Z fall enable arc (282 ps), which cannot occur. The
@@ -134,8 +136,8 @@ case keeps the figures that showed it on the kit's cells.
      - The step-rule test on inv_1 (tests/test_step_rule.py), which runs the
        fastest and slowest grid corners at the chosen step and at a tenth of
        it, and the measured time of the CI run on 2 cores in each closing
-       note. The one-cell rebuild comes with the fault entries, which stand
-       on the pending list until then.
+       note. The 10/90 fault rebuilds inv_1 alone. The path decks take their
+       step from the smallest OpenSTA slew of the deck by the same rule.
    * - R9
      - nor3_4 C rising at 50 ps drives 5 kOhm and 60 fF in four segments.
        With one ramp at the Ceff slew the near net delay is 27.0 ps against
@@ -157,9 +159,8 @@ case keeps the figures that showed it on the kit's cells.
      - SPICE Ceff is the charge delivered up to the driver pin's threshold
        crossing over the voltage change to it. The total charge is a column
        of its own (the chops architecture, section 7.2).
-     - A test of a driver into a single lumped capacitor, where the SPICE
-       Ceff must equal that capacitor within 2%, in the part that simulates
-       the timed paths. On the pending list until then.
+     - tests/test_paths.py runs an inv_1 through a zero-volt source into
+       one 10 fF capacitor, where the SPICE Ceff must come within 0.2 fF.
    * - R11
      - The clamp fault's stage (nor3_4 C at 1.5 ns) gives -2.5 ps with 3 fF
        of wire and real receivers, and +22.6 ps with 6 fF. At case loads the
@@ -168,9 +169,9 @@ case keeps the figures that showed it on the kit's cells.
      - That stage gets the lightest line (2 fF, 50 Ohm) and inv_1 receivers,
        and its SPICE delay is held at -10 ps or below before the fault relies
        on it (the chops architecture, sections 5 and 12).
-     - The precondition test on that stage, in the part that simulates the
-       timed paths, ahead of the clamp fault's entry. Both stand on the
-       pending list until then.
+     - tests/test_paths.py simulates chain_basic and holds that stage at
+       -10 ps or below (-11.55 ps in run D). The clamp fault's entry comes
+       with the SDF round trip and stands on the pending list until then.
 
 
 1.2  Cases from the second reading
@@ -200,10 +201,9 @@ The cases are listed in the table below, numbered as they were raised.
        most for margin.
      - The gate will be the median of the absolute stage error, at most 25%.
        The signed error stays in the reports.
-     - A test with an all-negative set and a mixed-sign set, added with the
-       kit median gate in the part that simulates the timed paths (the chops
-       architecture, sections 10.1 and 11). Not built yet, and on the
-       pending list until then.
+     - tests/test_paths.py with an all-negative set and a mixed-sign set,
+       and the kit median gate of ``python -m chops compare`` in every CI
+       run.
    * - D2
      - In adder_rtl the side inputs of a timed path are internal nets, often
        driven by the switching signal. Take an XOR of p and c built from four
@@ -214,9 +214,12 @@ The cases are listed in the table below, numbered as they were raised.
      - For RTL cases a sensitising side state is chosen for each cell arc on
        each timed path and recorded. The deck ties those pins locally, and
        the own calculator reads the same record.
-     - The cases, the deck builder and the own calculator (the chops
-       architecture, sections 5, 7.1 and 8.2). Not built yet, and on the
-       pending list until then.
+     - The path decks choose, for every cell on a timed path of adder_rtl,
+       the state that build/cells records as slowest for its pin and output
+       edge, tie it at the cell, and record it in side_states.csv and the
+       side_state column of spice_stages.csv. The own calculator's reading
+       of it comes with the reducer and stands on the pending list until
+       then.
    * - D3
      - The plan allows a class of arcs a bound of up to twice the listed one
        when a reason is measured. An own calculator that misses by 8 ps on

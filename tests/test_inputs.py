@@ -76,6 +76,12 @@ def test_subckt_ports_of_a_cell_that_is_not_there(tmp_path):
         kit.subckt_ports("nand2_1", netlist)
 
 
+def test_subckt_ports_carried_onto_a_continuation_line(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__nand2_1 A B VGND\n+ VNB VPB\n+VPWR Y\nX1 a b c d\n.ends\n")
+    assert kit.subckt_ports("nand2_1", netlist) == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
 def test_capacitance_run_without_the_source_current(tmp_path):
     (tmp_path / "cap_0000.dat").write_text(" time v(a) v(b)\n 0 0 0\n 1e-12 0.9 0\n 2e-12 1.8 0\n")
     point = CapPoint("A", (), "rise", 1e-12, 2e-12, 1e-13)

@@ -151,3 +151,13 @@ def add_near_loads(source, target, top, constant):
             added.append((name, net.name))
     Path(target).write_text(json.dumps(data, indent=1) + "\n")
     return added
+
+
+def load_design(case_dir, build, liberty):
+    """Connectivity of a case's committed netlist, read back through Yosys."""
+    case_dir, build = Path(case_dir).resolve(), Path(build).resolve()
+    name = case_dir.name
+    target = build / "netlist.json"
+    yosys("structural.tcl", build, f"{name}_read", liberty=liberty, design=case_dir / "netlist.v", top=name,
+          json=target)
+    return read_design(target, name)

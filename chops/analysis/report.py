@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# report.py    Stage tables, misses and the kit median
+# ----------------------------------------------------------------------------
+
+import csv
+from pathlib import Path
+
+from chops.analysis import compare
+
+ROW_COLUMNS = ("case", "path", "row", "kind", "on_path", "instance", "from_pin", "to_pin", "from_edge", "to_edge",
+               "sta_input_slew_ps", "spice_input_slew_ps", "sta_load_ff", "spice_ceff_ff", "sta_delay_ps",
+               "spice_delay_ps", "sta_arrival_ps", "spice_arrival_ps", "sta_slew_ps", "spice_slew_ps", "side_state")
+STAGE_COLUMNS = ("case", "path", "instance", "from_pin", "to_pin", "receiver", "from_edge", "to_edge", "sta_ps",
+                 "spice_ps", "error", "error_ps", "ratio")
+
+
+def _text(value):
+    if value is None:
+        return ""
+    if isinstance(value, float):
+        return f"{value:.4f}"
+    return str(value)
+
+
+def _csv(path, columns, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        for row in rows:
+            writer.writerow([_text(row[column]) for column in columns])
+
+
+def _markdown(joined, stage_list):
+    lines = ["# Stage tables, OpenSTA (kit tt Liberty) against SPICE", "",
+             "Delays, slews and arrivals in ps, loads in fF. The SPICE load of a cell arc is its Ceff by charge.", ""]
+    errors = {(stage["path"], stage["to_pin"]): stage for stage in stage_list}
+    for case in dict.fromkeys(row["case"] for row in joined):
+        for path in dict.fromkeys(row["path"] for row in joined if row["case"] == case):
+            lines += [f"## {case} {path}", "",
+                      "| Arc | Edge | Slew in STA / SPICE | Load STA / SPICE | Delay STA / SPICE | "
+                      "Arrival STA / SPICE | Stage error |",
+                      "|---|---|---|---|---|---|---|"]
+            for row in joined:
+                if row["case"] != case or row["path"] != path:
+                    continue
+                arc = f"{row['from_pin']} -> {row['to_pin']}" + ("" if row["on_path"] == "1" else " (off path)")
+                load = f"{row['sta_load_ff']:.2f} / " + (f"{row['spice_ceff_ff']:.2f}" if row["spice_ceff_ff"] else "-")
+                stage = errors.get((path, row["to_pin"])) if row["kind"] == "cell" else None
+                error = f"{100 * stage['error']:+.1f}% ({stage['error_ps']:+.1f} ps)" if stage else ""
+                lines.append(f"| {arc} | {row['from_edge']} -> {row['to_edge']} | "
+                             f"{row['sta_input_slew_ps']:.1f} / {row['spice_input_slew_ps']:.1f} | {load} | "
+                             f"{row['sta_delay_ps']:.2f} / {row['spice_delay_ps']:.2f} | "
+                             f"{row['sta_arrival_ps']:.1f} / {row['spice_arrival_ps']:.1f} | {error} |")
+            lines.append("")
+    return "\n".join(lines)
+
+
+def write(results, folder):
+    """Reports of every case; returns the kit median, the worst stage and the misses."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    joined, stage_list, order_misses = [], [], []
+    for case_joined, case_stages, case_misses in results:
+        joined += case_joined
+        stage_list += case_stages
+        order_misses += case_misses
+    kept = compare.unique(stage_list)
+    median = compare.kit_median([stage["error"] for stage in kept])
+    worst = max(kept, key=lambda stage: (abs(stage["error"]), stage["case"], stage["from_pin"], stage["receiver"]))
+    past = [stage for stage in kept if 100 * abs(stage["error"]) > compare.STAGE_BOUND_PCT]
+
+    _csv(folder / "stages.csv", ROW_COLUMNS, joined)
+    _csv(folder / "stage_errors.csv", STAGE_COLUMNS, kept)
+    (folder / "stages.md").write_text(_markdown(joined, stage_list))
+
+    lines = [f"Stages past {compare.STAGE_BOUND_PCT:g}% of max(|SPICE|, {compare.FLOOR_PS:g} ps), "
+             f"by instance, pins and edge (OpenSTA and SPICE stage delays in ps)"]
+    lines += [f"{stage['case']} {stage['instance']} {stage['from_pin']} {stage['from_edge']} -> {stage['to_pin']} "
+              f"{stage['to_edge']} -> {stage['receiver']}: OpenSTA {stage['sta_ps']:.2f}, SPICE {stage['spice_ps']:.2f} "
+              f"({100 * stage['error']:+.1f}%)" for stage in past]
+    lines += ["", "Nets where a receiver further along the line is not later and slower in SPICE "
+                  "(arrival and slew in ps, near then far)"]
+    lines += [f"{miss['case']} {miss['path']} net {miss['net']}: {miss['near']} {miss['near_arrival_ps']:.3f} "
+              f"{miss['near_slew_ps']:.3f}, {miss['far']} {miss['far_arrival_ps']:.3f} {miss['far_slew_ps']:.3f}"
+              for miss in order_misses]
+    (folder / "misses.txt").write_text("\n".join(lines) + "\n")
+
+    summary = [f"kit median {median:.2f}% over {len(kept)} stages (bound {compare.KIT_MEDIAN_PCT:g}%)",
+               f"worst stage {worst['case']} {worst['from_pin']} {worst['from_edge']} -> {worst['receiver']}: "
+               f"OpenSTA {worst['sta_ps']:.2f} ps, SPICE {worst['spice_ps']:.2f} ps ({100 * worst['error']:+.1f}%)",
+               f"{len(past)} stages past {compare.STAGE_BOUND_PCT:g}%, {len(order_misses)} path nets out of "
+               f"near-to-far order"]
+    for case in dict.fromkeys(stage["case"] for stage in kept):
+        own = [stage["error"] for stage in kept if stage["case"] == case]
+        summary.append(f"{case}: median {compare.kit_median(own):.2f}% over {len(own)} stages")
+    (folder / "summary.txt").write_text("\n".join(summary) + "\n")
+    return median, worst, past, order_misses, summary

@@ -1,0 +1,315 @@
+# ----------------------------------------------------------------------------
+# deck.py    Path decks from the stage tables and the SPEF
+# ----------------------------------------------------------------------------
+
+import json
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from chops import kit
+from chops.characterise.sidestates import POSITIVE, state_label
+from chops.characterise.sweep import MAX_STEP, MIN_STEP, STEPS_PER_EDGE, dut_ports
+from chops.spice import runner
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+LEAD = 100e-12
+SETTLE = 1e-9
+VECTORS_PER_FILE = 40
+
+
+class DeckError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Driver waveform
+# ----------------------------------------------------------------------------
+
+def driver_waveform(header, slew, edge, vdd, start):
+    """PWL points (seconds, volts) of the Liberty normalized driver waveform for a library slew,
+    interpolated in slew between the table's rows, from start."""
+    waveform = header.driver_waveform
+    slews = np.asarray(waveform["index_1"], dtype=float)
+    levels = np.asarray(waveform["index_2"], dtype=float)
+    times = np.asarray(waveform["values"], dtype=float)
+    if times.shape != (len(slews), len(levels)) or len(slews) < 2:
+        raise DeckError("the normalized driver waveform is not a table over slew and voltage")
+    if not slews[0] <= slew <= slews[-1]:
+        raise DeckError(f"slew {slew:g} lies outside the driver waveform's index {slews[0]:g} to {slews[-1]:g}")
+    position = min(max(np.searchsorted(slews, slew, side="right") - 1, 0), len(slews) - 2)
+    share = (slew - slews[position]) / (slews[position + 1] - slews[position])
+    row = (1 - share) * times[position] + share * times[position + 1]
+    row = row - row[0]
+    volts = levels * vdd if edge == "rise" else (1.0 - levels) * vdd
+    return [(start + time * header.time_scale, volt) for time, volt in zip(row, volts)]
+
+
+# ----------------------------------------------------------------------------
+# Side states
+# ----------------------------------------------------------------------------
+
+def parse_state(label):
+    if label == "-":
+        return {}
+    state = {}
+    for item in label.split():
+        pin, _, value = item.partition("=")
+        if value not in ("0", "1"):
+            raise DeckError(f"side state {label!r} is not understood")
+        state[pin] = int(value)
+    return state
+
+
+class States:
+    """Slowest recorded side states, read from build/cells by cell."""
+
+    def __init__(self, cells):
+        self.cells = Path(cells)
+        self.records = {}
+
+    def slowest(self, cell, pin, input_edge, output_edge=None):
+        short = kit.short_name(cell)
+        if short not in self.records:
+            path = self.cells / f"{short}.json"
+            try:
+                self.records[short] = json.loads(path.read_text())
+            except (OSError, ValueError) as error:
+                raise DeckError(f"no readable characterisation of {short} to choose a side state ({error})") from None
+        groups = [group for group in self.records[short]["groups"] if group["pin"] == pin]
+        if output_edge is not None:
+            sense = POSITIVE if output_edge == input_edge else "negative_unate"
+            groups = [group for group in groups if group["sense"] == sense]
+        if len(groups) != 1:
+            raise DeckError(f"{short} pin {pin}: {len(groups)} timing groups fit a {input_edge} input")
+        group = groups[0]
+        if output_edge is None:
+            output_edge = input_edge if group["sense"] == POSITIVE else ("fall" if input_edge == "rise" else "rise")
+        return parse_state(group["tables"][output_edge]["slowest"])
+
+
+# ----------------------------------------------------------------------------
+# Path copies
+# ----------------------------------------------------------------------------
+
+def _spef_node(pin):
+    return pin.replace("/", ":")
+
+
+@dataclass
+class Copy:
+    index: int
+    path: str
+    rows: list
+    lines: list = field(default_factory=list)
+    nodes: dict = field(default_factory=dict)
+    sources: dict = field(default_factory=dict)
+    ties: dict = field(default_factory=dict)
+
+    def label(self, name):
+        return f"p{self.index}_" + re.sub(r"[^A-Za-z0-9]", "_", name)
+
+    def node(self, name):
+        text = self.label(name)
+        if self.nodes.setdefault(text, name) != name:
+            raise DeckError(f"path {self.path}: nodes {name} and {self.nodes[text]} map to one SPICE node")
+        return text
+
+
+def _path_nets(rows):
+    nets = []
+    for row in rows:
+        if row["kind"] == "net" and row["net"] not in nets:
+            nets.append(row["net"])
+    return nets
+
+
+def fanout_capacitance(design, net, case, pin_caps):
+    """Pin capacitance of a net's receivers in farads, with the SDC load of an output port."""
+    if net not in design.nets:
+        return 0.0
+    total = 0.0
+    for pin in design.nets[net].receivers:
+        if pin.is_port:
+            total += case.outputs[pin.name.split("[")[0]]
+        else:
+            total += pin_caps[pin.cell, pin.name]
+    return total
+
+
+def build_copy(index, path, rows, case, design, spef, header, corner, states, pin_caps):
+    """Deck lines of one path: its nets from the SPEF, every cell and receiver on them, the input
+    driver waveform, and a zero-volt source at each driver pin."""
+    copy = Copy(index, path, rows)
+    vdd = kit.corner(corner).vdd
+    nets = _path_nets(rows)
+    first = rows[0]
+    if first["kind"] != "net" or first["from_pin"] not in design.ports:
+        raise DeckError(f"path {path} does not start at an input port")
+
+    # Side states of the cells on the path
+    on_path = {}
+    for row in rows:
+        if row["kind"] != "cell":
+            continue
+        instance = row["instance"]
+        cell, pins = design.instances[instance]
+        pin = row["from_pin"].split("/")[-1]
+        side = {}
+        for other, net in sorted(pins.items()):
+            if other == pin or other not in _inputs(design, instance):
+                continue
+            if net in nets:
+                raise DeckError(f"path {path}: side pin {instance}/{other} is on net {net} of the same path, "
+                                f"and a tie there would take a receiver off that net")
+            if net in case.ties:
+                side[other] = case.ties[net]
+            elif case.structural:
+                raise DeckError(f"path {path}: side pin {instance}/{other} is on net {net}, which no tie holds")
+            else:
+                side[other] = states.slowest(cell, pin, row["from_edge"], row["to_edge"])[other]
+        on_path[instance] = (pin, side)
+        copy.ties[instance] = state_label(tuple(sorted(side.items())))
+
+    # Nets
+    lines = copy.lines
+    instances = set(on_path)
+    for net_name in nets:
+        if net_name not in spef.nets:
+            raise DeckError(f"path {path}: net {net_name} is not in the SPEF")
+        net = spef.nets[net_name]
+        lines.append(f"* net {net_name}")
+        for number, (first_node, second_node, ohms) in enumerate(net.resistors, 1):
+            lines.append(f"R{copy.label(net_name)}_{number} {copy.node(first_node)} {copy.node(second_node)} {ohms:.6g}")
+        for number, (node, farads) in enumerate(net.caps.items(), 1):
+            lines.append(f"C{copy.label(net_name)}_{number} {copy.node(node)} 0 {farads:.6e}")
+        for connection in net.receivers:
+            if connection.kind == "P":
+                load = case.outputs.get(connection.name.split("[")[0])
+                if load is None:
+                    raise DeckError(f"path {path}: output {connection.name} has no load")
+                lines.append(f"Cload_{copy.label(connection.name)} {copy.node(connection.name)} 0 {load:.6e}")
+            else:
+                instances.add(connection.name.split(":")[0])
+
+    # Input driver waveform
+    slew = case.inputs.get(first["from_pin"].split("[")[0])
+    if slew is None:
+        raise DeckError(f"path {path}: input {first['from_pin']} has no transition")
+    points = driver_waveform(header, slew / header.time_scale, first["from_edge"], vdd, LEAD)
+    wave = " ".join(f"{time:.6e} {volt:.6g}" for time, volt in [(0.0, points[0][1])] + points)
+    lines.append(f"Vin_{copy.label(first['from_pin'])} {copy.node(first['from_pin'])} 0 pwl({wave})")
+
+    # Cells and receivers
+    for instance in sorted(instances):
+        cell, pins = design.instances[instance]
+        inputs = _inputs(design, instance)
+        ports = kit.subckt_ports(cell)
+        missing = [pin for pin in pins if pin not in ports]
+        if missing:
+            raise DeckError(f"{cell} has no port {missing[0]}")
+        nodes = {}
+        for pin in ports:
+            if pin in SUPPLIES:
+                continue
+            net = pins.get(pin)
+            if pin not in inputs:
+                if net in nets and spef.nets[net].driver.name == f"{instance}:{pin}":
+                    nodes[pin] = copy.node(f"{instance}/{pin}/driver")
+                    source = f"Vdrv_{copy.label(f'{instance}/{pin}')}"
+                    copy.sources[f"{instance}/{pin}"] = source
+                    lines.append(f"{source} {nodes[pin]} {copy.node(f'{instance}:{pin}')} 0")
+                else:
+                    nodes[pin] = copy.node(f"{instance}/{pin}/open")
+                    fanout = fanout_capacitance(design, net, case, pin_caps)
+                    if fanout > 0.0:
+                        lines.append(f"Cfanout_{copy.label(f'{instance}/{pin}')} {nodes[pin]} 0 {fanout:.6e}")
+            elif instance in on_path and pin == on_path[instance][0]:
+                nodes[pin] = copy.node(f"{instance}:{pin}")
+            elif instance in on_path:
+                nodes[pin] = "vdd" if on_path[instance][1][pin] else "0"
+            elif net in nets:
+                nodes[pin] = copy.node(f"{instance}:{pin}")
+            elif net in case.ties:
+                nodes[pin] = "vdd" if case.ties[net] else "0"
+            else:
+                nodes[pin] = None
+        open_inputs = [pin for pin, node in nodes.items() if node is None]
+        if open_inputs:
+            if case.structural:
+                raise DeckError(f"path {path}: receiver {instance} pin {open_inputs[0]} is on a net that "
+                                f"switches off the path and no tie holds")
+            driven = sorted(pin for pin in inputs if pins[pin] in nets)[0]
+            state = states.slowest(cell, driven, _net_edge(rows, pins[driven]))
+            for pin in open_inputs:
+                nodes[pin] = "vdd" if state[pin] else "0"
+            copy.ties[instance] = state_label(tuple(sorted((pin, state[pin]) for pin in open_inputs)))
+        mapped = dut_ports([nodes.get(port, port) for port in ports])
+        lines.append(f"X{copy.label(instance)} {mapped} {cell}")
+    return copy
+
+
+def _inputs(design, instance):
+    found = set()
+    for net in design.nets.values():
+        for pin in net.receivers:
+            if pin.instance == instance:
+                found.add(pin.name)
+    return found
+
+
+def _net_edge(rows, net):
+    edges = {row["to_edge"] for row in rows if row["kind"] == "net" and row["net"] == net}
+    if len(edges) != 1:
+        raise DeckError(f"net {net} carries {len(edges)} edges on its path")
+    return edges.pop()
+
+
+# ----------------------------------------------------------------------------
+# Probes and the whole deck
+# ----------------------------------------------------------------------------
+
+def probe_node(copy, pin):
+    """SPICE node of a path pin: a driver pin is read behind its zero-volt source."""
+    if pin in copy.sources:
+        return copy.node(f"{pin}/driver")
+    return copy.node(_spef_node(pin))
+
+
+def timing(rows_by_path, header):
+    """Step and stop time of a deck from OpenSTA's slews and arrivals."""
+    scale = 1e-12
+    slews = [float(row[key]) for rows in rows_by_path.values() for row in rows
+             for key in ("input_slew_ps", "slew_ps")]
+    arrivals = [float(rows[-1]["arrival_ps"]) for rows in rows_by_path.values()]
+    ramps = [float(rows[0]["input_slew_ps"]) for rows in rows_by_path.values()]
+    shortest = min(slews) * scale * header.slew_derate / min(header.slew_span(edge) for edge in ("rise", "fall"))
+    step = min(max(shortest / STEPS_PER_EDGE, MIN_STEP), MAX_STEP)
+    ramp = max(ramps) * scale * header.slew_derate / min(header.slew_span(edge) for edge in ("rise", "fall"))
+    stop = LEAD + ramp + 2.0 * max(arrivals) * scale + SETTLE
+    return step, stop
+
+
+def render(case, copies, header, corner, step, stop, folder):
+    """Deck text and the waveform files it writes, each with its vectors."""
+    data = kit.corner(corner)
+    vectors = []
+    for copy in copies:
+        pins = []
+        for row in copy.rows:
+            for pin in (row["from_pin"], row["to_pin"]):
+                if pin not in pins:
+                    pins.append(pin)
+        vectors += [f"v({probe_node(copy, pin)})" for pin in pins]
+        vectors += [f"i({source})" for source in copy.sources.values()]
+    outputs = []
+    for number in range(0, len(vectors), VECTORS_PER_FILE):
+        outputs.append((str(Path(folder).resolve() / f"wave_{number // VECTORS_PER_FILE:03d}.dat"),
+                        vectors[number:number + VECTORS_PER_FILE]))
+    text = runner.render("path.sp.j2", case=case.name, corner=corner, models=kit.model_library(),
+                         section=data.process, netlist=kit.cell_netlist(), temp=data.temp,
+                         options=runner.OPTIONS, vdd=data.vdd, copies=copies, step=f"{step:.4e}",
+                         stop=f"{stop:.4e}", outputs=outputs)
+    return text, outputs

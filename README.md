@@ -2,18 +2,20 @@
 
 chops (Correlating Hops Of Path Stages) checks OpenSTA's path delays on sky130_fd_sc_hd against
 ngspice runs of the same paths, for an engineer who must know how much margin the timing tables and
-the delay calculator hold. This release holds its characteriser and its cases. It simulates the
-kit's transistor netlists with the kit's tt device models, writes a small Liberty of its own for
-sky130_fd_sc_hd__nor3_4, a221oi_1, inv_1 and nand2_1, and signs that library off. It writes small
-designs with their SPEF and SDC into `tests/cases`, and times every path of them in OpenSTA with
-the kit's tt Liberty, which gives one stage table per case.
+the delay calculator hold. This release holds its characteriser, its cases and their path decks.
+It simulates the kit's transistor netlists with the kit's tt device models, writes a small Liberty
+of its own for sky130_fd_sc_hd__nor3_4, a221oi_1, inv_1 and nand2_1, and signs that library off.
+It writes small designs with their SPEF and SDC into `tests/cases`, and times every path of them in
+OpenSTA with the kit's tt Liberty, which gives one stage table per case. Every timed path is then
+simulated in ngspice stage by stage, and OpenSTA's stages are compared with SPICE in
+`build/reports`.
 
 ## 1  Set-up and use
 
 Two commands do all set-up on a fresh machine, from the repository's root. The first runs the main
 job on the shipped sample: it characterises the four cells, assembles `build/lib/tt/chops_tt.lib`,
-writes the cases, times them in OpenSTA and runs `signoff run signoff/chops.toml`. The second runs
-the tests.
+writes the cases, times and simulates them, compares OpenSTA with SPICE and runs
+`signoff run signoff/chops.toml`. The second runs the tests.
 
 ```
 make
@@ -52,6 +54,8 @@ library.
 | Assemble | `python -m chops liberty CELL...` | `build/lib/tt/chops_tt.lib` and `left_out.txt` |
 | Cases | `python -m chops cases [CASE...]` | `tests/cases/CASE/{design.v, netlist.v, CASE.spef, CASE.sdc}` |
 | Stage tables | `python -m chops stages [CASE...]` | `build/cases/CASE/sta_stages.csv` |
+| Path decks | `python -m chops simulate [CASE...]` | `build/cases/CASE/spice_stages.csv` and `side_states.csv` |
+| Comparison | `python -m chops compare [CASE...]` | `build/reports/`; fails when the kit median is past 25% |
 | Sign off | `signoff run signoff/chops.toml` | `build/signoff/chops/report.json` |
 | Pending list | `python -m chops pending` | prints `signoff/pending`, fails when an accuracy gate stands on it |
 
