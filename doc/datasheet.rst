@@ -26,7 +26,12 @@ otherwise.
        planted 10/90 fault caught.
    * - C
      - The same command on a clean clone of commit 861c487, two cores,
-       2026-12-20, which also writes the cases and their stage tables.
+       2026-12-20, which also writes the cases and their stage tables. It
+       took 882 s and ended SIGNOFF PASS.
+   * - D
+     - The same command on a clean clone of commit fcd2c97, two cores,
+       2026-12-20, which also simulates every timed path and compares it
+       with OpenSTA. It took 1,105 s and ended SIGNOFF PASS.
 
 
 1.1  Method
