@@ -6,7 +6,7 @@ PYTHON  ?= python3.11
 VENV    := .venv
 RUN     := $(VENV)/bin/python
 CORNER  ?= tt
-CELLS   ?= nor3_4 a221oi_1 inv_1 nand2_1
+CELLS   ?= nor3_4 a221oi_1 inv_1 nand2_1 mux2i_2 fa_1 o2bb2ai_1 ebufn_2
 WORKERS ?=
 JOBS    := $(if $(WORKERS),--workers $(WORKERS),)
 

@@ -17,7 +17,7 @@ from chops.pending import PendingError
 from chops.spice.measure import MeasureError
 from chops.spice.runner import SimulationError
 
-SAMPLE = ["nor3_4", "a221oi_1", "inv_1", "nand2_1"]
+SAMPLE = ["nor3_4", "a221oi_1", "inv_1", "nand2_1", "mux2i_2", "fa_1", "o2bb2ai_1", "ebufn_2"]
 
 
 def _characterise(arguments):
@@ -29,9 +29,10 @@ def _characterise(arguments):
         path, record = characterise(cell, arguments.corner, arguments.build, arguments.workers)
         worst = record["unseen_worst"]
         verdict = "pass" if record["passed"] else "MISS"
+        slew = "no slew" if worst["slew_error_ps"] is None else f"slew {worst['slew_error_ps']:+.2f} ps"
         print(f"{kit.short_name(record['cell']):10s} {record['transient_points']:5d} points  "
               f"unseen worst {worst['excess']:.2f} of bound ({worst['pin']} {worst['edge']} "
-              f"delay {worst['delay_error_ps']:+.2f} ps, slew {worst['slew_error_ps']:+.2f} ps)  "
+              f"delay {worst['delay_error_ps']:+.2f} ps, {slew})  "
               f"{verdict}  {time.monotonic() - began:.0f} s  -> {path}", flush=True)
 
     cells = arguments.cells or SAMPLE
@@ -55,9 +56,13 @@ def _cases(arguments):
 
     written = write_all(arguments.cases, arguments.root, f"{arguments.build}/cases", arguments.corner)
     for name, (design, added) in written.items():
-        judged = ties.check(CASES[name], design, f"{arguments.build}/cells")
+        case = CASES[name]
+        judged, exempt = ties.check(case, design, f"{arguments.build}/cells")
+        off = f", {len(exempt)} off it on purpose" if exempt else ""
         print(f"{name:12s} {len(design.instances):3d} cells ({len(added)} near loads), {len(design.nets):3d} nets, "
-              f"{len(judged)} ties on the slowest state  -> {arguments.root}/{name}")
+              f"{len(judged)} ties on the slowest state{off}  -> {arguments.root}/{name}")
+        for instance, pin, label in exempt:
+            print(f"{'':12s} {instance} {pin} tied to {label}, off the slowest state: {case.off_slowest[instance]}")
 
 
 def _stages(arguments):

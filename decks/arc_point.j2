@@ -3,6 +3,10 @@
 alter @v{{ pin | lower }}[pwl] = [ {{ wave }} ]
 {% endfor -%}
 alter cload {{ point.load }}
+{% if point.pull -%}
+alter rpull = {{ point.pull[0] }}
+alter @vpull[dc] = {{ point.pull[1] }}
+{% endif -%}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 wrdata {{ point.file }} v({{ point.pin }}) v({{ output }})
 destroy all

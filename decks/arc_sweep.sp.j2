@@ -12,4 +12,9 @@ V{{ pin }} {{ pin }} 0 pwl(0 0 1 0)
 * Device under test and load
 Xdut {{ ports }} {{ cell }}
 Cload {{ output }} 0 1f
+{% if pulled -%}
+* Hold and pull resistor of the three-state output, set per point
+Rpull {{ output }} pull 1e12
+Vpull pull 0 0
+{% endif -%}
 .end

@@ -31,6 +31,12 @@ set sdc_path      [setting CHOPS_SDC]
 set spef_path     [setting CHOPS_SPEF]
 set out           [setting CHOPS_OUT]
 
+# Endpoint edges that the case's false paths leave with no path, as y/rise
+set false_endpoints {}
+if {[info exists env(CHOPS_FALSE_ENDPOINTS)]} {
+    set false_endpoints [lsort -unique $env(CHOPS_FALSE_ENDPOINTS)]
+}
+
 foreach path [list $liberty_path $netlist_path $sdc_path $spef_path] {
     if {![file isfile $path]} {
         fail "input file $path not found"
@@ -159,8 +165,21 @@ proc net_loads {net} {
     return $sorted
 }
 
+proc net_drivers {net} {
+    set drivers {}
+    foreach pin [sta::net_driver_pins $net] {
+        lappend drivers [list [pin_name $pin] $pin]
+    }
+    set sorted {}
+    foreach pair [lsort -index 0 $drivers] {
+        lappend sorted [lindex $pair 1]
+    }
+    return $sorted
+}
+
 # Wire plus receiver capacitance for one edge, checked against OpenSTA's own
-# totals over both edges
+# totals over both edges. OpenSTA also counts the pin capacitance of every
+# driver, which is that of a three-state output's Z on a bus and none elsewhere.
 proc net_cap {net edge} {
     global scene
     set wire_high [$net wire_capacitance $scene max]
@@ -173,6 +192,9 @@ proc net_cap {net edge} {
         set total $wire_high
         foreach load [net_loads $net] {
             set total [expr {$total + [pin_cap $load $each]}]
+        }
+        foreach driver [net_drivers $net] {
+            set total [expr {$total + [pin_cap $driver $each]}]
         }
         dict set totals $each $total
     }
@@ -301,6 +323,7 @@ proc dcalc_figures {text where} {
 # ============================================================================
 
 proc collect {} {
+    global false_endpoints
     set points {}
     set loads {}
     set arcs {}
@@ -314,12 +337,32 @@ proc collect {} {
         fail "design has no output port"
     }
 
+    set endpoint_edges {}
+    foreach output $outputs {
+        foreach endpoint_edge {rise fall} {
+            lappend endpoint_edges "[lindex $output 0]/$endpoint_edge"
+        }
+    }
+    foreach path_id $false_endpoints {
+        if {[lsearch -exact $endpoint_edges $path_id] < 0} {
+            fail "false endpoint $path_id is not an output edge of the design"
+        }
+    }
+
     foreach output [lsort -index 0 $outputs] {
         lassign $output endpoint endpoint_pin
         foreach endpoint_edge {rise fall} {
             set path_id "$endpoint/$endpoint_edge"
             set ends [find_timing_paths -${endpoint_edge}_to $endpoint_pin -path_delay max \
                           -group_path_count 1 -endpoint_path_count 1]
+
+            # An endpoint edge that only false paths reach has no path, and no other may lack one
+            if {[lsearch -exact $false_endpoints $path_id] >= 0} {
+                if {[llength $ends] != 0} {
+                    fail "$endpoint $endpoint_edge is declared false but has a max path"
+                }
+                continue
+            }
             if {[llength $ends] != 1} {
                 fail "[llength $ends] max paths to $endpoint $endpoint_edge"
             }
@@ -422,6 +465,7 @@ write_table meta.tsv {key value} [list \
     [list sta_version [sta::version]] \
     [list delay_calculator $calculator] \
     [list top $top] \
+    [list false_endpoints [expr {$false_endpoints eq {} ? "-" : [join $false_endpoints " "]}]] \
     [list dcalc_time_unit_s [sta::unit_scale time]] \
     [list dcalc_capacitance_unit_f [sta::unit_scale capacitance]] \
     [list dcalc_resistance_unit_ohm [sta::unit_scale resistance]]]

@@ -134,3 +134,39 @@ def test_read_wrdata_bad(tmp_path, text):
 def test_read_wrdata_missing(tmp_path):
     with pytest.raises(MeasureError, match="no waveform file"):
         measure.read_wrdata(tmp_path / "absent.dat")
+
+
+# ----------------------------------------------------------------------------
+# Three-state release
+# ----------------------------------------------------------------------------
+
+def _released(start_volts, rail, tau=50e-12, off=150e-12):
+    """Z held at start_volts until off, then an RC decay towards rail."""
+    time = np.linspace(0.0, 600e-12, 60001)
+    vin = np.clip((time - 100e-12) / 40e-12, 0.0, 1.0) * 1.8
+    vout = np.where(time < off, start_volts, rail + (start_volts - rail) * np.exp(-(time - off) / tau))
+    return {"time": time, "v(te)": vin, "v(z)": vout}
+
+
+# Input 40 % on a rising edge (test header), so TE crosses at 116 ps
+@pytest.mark.parametrize("start_volts, rail, edge", [(0.25, 1.8, "rise"), (1.03, 0.0, "fall")])
+def test_release_is_timed_to_a_tenth_of_the_swing(make_header, start_volts, rail, edge):
+    waveform = _released(start_volts, rail)
+    delay = measure.release(waveform, "te", "z", "rise", edge, make_header(), 1.8)
+    moved = 0.18 / abs(rail - start_volts)
+    expected = 150e-12 - 50e-12 * np.log(1 - moved) - 116e-12
+    assert delay == pytest.approx(expected, abs=0.01 * PS)
+
+
+def test_release_just_short_of_a_tenth_fails(make_header):
+    # Z settles 0.179 V from where it started, just short of 10 % of the swing
+    waveform = _released(0.25, 0.25 + 0.179)
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.release(waveform, "te", "z", "rise", "rise", make_header(), 1.8)
+    waveform = _released(0.25, 0.25 + 0.181, tau=5e-12)
+    assert measure.release(waveform, "te", "z", "rise", "rise", make_header(), 1.8) > 0
+
+
+def test_release_from_next_to_the_rail_it_moves_to_fails(make_header):
+    with pytest.raises(MeasureError, match="too near the rail"):
+        measure.release(_released(1.7, 1.8), "te", "z", "rise", "rise", make_header(), 1.8)

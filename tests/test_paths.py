@@ -208,7 +208,7 @@ def test_kit_median_is_taken_over_the_error_size():
 
 
 def _net_rows(near_arrival, near_slew, far_arrival, far_slew):
-    base = {"case": "c", "path": "y/rise", "kind": "net", "net": "n1", "on_path": "0"}
+    base = {"case": "c", "path": "y/rise", "kind": "net", "net": "n1", "on_path": "0", "from_pin": "u1/Y"}
     return [base | {"to_pin": "u2/A", "spice_arrival_ps": near_arrival, "spice_slew_ps": near_slew},
             base | {"to_pin": "u3/A", "spice_arrival_ps": far_arrival, "spice_slew_ps": far_slew, "on_path": "1"}]
 
@@ -245,3 +245,85 @@ def test_tables_that_do_not_match_fail():
         compare.join(sta, [dict(spice[0], delay_ps="abc")], "c")
     with pytest.raises(CompareError, match="1 OpenSTA rows and 0 SPICE rows"):
         compare.join(sta, [], "c")
+
+
+# ----------------------------------------------------------------------------
+# Buses
+# ----------------------------------------------------------------------------
+
+def _bus():
+    # u1:Z at the root, u3:A near, the second driver u2:Z in the middle and u4:A at the far end
+    connections = [spef.Connection("u1:Z", "I", "O"), spef.Connection("u3:A", "I", "I"),
+                   spef.Connection("u2:Z", "I", "O"), spef.Connection("u4:A", "I", "I")]
+    caps = {"u1:Z": 1 * FF, "u3:A": 2 * FF, "u2:Z": 3 * FF, "u4:A": 1 * FF}
+    resistors = [("u1:Z", "u3:A", 100.0), ("u3:A", "u2:Z", 100.0), ("u2:Z", "u4:A", 50.0)]
+    return spef.Net("bus", 7 * FF, connections, caps, resistors)
+
+
+def test_receiver_order_of_a_bus_runs_from_the_active_driver():
+    assert compare.receiver_order(_bus(), "u1/Z") == ["u3/A", "u4/A"]
+    assert compare.receiver_order(_bus(), "u2/Z") == ["u4/A", "u3/A"]
+    with pytest.raises(spef.SpefError, match="2 drivers"):
+        compare.receiver_order(_bus())
+
+
+@pytest.mark.parametrize("driver, listed", [("u1/Z", False), ("u2/Z", True)])
+def test_far_receiver_of_a_bus_is_judged_from_the_active_driver(driver, listed):
+    base = {"case": "c", "path": "y/rise", "kind": "net", "net": "bus", "on_path": "0", "from_pin": driver}
+    rows = [base | {"to_pin": "u3/A", "spice_arrival_ps": 10.0, "spice_slew_ps": 50.0},
+            base | {"to_pin": "u4/A", "spice_arrival_ps": 12.0, "spice_slew_ps": 55.0, "on_path": "1"}]
+    assert bool(compare.far_later_and_slower(rows, {"bus": _bus()})) is listed
+
+
+def test_net_driven_from_two_pins_on_one_path_fails():
+    base = {"case": "c", "path": "y/rise", "kind": "net", "net": "bus", "on_path": "0"}
+    rows = [base | {"from_pin": "u1/Z", "to_pin": "u3/A", "spice_arrival_ps": 10.0, "spice_slew_ps": 50.0},
+            base | {"from_pin": "u2/Z", "to_pin": "u4/A", "spice_arrival_ps": 12.0, "spice_slew_ps": 55.0}]
+    with pytest.raises(CompareError, match="net bus is driven from"):
+        compare.far_later_and_slower(rows, {"bus": _bus()})
+
+
+def _tristate_copy(tmp_path, path):
+    from chops.cases.definitions import CASES as DEFINED
+    from chops.cases.netlist import load_design
+    from chops.paths.simulate import by_path, pin_capacitances, read_table
+
+    case = DEFINED["tristate_a1"]
+    rows = by_path(read_table(stage_table(CASES / case.name, tmp_path, "tt")))[path]
+    design = load_design(CASES / case.name, tmp_path / "design", kit.kit_liberty("tt"), case.buses)
+    parasitics = spef.read(CASES / case.name / f"{case.name}.spef")
+    header = read_header(kit.kit_liberty("tt"))
+    return deck.build_copy(0, path, rows, case, design, parasitics, header, "tt", deck.States(tmp_path),
+                           pin_capacitances(design, "tt"))
+
+
+# ebufn_2 ports in the kit netlist: A TE_B VGND VNB VPB VPWR Z
+def test_deck_of_a_bus_holds_both_drivers_each_behind_its_own_source(tmp_path):
+    copy = _tristate_copy(tmp_path, "y_en/fall")
+    assert {"u1/Z", "u2/Z"} <= set(copy.sources)
+    lines = set(copy.lines)
+    assert "Vdrv_p0_u1_Z p0_u1_Z_driver p0_u1_Z 0" in lines
+    assert "Vdrv_p0_u2_Z p0_u2_Z_driver p0_u2_Z 0" in lines
+    assert "Xp0_u1 vdd p0_u1_TE_B 0 0 vdd vdd p0_u1_Z_driver sky130_fd_sc_hd__ebufn_2" in lines
+    assert "Xp0_u2 0 p0_u2_TE_B 0 0 vdd vdd p0_u2_Z_driver sky130_fd_sc_hd__ebufn_2" in lines
+    assert copy.ties["u1"] == "A=1"
+
+
+def test_deck_of_a_line_holds_the_disabled_driver_as_a_load(tmp_path):
+    copy = _tristate_copy(tmp_path, "y_data/rise")
+    assert "Xp0_u9 vdd vdd 0 0 vdd vdd p0_u9_Z_driver sky130_fd_sc_hd__ebufn_2" in set(copy.lines)
+    assert "Vdrv_p0_u9_Z p0_u9_Z_driver p0_u9_Z 0" in set(copy.lines)
+    assert copy.ties["u8"] == "TE_B=0"
+
+
+# The bus starts at u2's level (A at 0) and u1 takes it to 1 once en_b falls, after u2 has let go
+def test_enable_stage_of_tristate_a1_in_spice(tmp_path):
+    stage_table(CASES / "tristate_a1", tmp_path, "tt")
+    simulate_case({"case": "tristate_a1", "root": str(CASES), "build": str(tmp_path), "corner": "tt",
+                   "cells": str(tmp_path / "cells")})
+    with open(tmp_path / "cases" / "tristate_a1" / "spice_stages.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    enable = [row for row in rows if row["instance"] == "u1"]
+    assert [(row["from_edge"], row["to_edge"]) for row in enable] == [("fall", "rise")]
+    assert 150.0 < float(enable[0]["delay_ps"]) < 450.0
+    assert float(enable[0]["total_c_ff"]) > 20.0

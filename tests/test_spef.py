@@ -7,7 +7,7 @@ import pytest
 from chops.cases import spef
 from chops.cases.definitions import Line
 from chops.cases.generate import spef_net
-from chops.cases.netlist import Net, Pin
+from chops.cases.netlist import Net, NetlistError, Pin
 from chops.cases.spef import Connection, SpefError
 
 FF = 1e-15
@@ -136,3 +136,71 @@ def test_line_places_near_and_far_receivers():
     # Far receiver at the end of four segments: the Elmore sum over the line
     expected = 1250 * (52.5 + 37.5 + 22.5 + 7.5) * FF
     assert tree.elmore("u3:A") == pytest.approx(expected, abs=1e-4 * PS)
+
+
+# ----------------------------------------------------------------------------
+# Buses
+# ----------------------------------------------------------------------------
+
+def _bus():
+    # u1:Z at the root, u3:A near, the second driver u2:Z in the middle and u4:A at the far end
+    connections = [Connection("u1:Z", "I", "O", "sky130_fd_sc_hd__ebufn_2"),
+                   Connection("u3:A", "I", "I", "sky130_fd_sc_hd__inv_1"),
+                   Connection("u2:Z", "I", "O", "sky130_fd_sc_hd__ebufn_2"),
+                   Connection("u4:A", "I", "I", "sky130_fd_sc_hd__inv_1")]
+    caps = {"u1:Z": 1.0 * FF, "u3:A": 2.0 * FF, "u2:Z": 3.0 * FF, "u4:A": 1.5 * FF}
+    resistors = [("u1:Z", "u3:A", 100.0), ("u3:A", "u2:Z", 200.0), ("u2:Z", "u4:A", 300.0)]
+    return spef.Net("bus", sum(caps.values()), connections, caps, resistors)
+
+
+def test_round_trip_of_a_net_with_two_drivers():
+    read = spef.parse(spef.write("top", {}, [_bus()])).nets["bus"]
+    assert [c.name for c in read.drivers] == ["u1:Z", "u2:Z"]
+    assert [c.name for c in read.receivers] == ["u3:A", "u4:A"]
+    assert [c.cell for c in read.drivers] == ["sky130_fd_sc_hd__ebufn_2"] * 2
+    assert read.total == pytest.approx(7.5 * FF, abs=1e-6 * FF)
+    assert read.resistors == [(a, b, pytest.approx(ohms, abs=1e-6)) for a, b, ohms in _bus().resistors]
+    with pytest.raises(SpefError, match="net bus has 2 drivers"):
+        read.driver
+
+
+def test_tree_of_a_bus_is_rooted_at_the_named_driver():
+    net = _bus()
+    from_first, from_second = net.tree("u1:Z"), net.tree("u2:Z")
+    assert from_first.order[0] == "u1:Z" and from_second.order[0] == "u2:Z"
+    assert from_first.elmore("u4:A") == pytest.approx(100 * 6.5 * FF + 200 * 4.5 * FF + 300 * 1.5 * FF,
+                                                      abs=1e-4 * PS)
+    assert from_second.elmore("u4:A") == pytest.approx(300 * 1.5 * FF, abs=1e-4 * PS)
+    assert from_second.elmore("u1:Z") == pytest.approx(200 * 3.0 * FF + 100 * 1.0 * FF, abs=1e-4 * PS)
+    with pytest.raises(SpefError, match="2 drivers"):
+        net.tree()
+    with pytest.raises(SpefError, match="no driver u3:A"):
+        net.tree("u3:A")
+
+
+def test_line_of_a_bus_places_the_second_driver():
+    net = Net("bus", Pin("Z", "u2", "sky130_fd_sc_hd__ebufn_2"),
+              [Pin("A", "u4", "sky130_fd_sc_hd__inv_1"), Pin("A", "u3", "sky130_fd_sc_hd__inv_1")],
+              [Pin("Z", "u1", "sky130_fd_sc_hd__ebufn_2")])
+    written = spef_net(net, Line(600.0, 12 * FF, 3, ("u3/A", "u2/Z", "u4/A"), root="u1/Z"))
+    assert [(c.name, c.direction) for c in written.connections] == [
+        ("u1:Z", "O"), ("u3:A", "I"), ("u2:Z", "O"), ("u4:A", "I")]
+    assert written.resistors == [("u1:Z", "u3:A", 200.0), ("u3:A", "u2:Z", 200.0), ("u2:Z", "u4:A", 200.0)]
+    assert written.caps["u2:Z"] == pytest.approx(4 * FF, abs=1e-6 * FF)
+
+
+@pytest.mark.parametrize("line, message", [
+    (Line(600.0, 12 * FF, 3), "net bus has 2 drivers, and its line names no root"),
+    (Line(600.0, 12 * FF, 3, root="u4/A"), "its line names u4/A among them"),
+])
+def test_line_of_a_bus_without_its_root_fails(line, message):
+    net = Net("bus", Pin("Z", "u1", "sky130_fd_sc_hd__ebufn_2"), [Pin("A", "u4", "sky130_fd_sc_hd__inv_1")],
+              [Pin("Z", "u2", "sky130_fd_sc_hd__ebufn_2")])
+    with pytest.raises(NetlistError, match=message):
+        spef_net(net, line)
+
+
+def test_root_on_a_net_with_one_driver_fails():
+    net = Net("n", Pin("Y", "u1", "sky130_fd_sc_hd__inv_1"), [Pin("A", "u2", "sky130_fd_sc_hd__inv_1")])
+    with pytest.raises(NetlistError, match="names a root, but the net has one driver"):
+        spef_net(net, Line(100.0, 2 * FF, 2, root="u1/Y"))

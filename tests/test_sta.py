@@ -300,7 +300,8 @@ def test_silent_nonzero_exit_fails(tmp_path, monkeypatch):
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.mark.parametrize("case, paths", [("chain_basic", 2), ("resistive", 8), ("adder_rtl", 14)])
+@pytest.mark.parametrize("case, paths", [("chain_basic", 2), ("resistive", 8), ("adder_rtl", 14),
+                                         ("chain_complex", 6), ("tristate_a0", 3), ("tristate_a1", 3)])
 def test_stage_table_of_a_committed_case(tmp_path, case, paths):
     from chops.cases import spef
 
@@ -316,9 +317,53 @@ def test_stage_table_of_a_committed_case(tmp_path, case, paths):
         net_rows = [row for row in rows if row["path"] == path_name and row["kind"] == "net"]
         for net_name in {row["net"] for row in net_rows}:
             net = nets[net_name]
-            driver = net.driver.name.replace(":", "/")
+            drivers = {c.name.replace(":", "/") for c in net.drivers}
             receivers = sorted(c.name.replace(":", "/") for c in net.receivers)
             own = [row for row in net_rows if row["net"] == net_name]
             assert sorted(row["to_pin"] for row in own) == receivers
-            assert {row["from_pin"] for row in own} == {driver}
+            assert len({row["from_pin"] for row in own}) == 1 and {row["from_pin"] for row in own} <= drivers
             assert sum(row["on_path"] == "1" for row in own) == 1
+
+
+# ============================================================================
+# Tristate cases
+# ============================================================================
+
+def _paths(path):
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    return rows, sorted({row["path"] for row in rows})
+
+
+@pytest.mark.parametrize("level, timed, false", [(0, "y_en/rise", "y_en/fall"), (1, "y_en/fall", "y_en/rise")])
+def test_tristate_times_the_enable_edge_that_the_held_a_allows(tmp_path, level, timed, false):
+    rows, paths = _paths(stages.stage_table(CASES / f"tristate_a{level}", tmp_path, "tt"))
+    assert paths == sorted(["y_data/fall", "y_data/rise", timed])
+    enable = [row for row in rows if row["path"] == timed and row["instance"] == "u1"]
+    bus_edge = "rise" if level else "fall"
+    assert [(row["from_pin"], row["from_edge"], row["to_edge"]) for row in enable] == [("u1/TE_B", "fall", bus_edge)]
+    assert not [row for row in rows if row["instance"] == "u2" or row["from_pin"] == "u2/Z"]
+    meta = dict(line.split("\t") for line in
+                (tmp_path / "cases" / f"tristate_a{level}" / "sta" / "meta.tsv").read_text().splitlines()[1:])
+    assert meta["false_endpoints"] == false
+
+
+# bus_en holds 20 fF of wire, two inv_1 inputs (2.39 fF rising, 2.214 fF falling) and the Z pins of
+# both ebufn_2 (2.754 fF each), which OpenSTA counts as well
+def test_bus_capacitance_holds_both_three_state_pins(tmp_path):
+    rows, _ = _paths(stages.stage_table(CASES / "tristate_a1", tmp_path, "tt"))
+    cell = [row for row in rows if row["instance"] == "u1"][0]
+    assert float(cell["load_ff"]) == pytest.approx(20.0 + 2 * 2.39 + 2 * 2.754, abs=0.001)
+    data = [row for row in rows if row["instance"] == "u8" and row["to_edge"] == "fall"][0]
+    assert float(data["load_ff"]) == pytest.approx(10.0 + 2 * 2.214 + 2 * 2.754, abs=0.001)
+
+
+@pytest.mark.parametrize("false_endpoints, message", [
+    ({}, "0 max paths to y_en rise"),
+    ({"y_en/rise": "x", "y_data/fall": "x"}, "y_data fall is declared false but has a max path"),
+    ({"y_en/rise": "x", "y_en/up": "x"}, "false endpoint y_en/up is not an output edge"),
+    ({"y_en/rise": "x", "nokit/rise": "x"}, "false endpoint nokit/rise is not an output edge"),
+])
+def test_false_endpoints_must_match_the_paths(tmp_path, false_endpoints, message):
+    with pytest.raises(StaError, match=message):
+        stages.stage_table(CASES / "tristate_a1", tmp_path, "tt", false_endpoints)

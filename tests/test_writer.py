@@ -108,3 +108,65 @@ def test_number_format_at_a_thousand():
     assert writer._number(999.5) == "999.5000000000"
     assert writer._number(1000.0) == "1.000000e+03"
     assert writer._number(-1000.0) == "-1.000000e+03"
+
+
+def _ebufn_record():
+    record = _record("ebufn_2", True)
+    record["pins"] = {"A": {"direction": "input", "function": None, "three_state": None},
+                      "TE_B": {"direction": "input", "function": None, "three_state": None},
+                      "Z": {"direction": "output", "function": "(A)", "three_state": "(TE_B)"}}
+    record["capacitance"] = {"A": {"rise": 0.0021, "fall": 0.0019, "capacitance": 0.0021},
+                             "TE_B": {"rise": 0.0041, "fall": 0.0037, "capacitance": 0.0043},
+                             "Z": {"rise": 0.0032, "fall": 0.0029, "capacitance": 0.0032}}
+    tables = _tables(0.0)
+    enable = {"rise": dict(tables["rise"], states=["A=1"]), "fall": dict(tables["fall"], states=["A=0"])}
+    disable = {edge: {"delay": tables[edge]["delay"], "slowest": "-"} for edge in ("rise", "fall")}
+    base = {"output": "Z", "index_1": SLEWS, "index_2": LOADS}
+    record["groups"] = [base | {"pin": "A", "sense": "positive_unate", "states": ["TE_B=0"], "tables": _tables(0.2)},
+                        base | {"pin": "TE_B", "sense": "negative_unate", "timing_type": "three_state_enable",
+                                "states": ["A=0", "A=1"], "tables": enable},
+                        base | {"pin": "TE_B", "sense": "positive_unate", "timing_type": "three_state_disable",
+                                "states": ["A=0", "A=1"], "tables": disable}]
+    return record
+
+
+def test_three_state_groups_and_pin_read_back(tmp_path):
+    path, _ = _write(tmp_path, [_ebufn_record()])
+    text = path.read_text()
+    cell = parse_cell(text, kit.full_name("ebufn_2"), str(path))
+    assert cell.pins["Z"].three_state == "(TE_B)" and cell.pins["Z"].capacitance == 0.0032
+    arcs = {(arc["related"], arc["sense"], arc["type"]): arc["tables"] for arc in cell.arcs}
+    assert arcs == {
+        ("A", "positive_unate", "combinational"): ["cell_fall", "cell_rise", "fall_transition", "rise_transition"],
+        ("TE_B", "negative_unate", "three_state_enable"): ["cell_fall", "cell_rise", "fall_transition",
+                                                          "rise_transition"],
+        ("TE_B", "positive_unate", "three_state_disable"): ["cell_fall", "cell_rise", "fall_transition",
+                                                           "rise_transition"],
+    }
+    assert text.count('_transition ("scalar")') == 2
+
+
+def test_non_unate_pin_is_written_as_two_groups(tmp_path):
+    record = _record("mux2i_2", True)
+    record["pins"] = {"S": {"direction": "input", "function": None, "three_state": None},
+                      "A0": {"direction": "input", "function": None, "three_state": None},
+                      "A1": {"direction": "input", "function": None, "three_state": None},
+                      "Y": {"direction": "output", "function": "(!A0&!S) | (!A1&S)", "three_state": None}}
+    record["capacitance"] = {pin: {"rise": 0.004, "fall": 0.0038, "capacitance": 0.004} for pin in ("S", "A0", "A1")}
+    base = {"pin": "S", "output": "Y", "index_1": SLEWS, "index_2": LOADS}
+    record["groups"] = [base | {"sense": "negative_unate", "states": ["A0=0 A1=1"], "tables": _tables(0.0)},
+                        base | {"sense": "positive_unate", "states": ["A0=1 A1=0"], "tables": _tables(0.5)}]
+    path, _ = _write(tmp_path, [record])
+    cell = parse_cell(path.read_text(), kit.full_name("mux2i_2"), str(path))
+    assert sorted((arc["related"], arc["sense"]) for arc in cell.arcs) == [("S", "negative_unate"),
+                                                                           ("S", "positive_unate")]
+    rise = [values[0][0] for _, _, values in cell.tables["S", "Y", "cell_rise"]]
+    assert sorted(rise) == pytest.approx(sorted([_tables(0.0)["rise"]["delay"][0][0],
+                                                 _tables(0.5)["rise"]["delay"][0][0]]), abs=1e-9)
+
+
+def test_three_state_pin_without_a_capacitance_fails(tmp_path):
+    record = _ebufn_record()
+    del record["capacitance"]["Z"]
+    with pytest.raises(kit.KitError, match="three-state pin Z has no capacitance"):
+        _write(tmp_path, [record])

@@ -5,6 +5,13 @@
 # The JSON holds the cell library's blackboxes already
 yosys read_json $::env(CHOPS_JSON)
 yosys hierarchy -check -top $::env(CHOPS_TOP)
-yosys check -assert
+
+# A bus has several three-state drivers, which check counts as a conflict. The
+# caller holds the log's problems to exactly the named buses.
+if {[info exists ::env(CHOPS_SHARED)] && $::env(CHOPS_SHARED) ne ""} {
+    yosys check
+} else {
+    yosys check -assert
+}
 yosys write_verilog -noattr -noexpr $::env(CHOPS_NETLIST)
 yosys write_json $::env(CHOPS_FINAL)

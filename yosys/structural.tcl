@@ -6,5 +6,12 @@ yosys read_liberty -lib $::env(CHOPS_LIBERTY)
 yosys read_verilog $::env(CHOPS_DESIGN)
 yosys hierarchy -check -top $::env(CHOPS_TOP)
 yosys flatten
-yosys check -assert
+
+# A bus has several three-state drivers, which check counts as a conflict. The
+# caller holds the log's problems to exactly the named buses.
+if {[info exists ::env(CHOPS_SHARED)] && $::env(CHOPS_SHARED) ne ""} {
+    yosys check
+} else {
+    yosys check -assert
+}
 yosys write_json $::env(CHOPS_JSON)

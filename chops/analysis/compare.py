@@ -111,9 +111,10 @@ def unique(stage_list):
     return kept
 
 
-def receiver_order(net):
-    """Receivers of a line by resistance from the driver, nearest first."""
-    tree = net.tree()
+def receiver_order(net, driver=None):
+    """Receivers of a line by resistance from the driver, nearest first; a bus is taken from the
+    driver that is on the path."""
+    tree = net.tree(None if driver is None else driver.replace("/", ":"))
     distance = {}
     for node in tree.order:
         parent, ohms = tree.parent[node]
@@ -129,7 +130,10 @@ def far_later_and_slower(joined, nets):
         rows = [row for row in joined if row["path"] == path and row["kind"] == "net"]
         for net_name in dict.fromkeys(row["net"] for row in rows):
             by_pin = {row["to_pin"]: row for row in rows if row["net"] == net_name}
-            order = [pin for pin in receiver_order(nets[net_name]) if pin in by_pin]
+            drivers = {row["from_pin"] for row in rows if row["net"] == net_name}
+            if len(drivers) != 1:
+                raise CompareError(f"path {path}: net {net_name} is driven from {sorted(drivers)}")
+            order = [pin for pin in receiver_order(nets[net_name], drivers.pop()) if pin in by_pin]
             for near, far in zip(order, order[1:]):
                 a, b = by_pin[near], by_pin[far]
                 if not (b["spice_arrival_ps"] > a["spice_arrival_ps"] and b["spice_slew_ps"] > a["spice_slew_ps"]):

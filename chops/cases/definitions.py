@@ -11,11 +11,13 @@ FF = 1e-15
 @dataclass(frozen=True)
 class Line:
     """A net as a resistive line of equal segments. Receivers sit at segment ends, in the
-    given order from the driver (near first); receivers not named follow in sorted order."""
+    given order from the driver (near first); receivers not named follow in sorted order.
+    A bus starts at its root driver, and its other drivers take places like receivers."""
     ohms: float
     farads: float
     segments: int = 2
     order: tuple = ()
+    root: str = None
 
 
 @dataclass(frozen=True)
@@ -23,6 +25,13 @@ class Instance:
     name: str
     cell: str
     pins: dict
+
+
+@dataclass(frozen=True)
+class FalsePath:
+    """set_false_path through pins in order, each as (pin, edge) with edge rise, fall or None."""
+    points: tuple
+    reason: str
 
 
 @dataclass(frozen=True)
@@ -37,9 +46,19 @@ class Case:
     rtl: str = None
     library: str = "kit"
 
+    # Exceptions, each with its reason: instances tied off the slowest state, false paths,
+    # and endpoint edges (as y/rise) that the false paths leave with no path
+    off_slowest: dict = field(default_factory=dict)
+    false_paths: tuple = ()
+    false_endpoints: dict = field(default_factory=dict)
+
     @property
     def structural(self):
         return self.rtl is None
+
+    @property
+    def buses(self):
+        return tuple(sorted(name for name, line in self.lines.items() if line.root is not None))
 
 
 def cell(name, cell_name, **pins):
@@ -152,4 +171,120 @@ endmodule
 )
 
 
-CASES = {case.name: case for case in (CHAIN_BASIC, RESISTIVE, ADDER_RTL)}
+# ----------------------------------------------------------------------------
+# chain_complex
+# ----------------------------------------------------------------------------
+
+# mux2i_2 S in both senses, each on its own path: u1 to y_pos and u8 to y_sum and y_cout.
+# fa_1 A drives SUM in both senses (u3 positive, u10 negative) and COUT (u10).
+#
+# fa_1 A to SUM in the positive sense has no state that is slowest on both edges (B=1 CIN=1
+# for SUM rising, B=0 CIN=0 falling), so u3 is the arc tied off the slowest state on purpose.
+CHAIN_COMPLEX = Case(
+    name="chain_complex",
+    inputs={"s_pos": 100 * PS, "s_neg": 150 * PS},
+    ties={"pos_a0": 1, "pos_a1": 0, "sum_b": 0, "sum_cin": 0, "aoi_a1": 1, "aoi_a2": 0, "aoi_b2": 1,
+          "aoi_c1": 0, "neg_a0": 0, "neg_a1": 1, "carry_b": 0, "carry_cin": 1, "oai_a2_n": 1, "oai_b1": 1,
+          "oai_b2": 0},
+    outputs={"y_pos": 5 * FF, "y_sum": 5 * FF, "y_cout": 5 * FF},
+    line=Line(100.0, 3 * FF),
+    instances=(
+        cell("u0", "inv_1", A="s_pos"),
+        cell("u1", "mux2i_2", A0="pos_a0", A1="pos_a1", S="s_pos", Y="m_pos"),
+        cell("u2", "inv_1", A="m_pos"),
+        cell("u3", "fa_1", A="m_pos", B="sum_b", CIN="sum_cin", SUM="sum_pos"),
+        cell("u4", "inv_1", A="sum_pos"),
+        cell("u5", "a221oi_1", A1="aoi_a1", A2="aoi_a2", B1="sum_pos", B2="aoi_b2", C1="aoi_c1", Y="y_pos"),
+        cell("u6", "inv_1", A="y_pos"),
+        cell("u7", "inv_1", A="s_neg"),
+        cell("u8", "mux2i_2", A0="neg_a0", A1="neg_a1", S="s_neg", Y="m_neg"),
+        cell("u9", "inv_1", A="m_neg"),
+        cell("u10", "fa_1", A="m_neg", B="carry_b", CIN="carry_cin", SUM="sum_neg", COUT="y_cout"),
+        cell("u11", "inv_1", A="sum_neg"),
+        cell("u12", "o2bb2ai_1", A1_N="sum_neg", A2_N="oai_a2_n", B1="oai_b1", B2="oai_b2", Y="y_sum"),
+        cell("u13", "inv_1", A="y_sum"),
+        cell("u14", "inv_1", A="y_cout"),
+    ),
+    lines={
+        "s_pos": Line(50.0, 2 * FF, 2, ("u0/A", "u1/S")),
+        "s_neg": Line(100.0, 3 * FF, 2, ("u7/A", "u8/S")),
+        "m_pos": Line(800.0, 10 * FF, 2, ("u2/A", "u3/A")),
+        "m_neg": Line(1500.0, 15 * FF, 3, ("u9/A", "u10/A")),
+        "sum_pos": Line(2000.0, 25 * FF, 3, ("u4/A", "u5/B1")),
+        "sum_neg": Line(400.0, 6 * FF, 2, ("u11/A", "u12/A1_N")),
+        "y_pos": Line(200.0, 4 * FF, 2, ("u6/A", "y_pos")),
+        "y_sum": Line(150.0, 3 * FF, 2, ("u13/A", "y_sum")),
+        "y_cout": Line(1000.0, 12 * FF, 3, ("u14/A", "y_cout")),
+    },
+    off_slowest={
+        "u3": "B and CIN held at 0 are slowest for SUM falling only; SUM rising runs that state's own "
+              "table, which the own calculator must read in place of the slowest one",
+    },
+)
+
+
+# ----------------------------------------------------------------------------
+# tristate_a0 and tristate_a1
+# ----------------------------------------------------------------------------
+
+def _other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def tristate(level):
+    """ebufn_2 u1 turns on onto bus_en, which its neighbour u2 holds at the other level while u1
+    is off; en drives u2's TE_B directly and u1's through the inverter u0, so u2 lets go before u1
+    takes over. u8 drives bus_data from data with a disabled ebufn_2 u9 on the line as a load."""
+    other = 1 - level
+    bus = "rise" if level else "fall"
+    fight = _other(bus)
+    return Case(
+        name=f"tristate_a{level}",
+        inputs={"en": 100 * PS, "data": 80 * PS},
+        ties={"a_hold": level, "a_other": other, "te_on": 0, "te_off": 1, "a_off": level},
+        outputs={"y_en": 5 * FF, "y_data": 5 * FF},
+        line=Line(100.0, 3 * FF),
+        instances=(
+            cell("u0", "inv_1", A="en", Y="en_b"),
+            cell("u1", "ebufn_2", A="a_hold", TE_B="en_b", Z="bus_en"),
+            cell("u2", "ebufn_2", A="a_other", TE_B="en", Z="bus_en"),
+            cell("u3", "inv_1", A="bus_en"),
+            cell("u4", "inv_1", A="bus_en", Y="y_en"),
+            cell("u5", "inv_1", A="y_en"),
+            cell("u6", "inv_1", A="en_b"),
+            cell("u7", "inv_1", A="data"),
+            cell("u8", "ebufn_2", A="data", TE_B="te_on", Z="bus_data"),
+            cell("u9", "ebufn_2", A="a_off", TE_B="te_off", Z="bus_data"),
+            cell("u10", "inv_1", A="bus_data"),
+            cell("u11", "inv_1", A="bus_data", Y="y_data"),
+            cell("u12", "inv_1", A="y_data"),
+        ),
+        lines={
+            "en": Line(200.0, 4 * FF, 2, ("u2/TE_B", "u0/A")),
+            "en_b": Line(300.0, 5 * FF, 2, ("u6/A", "u1/TE_B")),
+            "bus_en": Line(1000.0, 20 * FF, 3, ("u3/A", "u2/Z", "u4/A"), root="u1/Z"),
+            "y_en": Line(100.0, 3 * FF, 2, ("u5/A", "y_en")),
+            "data": Line(100.0, 3 * FF, 2, ("u7/A", "u8/A")),
+            "bus_data": Line(500.0, 10 * FF, 3, ("u10/A", "u9/Z", "u11/A"), root="u8/Z"),
+            "y_data": Line(100.0, 3 * FF, 2, ("u12/A", "y_data")),
+        },
+        false_paths=(
+            FalsePath((("u1/TE_B", "fall"), ("u1/Z", fight)),
+                      f"With A held at {level}, u1 turning on cannot make Z {fight} (design review R7)"),
+            FalsePath((("u1/TE_B", "rise"),),
+                      "u1 turning off hands bus_en to u2, whose own enable would make the edge"),
+            FalsePath((("u2/TE_B", "fall"), ("u2/Z", bus)),
+                      f"With A held at {other}, u2 turning on cannot make Z {bus}"),
+            FalsePath((("u2/TE_B", "fall"), ("u2/Z", fight)),
+                      "u2 turns on as en falls while u1 drives bus_en until en_b rises; the two fight, "
+                      "which no table holds"),
+            FalsePath((("u2/TE_B", "rise"),),
+                      "u2 turning off leaves bus_en at its level until u1 drives it, so no edge comes from u2"),
+        ),
+        false_endpoints={
+            f"y_en/{bus}": f"bus_en {fight}s only through the false paths of u1 and u2",
+        },
+    )
+
+
+CASES = {case.name: case for case in (CHAIN_BASIC, RESISTIVE, ADDER_RTL, CHAIN_COMPLEX, tristate(0), tristate(1))}

@@ -8,7 +8,7 @@ from chops import kit
 from chops.cases import sdc, spef
 from chops.cases.definitions import CASES
 from chops.cases.netlist import NetlistError, add_near_loads, read_design, yosys
-from chops.liberty.reader import read_header, split_library
+from chops.liberty.reader import read_cells, read_header, split_library
 
 ROOT = Path(__file__).resolve().parents[2]
 OWN_LIBERTY = ROOT / "liberty"
@@ -41,8 +41,21 @@ def _node(pin):
     return pin.name if pin.is_port else f"{pin.instance}:{pin.name}"
 
 
-def _ordered(net, line):
-    by_name = {_pin_name(pin): pin for pin in net.receivers}
+def _root(net, line):
+    """The driver at the start of a line; a bus names it, and its other drivers are placed."""
+    if len(net.drivers) == 1:
+        if line.root is not None:
+            raise NetlistError(f"line of net {net.name} names a root, but the net has one driver")
+        return net.driver, []
+    by_name = {_pin_name(pin): pin for pin in net.drivers}
+    if line.root not in by_name:
+        raise NetlistError(f"net {net.name} has {len(net.drivers)} drivers, and its line names "
+                           f"{line.root or 'no root'} among them")
+    return by_name[line.root], [pin for name, pin in by_name.items() if name != line.root]
+
+
+def _ordered(net, line, placed=()):
+    by_name = {_pin_name(pin): pin for pin in list(net.receivers) + list(placed)}
     unknown = [name for name in line.order if name not in by_name]
     if unknown:
         raise NetlistError(f"line of net {net.name} names {unknown[0]}, which is not one of its receivers")
@@ -51,12 +64,20 @@ def _ordered(net, line):
     return [by_name[name] for name in line.order] + rest
 
 
+def _connection(pin, driver):
+    if pin.is_port:
+        return spef.Connection(_node(pin), "P", "I" if driver else "O", pin.cell)
+    return spef.Connection(_node(pin), "I", "O" if driver else "I", pin.cell)
+
+
 def spef_net(net, line):
     """A net as a line of equal pi segments, a near receiver after the first segment and the far
-    one at the end; further receivers are spread over the nodes between."""
-    receivers = _ordered(net, line)
+    one at the end; further receivers are spread over the nodes between. The further drivers of
+    a bus sit on the line like receivers."""
+    root, placed = _root(net, line)
+    receivers = _ordered(net, line, placed)
     segments = max(line.segments, len(receivers), 2)
-    nodes = [_node(net.driver)] + [f"{net.name}:{k}" for k in range(1, segments + 1)]
+    nodes = [_node(root)] + [f"{net.name}:{k}" for k in range(1, segments + 1)]
     if len(receivers) == 1:
         places = [segments]
     else:
@@ -73,10 +94,7 @@ def spef_net(net, line):
         caps[second] += capacitance / 2
         resistors.append((first, second, resistance))
 
-    connections = [spef.Connection(_node(net.driver), "P" if net.driver.is_port else "I",
-                                   "I" if net.driver.is_port else "O", net.driver.cell)]
-    connections += [spef.Connection(_node(pin), "P" if pin.is_port else "I",
-                                    "O" if pin.is_port else "I", pin.cell) for pin in receivers]
+    connections = [_connection(root, True)] + [_connection(pin, pin in placed) for pin in receivers]
     return spef.Net(net.name, sum(caps.values()), connections, caps, resistors)
 
 
@@ -92,6 +110,17 @@ def foreign_cells(design, liberty):
     return sorted({cell for cell, _ in design.instances.values()} - set(cells))
 
 
+def check_buses(case, design, liberty):
+    """Every driver of a bus must be a three-state output."""
+    cells = read_cells(liberty, sorted({pin.cell for bus in case.buses for pin in design.nets[bus].drivers}))
+    for bus in case.buses:
+        for pin in design.nets[bus].drivers:
+            info = cells[pin.cell].pins.get(pin.name)
+            if info is None or not info.three_state:
+                raise NetlistError(f"{case.name}: bus {bus} is driven by {pin.instance}/{pin.name}, "
+                                   f"which is not a three-state output")
+
+
 def write_case(case, target, build, corner="tt"):
     """Files of one case in target; Yosys's work files go to build."""
     target, build = Path(target), Path(build)
@@ -103,14 +132,16 @@ def write_case(case, target, build, corner="tt"):
     # Mapping and near loads
     raw, loaded, final = build / "mapped.json", build / "loaded.json", build / "final.json"
     script = "structural.tcl" if case.structural else "rtl.tcl"
-    yosys(script, build, f"{case.name}_map", liberty=liberty, design=(target / "design.v").resolve(),
-          top=case.name, json=raw.resolve())
+    yosys(script, build, f"{case.name}_map", shared=case.buses, liberty=liberty,
+          design=(target / "design.v").resolve(), top=case.name, json=raw.resolve())
     added, source = [], raw
     if not case.structural:
         added, source = add_near_loads(raw, loaded, case.name, constant=set(case.ties)), loaded
-    yosys("netlist.tcl", build, f"{case.name}_netlist", json=source.resolve(),
+    yosys("netlist.tcl", build, f"{case.name}_netlist", shared=case.buses, json=source.resolve(),
           top=case.name, netlist=(target / "netlist.v").resolve(), final=final.resolve())
-    design = read_design(final, case.name)
+    design = read_design(final, case.name, case.buses)
+    if case.buses:
+        check_buses(case, design, liberty)
     if case.library == "own":
         foreign = foreign_cells(design, liberty)
         if foreign:

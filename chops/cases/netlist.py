@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -33,6 +34,11 @@ class Net:
     name: str
     driver: Pin = None
     receivers: list = field(default_factory=list)
+    further_drivers: list = field(default_factory=list)
+
+    @property
+    def drivers(self):
+        return ([self.driver] if self.driver is not None else []) + self.further_drivers
 
 
 @dataclass
@@ -43,14 +49,17 @@ class Design:
     nets: dict
 
 
-def yosys(script, folder, name, **variables):
-    """Run a Yosys Tcl script from yosys/ with TMPDIR=/tmp; its log is kept in folder."""
+def yosys(script, folder, name, shared=(), **variables):
+    """Run a Yosys Tcl script from yosys/ with TMPDIR=/tmp; its log is kept in folder. Nets named
+    in shared may have several drivers, and the check must report exactly those."""
     program = shutil.which("yosys")
     if program is None:
         raise NetlistError("yosys not found on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     log = folder / f"{name}.log"
+    if shared:
+        variables = variables | {"shared": " ".join(shared)}
     environment = dict(os.environ, TMPDIR="/tmp", **{f"CHOPS_{key.upper()}": str(value)
                                                      for key, value in variables.items()})
     result = subprocess.run([program, "-q", "-l", str(log.resolve()), "-c", str(YOSYS / script)], cwd=folder,
@@ -58,6 +67,29 @@ def yosys(script, folder, name, **variables):
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-12:])
         raise NetlistError(f"yosys {script} for {name} exited with {result.returncode}\n{tail}")
+    if shared:
+        check_shared(log.read_text(errors="replace"), shared, f"yosys {script} for {name}")
+
+
+# Check pass of a design with buses
+PROBLEMS = re.compile(r"^Found and reported (\d+) problems\.$", re.M)
+CONFLICT = re.compile(r"^Warning: multiple conflicting drivers for [^.\s]+\.\\?(\S+?):?$", re.M)
+
+
+def check_shared(text, shared, where):
+    """A case with buses runs Yosys's check without -assert. Its only problems must be the
+    conflicting drivers of the named nets, one each."""
+    counts = [int(count) for count in PROBLEMS.findall(text)]
+    if not counts:
+        raise NetlistError(f"{where}: the log holds no count of check problems")
+    conflicts = CONFLICT.findall(text)
+    for count in counts:
+        if count != len(shared):
+            raise NetlistError(f"{where}: check reports {count} problems where the design has "
+                               f"{len(shared)} bus(es)")
+    if sorted(set(conflicts)) != sorted(shared) or len(conflicts) != len(shared) * len(counts):
+        raise NetlistError(f"{where}: check names conflicting drivers on {sorted(set(conflicts))}, "
+                           f"the design's buses are {sorted(shared)}")
 
 
 def _module(path, top):
@@ -86,7 +118,8 @@ def _bit_names(module):
     return names
 
 
-def read_design(path, top):
+def read_design(path, top, shared=()):
+    """Connectivity of a module; only the nets named in shared may have several drivers."""
     module = _module(path, top)
     names = _bit_names(module)
     ports, instances, nets = {}, {}, {}
@@ -120,9 +153,12 @@ def read_design(path, top):
             target = net(bits[0], f"pin {name}/{pin}")
             pins[pin] = target.name
             if directions[pin] == "output":
-                if target.driver is not None:
+                if target.driver is None:
+                    target.driver = Pin(pin, name, entry["type"])
+                elif target.name in shared:
+                    target.further_drivers.append(Pin(pin, name, entry["type"]))
+                else:
                     raise NetlistError(f"{top}: net {target.name} has two drivers")
-                target.driver = Pin(pin, name, entry["type"])
             else:
                 target.receivers.append(Pin(pin, name, entry["type"]))
         instances[name] = (entry["type"], pins)
@@ -130,6 +166,10 @@ def read_design(path, top):
     for item in nets.values():
         if item.driver is None:
             raise NetlistError(f"{top}: net {item.name} has no driver")
+    for name in shared:
+        drivers = nets[name].drivers if name in nets else []
+        if len(drivers) < 2 or any(pin.is_port for pin in drivers):
+            raise NetlistError(f"{top}: bus {name} has {len(drivers)} driver(s), not two or more cell pins")
     return Design(top, ports, instances, dict(sorted(nets.items())))
 
 
@@ -153,11 +193,11 @@ def add_near_loads(source, target, top, constant):
     return added
 
 
-def load_design(case_dir, build, liberty):
+def load_design(case_dir, build, liberty, shared=()):
     """Connectivity of a case's committed netlist, read back through Yosys."""
     case_dir, build = Path(case_dir).resolve(), Path(build).resolve()
     name = case_dir.name
     target = build / "netlist.json"
-    yosys("structural.tcl", build, f"{name}_read", liberty=liberty, design=case_dir / "netlist.v", top=name,
-          json=target)
-    return read_design(target, name)
+    yosys("structural.tcl", build, f"{name}_read", shared=shared, liberty=liberty, design=case_dir / "netlist.v",
+          top=name, json=target)
+    return read_design(target, name, shared)

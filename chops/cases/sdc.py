@@ -2,8 +2,11 @@
 # sdc.py    SDC of a case
 # ----------------------------------------------------------------------------
 
+import textwrap
+
 PERIOD_NS = 10.0
 TIE_TRANSITION = 100e-12
+REASON_WIDTH = 96
 
 
 def _port(name):
@@ -16,7 +19,7 @@ def _bus(port):
 
 def write(case, design, header):
     """Constraints in the library's units: a virtual clock, port delays, input transitions,
-    output loads and the case analysis of the side inputs."""
+    output loads, the case analysis of the side inputs and the false paths with their reasons."""
     time_unit, cap_unit = header.time_scale, header.capacitance_scale
     inputs = [port for port, direction in design.ports.items() if direction == "input"]
     outputs = [port for port, direction in design.ports.items() if direction == "output"]
@@ -47,4 +50,33 @@ def write(case, design, header):
             if design.ports.get(port) != "input":
                 raise ValueError(f"{case.name}: tied port {port} is not an input")
             lines.append(f"set_case_analysis {value} {_port(port)}")
+
+    if case.false_paths:
+        lines += ["", "# Edges that cannot occur or cannot be measured"]
+        for false_path in case.false_paths:
+            lines += [f"# {reason}" for reason in _reason_lines(case, false_path)]
+            lines.append("set_false_path " + " ".join(_through(case, design, pin, edge)
+                                                      for pin, edge in false_path.points))
     return "\n".join(lines) + "\n"
+
+
+def _reason_lines(case, false_path):
+    lines = textwrap.wrap(false_path.reason, REASON_WIDTH)
+    if not lines:
+        raise ValueError(f"{case.name}: a false path has no reason")
+    return lines
+
+
+def _through(case, design, pin, edge):
+    if edge not in (None, "rise", "fall"):
+        raise ValueError(f"{case.name}: false path edge {edge!r} at {pin} is not rise or fall")
+    instance, _, name = pin.rpartition("/")
+    if instance:
+        if name not in design.instances.get(instance, (None, {}))[1]:
+            raise ValueError(f"{case.name}: false path pin {pin} is not in the design")
+        target = f"[get_pins {{{pin}}}]"
+    elif pin in design.ports:
+        target = _port(pin)
+    else:
+        raise ValueError(f"{case.name}: false path pin {pin} is not in the design")
+    return f"-{edge}_through {target}" if edge else f"-through {target}"

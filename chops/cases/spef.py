@@ -32,20 +32,31 @@ class Net:
     resistors: list = field(default_factory=list)
 
     @property
+    def drivers(self):
+        return [c for c in self.connections
+                if (c.kind == "I" and c.direction == "O") or (c.kind == "P" and c.direction == "I")]
+
+    @property
     def driver(self):
-        drivers = [c for c in self.connections
-                   if (c.kind == "I" and c.direction == "O") or (c.kind == "P" and c.direction == "I")]
+        drivers = self.drivers
         if len(drivers) != 1:
             raise SpefError(f"net {self.name} has {len(drivers)} drivers")
         return drivers[0]
 
     @property
     def receivers(self):
-        driver = self.driver
-        return [c for c in self.connections if c is not driver]
+        drivers = self.drivers
+        if not drivers:
+            raise SpefError(f"net {self.name} has 0 drivers")
+        return [c for c in self.connections if c not in drivers]
 
-    def tree(self):
-        return RcTree(self, self.driver.name)
+    def tree(self, root=None):
+        """RC tree from the one driver, or from the named driver of a bus."""
+        if root is None:
+            return RcTree(self, self.driver.name)
+        if root not in [c.name for c in self.drivers]:
+            raise SpefError(f"net {self.name} has no driver {root}")
+        return RcTree(self, root)
 
 
 @dataclass

@@ -85,3 +85,40 @@ def run(title, corner, inputs, dut, points, vdd, folder, with_models=True):
     deck = render(title, corner, inputs, dut, points, vdd, with_models)
     runner.run(deck, folder, title)
     return measure_points(folder, points, vdd)
+
+
+# ----------------------------------------------------------------------------
+# Small-signal capacitance
+# ----------------------------------------------------------------------------
+
+FREQUENCY = 1e6
+
+
+def small_signal(title, corner, pins, dut, probe, points, folder, with_models=True):
+    """Capacitance at one pin from the imaginary part of its admittance at 1 MHz, for each point
+    given as (label, {pin: volts}) with every pin's DC level."""
+    corner_data = kit.corner(corner)
+    rows = []
+    for number, (label, levels) in enumerate(points):
+        missing = sorted(set(pins) - set(levels))
+        if missing:
+            raise ValueError(f"point {label} gives no level for pin {missing[0]}")
+        rows.append({"index": number, "label": label, "levels": [(pin, f"{levels[pin]:g}") for pin in pins]})
+    deck = runner.render("pin_ac.sp.j2", title=title, corner=corner,
+                         models=str(kit.model_library()) if with_models else None, section=corner_data.process,
+                         netlist=str(kit.cell_netlist()) if with_models else None, temp=corner_data.temp,
+                         options=runner.OPTIONS, vdd=corner_data.vdd, pins=pins, probe=probe, dut=dut,
+                         points=rows, frequency=f"{FREQUENCY:g}")
+    text = runner.run(deck, folder, title)
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "chops-ac":
+            try:
+                values[int(fields[1])] = float(fields[2])
+            except ValueError:
+                raise measure.MeasureError(f"{title}: small-signal line not understood: {line.strip()}") from None
+    missing = [label for number, (label, _) in enumerate(points) if number not in values]
+    if missing:
+        raise measure.MeasureError(f"{title}: no small-signal capacitance for point {missing[0]}")
+    return [values[number] for number in range(len(points))]

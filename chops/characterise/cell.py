@@ -2,6 +2,7 @@
 # cell.py    Characterise one cell into build/cells/CELL.json
 # ----------------------------------------------------------------------------
 
+import itertools
 import json
 import shutil
 from pathlib import Path
@@ -12,6 +13,7 @@ from chops import kit
 from chops.characterise import capacitance, grid, sidestates
 from chops.characterise.merge import merge
 from chops.characterise.sweep import Point, Setup, dut_ports, run_points, timing
+from chops.liberty.function import Function
 from chops.liberty.lookup import bilinear
 from chops.liberty.reader import read_cells, read_header
 
@@ -19,21 +21,27 @@ EDGES = ("rise", "fall")
 REFINE_ROUNDS = 3
 
 
-def _input_edge(sense, output_edge):
-    if sense == sidestates.POSITIVE:
-        return output_edge
-    return "fall" if output_edge == "rise" else "rise"
-
-
 def _worst(results):
-    """Largest delay and, on its own, largest slew over runs of several side states."""
+    """Largest delay and, on its own, largest slew over runs of several side states. A three-state
+    release has no slew."""
     results = list(results)
-    return {"delay": max(r["delay"] for r in results), "slew": max(r["slew"] for r in results)}
+    slews = [r["slew"] for r in results]
+    if any(slew is None for slew in slews) and any(slew is not None for slew in slews):
+        raise ValueError("runs with and without a slew cannot be merged")
+    return {"delay": max(r["delay"] for r in results), "slew": None if slews[0] is None else max(slews)}
 
 
 def _point(state, output_edge, slew, load):
-    return Point(state.pin, state.output, state.side, _input_edge(state.sense, output_edge),
-                 output_edge, float(slew), float(load))
+    return Point(state.pin, state.output, state.side, state.input_edge(output_edge), output_edge,
+                 float(slew), float(load), state.timing_type)
+
+
+def _excess(table, direct, scale):
+    """Excess of a checked point over its bound, from delay and, where there is one, slew."""
+    found = grid.excess(table[0], direct["delay"], scale)
+    if table[1] is not None:
+        found = max(found, grid.excess(table[1], direct["slew"], scale))
+    return found
 
 
 class Characteriser:
@@ -51,11 +59,19 @@ class Characteriser:
         for pin in self.info.pins:
             if pin not in self.ports:
                 raise kit.KitError(f"pin {pin} of {self.cell} is not a port of its subcircuit")
-        self.setup = Setup(self.cell, corner, self.header, self.inputs, self.ports, self.info.tables)
+        pulled = tuple(output.name for output in self.info.outputs if output.three_state)
+        self.setup = Setup(self.cell, corner, self.header, self.inputs, self.ports, self.info.tables, pulled)
         self.states = []
         for output in self.info.outputs:
-            self.states += sidestates.side_states(output.function, self.inputs, output.name)
+            if output.three_state:
+                self.states += sidestates.three_state_states(output.function, output.three_state, self.inputs,
+                                                             output.name)
+            else:
+                self.states += sidestates.side_states(output.function, self.inputs, output.name)
         self.groups = sidestates.groups(self.states)
+        for key, states in self.groups.items():
+            if len({state.timing_type for state in states}) != 1:
+                raise kit.KitError(f"{self.cell}: group {key} mixes timing types")
         self.axes = {}
         for pin, output, _ in self.groups:
             if (pin, output) not in self.info.index:
@@ -81,9 +97,15 @@ class Characteriser:
         for (pin, output, sense), states in self.groups.items():
             slews, loads = self.axes[pin, output]
             for state in states:
-                for edge in EDGES:
+                for edge in state.edges:
                     points += [_point(state, edge, s, l) for s in slews for l in loads]
         return points
+
+    def timing_type(self, key):
+        return self.groups[key][0].timing_type
+
+    def edges(self, key):
+        return [edge for edge in EDGES if any(edge in state.edges for state in self.groups[key])]
 
     def state_tables(self, state, edge):
         slews, loads = self.axes[state.pin, state.output]
@@ -92,11 +114,12 @@ class Characteriser:
         for i, s in enumerate(slews):
             for j, l in enumerate(loads):
                 value = self.results[_point(state, edge, s, l)]
-                delay[i, j], slew[i, j] = value["delay"], value["slew"]
-        return delay, slew
+                delay[i, j] = value["delay"]
+                slew[i, j] = np.nan if value["slew"] is None else value["slew"]
+        return delay, (None if np.isnan(slew).all() else slew)
 
     def merged(self, key, edge):
-        states = self.groups[key]
+        states = [state for state in self.groups[key] if edge in state.edges]
         tables = {state.label: self.state_tables(state, edge) for state in states}
         return merge(tables)
 
@@ -106,13 +129,16 @@ class Characteriser:
         for key, states in self.groups.items():
             by_label = {state.label: state for state in states}
             slews, loads = self.axes[key[0], key[1]]
-            for edge in EDGES:
+            for edge in self.edges(key):
                 delay, slew, _, winner, slew_winner = self.merged(key, edge)
                 for tag, s, l, nodes in places(slews, loads):
-                    labels = sorted({winner[node] for node in nodes} | {slew_winner[node] for node in nodes})
-                    points = [_point(by_label[label], edge, s, l) for label in labels]
+                    labels = {winner[node] for node in nodes}
+                    if slew_winner is not None:
+                        labels |= {slew_winner[node] for node in nodes}
+                    points = [_point(by_label[label], edge, s, l) for label in sorted(labels)]
                     needed += points
-                    table = (bilinear(slews, loads, delay, s, l), bilinear(slews, loads, slew, s, l))
+                    table = (bilinear(slews, loads, delay, s, l),
+                             None if slew is None else bilinear(slews, loads, slew, s, l))
                     checks.append((key, edge, tag, points, table))
         return needed, checks
 
@@ -131,8 +157,7 @@ class Characteriser:
             worst = 0.0
             for key, edge, intervals, points, table in checks:
                 direct = _worst(self.results[p] for p in points)
-                excess = max(grid.excess(table[0], direct["delay"], self.header.time_scale),
-                             grid.excess(table[1], direct["slew"], self.header.time_scale))
+                excess = _excess(table, direct, self.header.time_scale)
                 worst = max(worst, excess)
                 results.setdefault((key, edge), []).append((*intervals, excess))
             split = {}
@@ -167,22 +192,21 @@ class Characteriser:
         for key, edge, _, points, table in checks:
             direct = _worst(self.results[point] for point in points)
             rows.append({
-                "pin": key[0], "output": key[1], "sense": key[2], "edge": edge,
-                "states": [point.state for point in points],
+                "pin": key[0], "output": key[1], "sense": key[2], "timing_type": self.timing_type(key),
+                "edge": edge, "states": [point.state for point in points],
                 "slew": points[0].slew, "load": points[0].load,
                 "delay_table": table[0], "delay_direct": direct["delay"],
                 "slew_table": table[1], "slew_direct": direct["slew"],
                 "delay_error_ps": grid.error_ps(table[0], direct["delay"], scale),
-                "slew_error_ps": grid.error_ps(table[1], direct["slew"], scale),
-                "excess": max(grid.excess(table[0], direct["delay"], scale),
-                              grid.excess(table[1], direct["slew"], scale)),
+                "slew_error_ps": None if table[1] is None else grid.error_ps(table[1], direct["slew"], scale),
+                "excess": _excess(table, direct, scale),
             })
         return rows
 
     # Pin capacitance
     def capacitance(self):
         vdd = kit.corner(self.corner).vdd
-        output = self.info.outputs[0].name
+        scale = self.header.capacitance_scale
         rows = {}
         points = []
         for pin in self.inputs:
@@ -194,15 +218,16 @@ class Characteriser:
                 for edge in EDGES:
                     probe = Point(pin, state.output, state.side, edge, state.output_edge(edge), slew, load)
                     start, ramp, stop, step = timing(self.setup, probe)
-                    points.append(capacitance.CapPoint(pin, state.side, edge, ramp,
-                                                       stop + capacitance.SETTLE, step))
+                    point = capacitance.CapPoint(pin, state.side, edge, ramp, stop + capacitance.SETTLE, step)
+                    if point not in points:
+                        points.append(point)
             rows[pin] = {"slew": slew, "load": load}
-        load = max(row["load"] for row in rows.values()) * self.header.capacitance_scale
-        dut = f"Xdut {dut_ports(self.ports)} {self.cell}\nCload {output} 0 {load:.6e}"
+        load = max(row["load"] for row in rows.values()) * scale
+        dut = f"Xdut {dut_ports(self.ports)} {self.cell}\n" + "\n".join(
+            f"Cload_{output.name} {output.name} 0 {load:.6e}" for output in self.info.outputs)
         folder = self.build / "run" / self.corner / self.short / "capacitance"
         values = capacitance.run(f"{self.short}_cap", self.corner, self.inputs, dut, points, vdd, folder)
         self.simulated += len(points)
-        scale = self.header.capacitance_scale
         for pin in self.inputs:
             for edge in EDGES:
                 picked = [(value, point) for value, point in zip(values, points)
@@ -211,7 +236,81 @@ class Characteriser:
                 rows[pin][edge] = value / scale
                 rows[pin][f"{edge}_state"] = sidestates.state_label(point.side)
             rows[pin]["capacitance"] = max(rows[pin]["rise"], rows[pin]["fall"])
+        for output in self.info.outputs:
+            if output.three_state:
+                self.driver_off(output, rows, points, values, folder.parent / "driver_off")
         return rows
+
+    # Pins of a three-state output with its driver off
+    def driver_off(self, output, rows, points, values, folder):
+        """The three-state output's own capacitance and the small-signal capacitance of each enable
+        pin, both with the driver off. An enable pin's written capacitance is the largest of its
+        small-signal figure and its charge over swing on both edges with the data pins at each level,
+        because a full swing of that pin turns the driver on."""
+        vdd = kit.corner(self.corner).vdd
+        scale = self.header.capacitance_scale
+        disabled = Function(output.three_state)
+        data = [pin for pin in self.inputs if pin not in disabled.inputs]
+        off = [dict(zip(disabled.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(disabled.inputs))
+               if disabled(**dict(zip(disabled.inputs, levels)))]
+        if not off:
+            raise kit.KitError(f"{self.cell}: three_state of {output.name} never turns the driver off")
+        states = [off[0] | dict(zip(data, levels)) for levels in itertools.product((0, 1), repeat=len(data))]
+        pins = self.inputs + [output.name]
+        dut = f"Xdut {dut_ports(self.ports)} {self.cell}"
+
+        # Output pin, charge over swing
+        slews, loads = self.info.index[self.groups_of(output.name)[0]]
+        ramp = self.header.ramp_time(slews[len(slews) // 2], "rise") * self.header.time_scale
+        step = min(ramp / 40, 10e-12)
+        stop = 20e-12 + ramp + capacitance.SETTLE
+        output_points = [capacitance.CapPoint(output.name, tuple(sorted(state.items())), edge, ramp, stop, step)
+                         for state in states for edge in EDGES]
+        measured = capacitance.run(f"{self.short}_{output.name}_off", self.corner, pins, dut, output_points, vdd,
+                                   folder)
+        self.simulated += len(output_points)
+        row = {"state": sidestates.state_label(tuple(sorted(off[0].items()))), "charge": {}}
+        for edge in EDGES:
+            picked = [(value, point) for value, point in zip(measured, output_points) if point.edge == edge]
+            value, point = capacitance.largest(picked)
+            row[edge] = value / scale
+            row[f"{edge}_state"] = sidestates.state_label(point.side)
+        for value, point in zip(measured, output_points):
+            row["charge"][f"{point.edge} {sidestates.state_label(point.side)}"] = value / scale
+
+        # Output pin, small-signal at mid-rail as a second method
+        ac_points = [(sidestates.state_label(tuple(sorted(state.items()))), state | {output.name: vdd / 2})
+                     for state in states]
+        ac_points = [(label, {pin: vdd * level if pin != output.name else level for pin, level in levels.items()})
+                     for label, levels in ac_points]
+        figures = capacitance.small_signal(f"{self.short}_{output.name}_ac", self.corner, pins, dut, output.name,
+                                           ac_points, folder)
+        row["small_signal"] = max(figures) / scale
+        row["small_signal_by_state"] = {label: value / scale for (label, _), value in zip(ac_points, figures)}
+        row["capacitance"] = max(row["rise"], row["fall"])
+        rows[output.name] = row
+
+        # Enable pins, small-signal with the driver off
+        load = rows[self.inputs[0]]["load"] * scale
+        loaded = dut + f"\nCload_{output.name} {output.name} 0 {load:.6e}"
+        for pin in disabled.inputs:
+            ac_points = [(sidestates.state_label(tuple(sorted(state.items()))),
+                          {name: vdd * state.get(name, 0) for name in self.inputs})
+                         for state in states]
+            figures = capacitance.small_signal(f"{self.short}_{pin}_ac", self.corner, self.inputs, loaded, pin,
+                                               ac_points, folder)
+            entry = rows[pin]
+            entry["small_signal"] = max(figures) / scale
+            entry["small_signal_by_state"] = {label: value / scale for (label, _), value in zip(ac_points, figures)}
+            entry["charge"] = {f"{point.edge} {sidestates.state_label(point.side)}": value / scale
+                               for value, point in zip(values, points) if point.pin == pin}
+            entry["capacitance"] = max(entry["rise"], entry["fall"], entry["small_signal"])
+
+    def groups_of(self, output):
+        found = sorted({(pin, out) for pin, out, _ in self.groups if out == output})
+        if not found:
+            raise kit.KitError(f"{self.cell}: output {output} has no timing group")
+        return found
 
     def run(self):
         shutil.rmtree(self.build / "run" / self.corner / self.short, ignore_errors=True)
@@ -226,21 +325,26 @@ class Characteriser:
         for key, states in self.groups.items():
             pin, output, sense = key
             slews, loads = self.axes[pin, output]
-            entry = {"pin": pin, "output": output, "sense": sense, "index_1": slews, "index_2": loads,
-                     "states": [state.label for state in states], "tables": {}}
-            for edge in EDGES:
+            entry = {"pin": pin, "output": output, "sense": sense, "timing_type": self.timing_type(key),
+                     "index_1": slews, "index_2": loads, "states": [state.label for state in states], "tables": {}}
+            for edge in self.edges(key):
                 delay, slew, slowest, _, _ = self.merged(key, edge)
-                entry["tables"][edge] = {"delay": delay.tolist(), "slew": slew.tolist(), "slowest": slowest}
+                table = {"delay": delay.tolist(), "slowest": slowest,
+                         "states": [state.label for state in states if edge in state.edges]}
+                if slew is not None:
+                    table["slew"] = slew.tolist()
+                entry["tables"][edge] = table
             groups.append(entry)
         per_state = []
         for state in self.states:
-            slews, loads = self.axes[state.pin, state.output]
             tables = {}
-            for edge in EDGES:
+            for edge in state.edges:
                 delay, slew = self.state_tables(state, edge)
-                tables[edge] = {"delay": delay.tolist(), "slew": slew.tolist()}
+                tables[edge] = {"delay": delay.tolist()}
+                if slew is not None:
+                    tables[edge]["slew"] = slew.tolist()
             per_state.append({"pin": state.pin, "output": state.output, "sense": state.sense,
-                              "state": state.label, "tables": tables})
+                              "timing_type": state.timing_type, "state": state.label, "tables": tables})
         worst = grid.worst(unseen)
         return {
             "cell": self.cell,

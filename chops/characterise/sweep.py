@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from chops import jobs, kit
-from chops.characterise.sidestates import state_label
+from chops.characterise.sidestates import COMBINATIONAL, DISABLE, ENABLE, state_label
 from chops.liberty.lookup import bilinear
 from chops.spice import measure, runner
 
@@ -19,6 +19,13 @@ MAX_STEP = 10e-12
 LEAD = 20e-12
 RETRY_SPAN = 4.0
 
+# A three-state output is held at the other rail through HOLD_OHMS before it is enabled, light
+# enough to move the enable delay by under 0.3 % (ebufn_2 at 5 fF), and released through
+# PULL_OHMS towards the rail that a disabled bus would drift to
+HOLD_OHMS = 1e8
+PULL_OHMS = 1e4
+OPEN_OHMS = 1e12
+
 
 @dataclass(frozen=True)
 class Point:
@@ -29,6 +36,7 @@ class Point:
     output_edge: str
     slew: float
     load: float
+    mode: str = COMBINATIONAL
 
     @property
     def state(self):
@@ -36,7 +44,8 @@ class Point:
 
     @property
     def label(self):
-        return (f"{self.pin}->{self.output} {self.input_edge}/{self.output_edge} [{self.state}] "
+        kind = "" if self.mode == COMBINATIONAL else f" {self.mode}"
+        return (f"{self.pin}->{self.output}{kind} {self.input_edge}/{self.output_edge} [{self.state}] "
                 f"slew={self.slew:.6g} load={self.load:.6g}")
 
 
@@ -48,6 +57,7 @@ class Setup:
     inputs: list
     ports: list
     hints: dict
+    pulled: tuple = ()
 
     @property
     def vdd(self):
@@ -106,7 +116,18 @@ def render_circuit(setup, output):
     return runner.render("arc_sweep.sp.j2", cell=kit.full_name(setup.cell), corner=setup.corner,
                          models=kit.model_library(), section=data.process, netlist=kit.cell_netlist(),
                          temp=data.temp, options=runner.OPTIONS, vdd=setup.vdd, inputs=setup.inputs,
-                         ports=ports, output=output)
+                         ports=ports, output=output, pulled=output in setup.pulled)
+
+
+def pull(setup, point):
+    """Resistance and rail of the three-state output's resistor at one point."""
+    if point.output not in setup.pulled:
+        return None
+    if point.mode == ENABLE:
+        return HOLD_OHMS, 0.0 if point.output_edge == "rise" else setup.vdd
+    if point.mode == DISABLE:
+        return PULL_OHMS, setup.vdd if point.output_edge == "rise" else 0.0
+    return OPEN_OHMS, 0.0
 
 
 def render_points(setup, points, folder, span=1.0, step_scale=1.0):
@@ -123,6 +144,7 @@ def render_points(setup, points, folder, span=1.0, step_scale=1.0):
             "stop": f"{stop:.4e}",
             "pin": point.pin,
             "file": str(Path(folder).resolve() / f"point_{number:04d}.dat"),
+            "pull": pull(setup, point),
         }
         text = runner.render("arc_point.j2", point=row, output=point.output)
         lines += [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
@@ -132,9 +154,13 @@ def render_points(setup, points, folder, span=1.0, step_scale=1.0):
 def _measure(setup, folder, number, point):
     waveform = measure.read_wrdata(Path(folder) / f"point_{number:04d}.dat")
     start, _, _, _ = timing(setup, point)
+    scale = setup.header.time_scale
+    if point.mode == DISABLE:
+        delay = measure.release(waveform, point.pin, point.output, point.input_edge, point.output_edge,
+                                setup.header, setup.vdd, start=start * 0.5)
+        return {"delay": delay / scale, "slew": None}
     values = measure.arc(waveform, point.pin, point.output, point.input_edge, point.output_edge,
                          setup.header, setup.vdd, start=start * 0.5)
-    scale = setup.header.time_scale
     return {"delay": values["delay"] / scale, "slew": values["slew"] / scale}
 
 

@@ -84,6 +84,7 @@ class CellInfo:
     pg_pins: dict
     index: dict = field(default_factory=dict)
     tables: dict = field(default_factory=dict)
+    arcs: list = field(default_factory=list)
 
     @property
     def inputs(self):
@@ -302,7 +303,7 @@ def parse_cell(text, cell, source):
     where = f"{source}: cell {cell}"
     area = _number(group, "area", where)
 
-    pins, index, tables = {}, {}, {}
+    pins, index, tables, arcs = {}, {}, {}, []
     for pin in group.get_groups("pin"):
         name = _text(pin.args[0])
         direction = _string(pin, "direction", f"{where} pin {name}")
@@ -314,6 +315,10 @@ def parse_cell(text, cell, source):
         pins[name] = info
         for timing in pin.get_groups("timing"):
             related = _string(timing, "related_pin", f"{where} pin {name} timing")
+            arcs.append({"related": related, "pin": name,
+                         "sense": _text(timing.attributes_dict.get("timing_sense")),
+                         "type": _text(timing.attributes_dict.get("timing_type")) or "combinational",
+                         "tables": sorted(group.group_name for group in timing.groups)})
             for table_name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 for table in timing.get_groups(table_name):
                     source_table = f"{where} pin {name} {table_name} from {related}"
@@ -368,4 +373,4 @@ def parse_cell(text, cell, source):
             key: _text(pg.attributes_dict[key]) for key in ("pg_type", "voltage_name", "related_bias_pin",
                                                             "physical_connection")
             if key in pg.attributes_dict}
-    return CellInfo(cell, area, pins, pg_pins, grids, tables)
+    return CellInfo(cell, area, pins, pg_pins, grids, tables, arcs)

@@ -150,6 +150,12 @@ def _cell(text, record):
         text.line(f'function : "{pin["function"]}";')
         if pin.get("three_state"):
             text.line(f'three_state : "{pin["three_state"]}";')
+            cap = record["capacitance"].get(name)
+            if cap is None:
+                raise kit.KitError(f"{record['cell']}: three-state pin {name} has no capacitance")
+            text.line(f"capacitance : {_number(cap['capacitance'])};")
+            text.line(f"rise_capacitance : {_number(cap['rise'])};")
+            text.line(f"fall_capacitance : {_number(cap['fall'])};")
         if groups:
             text.line(f"max_capacitance : {_number(min(max(group['index_2']) for group in groups))};")
         if power:
@@ -160,9 +166,19 @@ def _cell(text, record):
             text.open("timing ()")
             text.line(f'related_pin : "{group["pin"]}";')
             text.line(f'timing_sense : "{group["sense"]}";')
-            text.line('timing_type : "combinational";')
+            text.line(f'timing_type : "{group.get("timing_type", "combinational")}";')
+
+            # A three-state group has one table per output edge that it gives. A released output
+            # (three_state_disable) has no driven edge, and OpenSTA warns on such a group without a
+            # transition, so it gets Liberty's scalar 0 as in the kit; no figure rests on it.
             for table_name, edge, kind in TABLES:
-                _table(text, table_name, group["index_1"], group["index_2"], group["tables"][edge][kind])
+                table = group["tables"].get(edge)
+                if table is not None and kind in table:
+                    _table(text, table_name, group["index_1"], group["index_2"], table[kind])
+                elif table is not None and group.get("timing_type") == "three_state_disable":
+                    text.open(f'{table_name} ("scalar")')
+                    text.line('values ("0");')
+                    text.close()
             text.close()
         text.close()
     text.close()
@@ -212,10 +228,10 @@ def assemble(corner, build, cells):
             records.append(record)
         else:
             worst = record["unseen_worst"]
+            slew = "no slew" if worst["slew_error_ps"] is None else f"slew {worst['slew_error_ps']:+.2f} ps"
             left_out.append(f"{kit.short_name(record['cell'])}: unseen point {worst['pin']}->{worst['output']} "
                             f"{worst['edge']} at slew {worst['slew']:.4g} load {worst['load']:.4g} misses by "
-                            f"{worst['excess']:.2f} of the bound (delay {worst['delay_error_ps']:+.2f} ps, "
-                            f"slew {worst['slew_error_ps']:+.2f} ps)")
+                            f"{worst['excess']:.2f} of the bound (delay {worst['delay_error_ps']:+.2f} ps, {slew})")
     output = build / "lib" / corner / f"chops_{corner}.lib"
     write(records, header, corner, output)
     (output.parent / "left_out.txt").write_text("".join(row + "\n" for row in left_out))

@@ -107,6 +107,7 @@ class Copy:
     nodes: dict = field(default_factory=dict)
     sources: dict = field(default_factory=dict)
     ties: dict = field(default_factory=dict)
+    shadows: list = field(default_factory=list)
 
     def label(self, name):
         return f"p{self.index}_" + re.sub(r"[^A-Za-z0-9]", "_", name)
@@ -140,8 +141,9 @@ def fanout_capacitance(design, net, case, pin_caps):
 
 
 def build_copy(index, path, rows, case, design, spef, header, corner, states, pin_caps):
-    """Deck lines of one path: its nets from the SPEF, every cell and receiver on them, the input
-    driver waveform, and a zero-volt source at each driver pin."""
+    """Deck lines of one path: its nets from the SPEF, every cell, receiver and further driver on
+    them, the input driver waveform, and a zero-volt source at each driver pin. A bus's driver off
+    the path connects its pins as they are."""
     copy = Copy(index, path, rows)
     vdd = kit.corner(corner).vdd
     nets = _path_nets(rows)
@@ -149,8 +151,11 @@ def build_copy(index, path, rows, case, design, spef, header, corner, states, pi
     if first["kind"] != "net" or first["from_pin"] not in design.ports:
         raise DeckError(f"path {path} does not start at an input port")
 
-    # Side states of the cells on the path
+    # Side states of the cells on the path. In a synthesised case a side pin can sit on a net of
+    # the same path. It is tied at the cell like any other, and a copy of the cell in the same
+    # state stands on the net in its place, so that the net keeps that receiver's load.
     on_path = {}
+    shadows = []
     for row in rows:
         if row["kind"] != "cell":
             continue
@@ -161,9 +166,10 @@ def build_copy(index, path, rows, case, design, spef, header, corner, states, pi
         for other, net in sorted(pins.items()):
             if other == pin or other not in _inputs(design, instance):
                 continue
+            if net in nets and case.structural:
+                raise DeckError(f"path {path}: side pin {instance}/{other} is on net {net} of the same path")
             if net in nets:
-                raise DeckError(f"path {path}: side pin {instance}/{other} is on net {net} of the same path, "
-                                f"and a tie there would take a receiver off that net")
+                shadows.append((instance, other, row["from_edge"]))
             if net in case.ties:
                 side[other] = case.ties[net]
             elif case.structural:
@@ -194,6 +200,11 @@ def build_copy(index, path, rows, case, design, spef, header, corner, states, pi
             else:
                 instances.add(connection.name.split(":")[0])
 
+        # Every driver of a bus is in the deck, the one off the path as a load
+        for connection in net.drivers:
+            if connection.kind == "I":
+                instances.add(connection.name.split(":")[0])
+
     # Input driver waveform
     slew = case.inputs.get(first["from_pin"].split("[")[0])
     if slew is None:
@@ -216,7 +227,7 @@ def build_copy(index, path, rows, case, design, spef, header, corner, states, pi
                 continue
             net = pins.get(pin)
             if pin not in inputs:
-                if net in nets and spef.nets[net].driver.name == f"{instance}:{pin}":
+                if net in nets and f"{instance}:{pin}" in [c.name for c in spef.nets[net].drivers]:
                     nodes[pin] = copy.node(f"{instance}/{pin}/driver")
                     source = f"Vdrv_{copy.label(f'{instance}/{pin}')}"
                     copy.sources[f"{instance}/{pin}"] = source
@@ -248,6 +259,29 @@ def build_copy(index, path, rows, case, design, spef, header, corner, states, pi
             copy.ties[instance] = state_label(tuple(sorted((pin, state[pin]) for pin in open_inputs)))
         mapped = dut_ports([nodes.get(port, port) for port in ports])
         lines.append(f"X{copy.label(instance)} {mapped} {cell}")
+
+    # Stand-in receivers for side pins tied off their own path net
+    for instance, pin, input_edge in shadows:
+        cell, pins = design.instances[instance]
+        switching, side = on_path[instance]
+        levels = side | {switching: 0 if input_edge == "rise" else 1}
+        nodes = {}
+        for port in kit.subckt_ports(cell):
+            if port in SUPPLIES:
+                continue
+            if port == pin:
+                nodes[port] = copy.node(f"{instance}:{pin}")
+            elif port in levels:
+                nodes[port] = "vdd" if levels[port] else "0"
+            else:
+                nodes[port] = copy.node(f"{instance}/{pin}/shadow/{port}")
+                fanout = fanout_capacitance(design, pins.get(port), case, pin_caps)
+                if fanout > 0.0:
+                    lines.append(f"Cfanout_{copy.label(f'{instance}/{pin}/shadow/{port}')} {nodes[port]} 0 "
+                                 f"{fanout:.6e}")
+        copy.shadows.append(f"{instance}/{pin}")
+        lines.append(f"X{copy.label(f'{instance}/{pin}/shadow')} {dut_ports([nodes.get(p, p) for p in kit.subckt_ports(cell)])} "
+                     f"{cell}")
     return copy
 
 

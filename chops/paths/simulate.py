@@ -143,7 +143,7 @@ def simulate_case(job):
     vdd = kit.corner(corner).vdd
 
     paths = by_path(read_table(folder / "sta_stages.csv"))
-    design = load_design(case_dir, work, kit.kit_liberty(corner))
+    design = load_design(case_dir, work, kit.kit_liberty(corner), case.buses)
     spef_path = case_dir / f"{name}.spef"
     parasitics = spef_reader.read(spef_path)
     states = deck.States(cells)
@@ -183,6 +183,8 @@ def simulate_case(job):
             on_path = {row["instance"] for row in copy.rows if row["kind"] == "cell"}
             for instance, state in sorted(copy.ties.items()):
                 writer.writerow((name, copy.path, instance, int(instance in on_path), state))
+            for stand_in in copy.shadows:
+                writer.writerow((name, copy.path, f"{stand_in} stand-in", 0, copy.ties[stand_in.split("/")[0]]))
 
     target = folder / "spice_stages.csv"
     with open(target, "w", newline="") as handle:

@@ -99,3 +99,19 @@ def charge(time, current, start=None, end=None):
     if mask.sum() < 2:
         raise MeasureError("charge window holds fewer than two time points")
     return -np.trapezoid(current[mask], time[mask])
+
+
+def release(waveform, input_node, output_node, input_edge, output_edge, header, vdd, start=0.0, share=0.1):
+    """Delay of a three-state output turning off: from the input's threshold crossing until the output
+    has moved share of the swing from its level before the input edge, in the direction of output_edge
+    (rise for an output released from low, fall from high)."""
+    time = waveform["time"]
+    vin = waveform[f"v({input_node})"]
+    vout = waveform[f"v({output_node})"]
+    in_level = header.thresholds[f"input_threshold_pct_{input_edge}"] / 100.0 * vdd
+    t_in = crossing(time, vin, in_level, input_edge, start, f"input {input_node}")
+    before = float(np.interp(start, time, vout))
+    target = before + share * vdd if output_edge == "rise" else before - share * vdd
+    if not 0.0 <= target <= vdd:
+        raise MeasureError(f"output {output_node} starts at {before:.3f} V, too near the rail it moves to")
+    return crossing(time, vout, target, output_edge, start, f"output {output_node}") - t_in

@@ -48,8 +48,9 @@ def check_log(case, text):
             raise StaError(f"case {case}: sta log line {number}: {line.strip()}")
 
 
-def run_case(case_dir, build_dir, corner):
-    """Run the stage table script on one case; returns the folder of its raw tables."""
+def run_case(case_dir, build_dir, corner, false_endpoints=()):
+    """Run the stage table script on one case; returns the folder of its raw tables. Endpoint
+    edges named in false_endpoints (as y/rise) must have no path, and every other one a path."""
     case, inputs = case_inputs(case_dir)
     if not SCRIPT.is_file():
         raise StaError(f"script {SCRIPT} not found")
@@ -69,7 +70,8 @@ def run_case(case_dir, build_dir, corner):
                        CHOPS_TOP=case,
                        CHOPS_SDC=str(inputs["SDC"]),
                        CHOPS_SPEF=str(inputs["SPEF"]),
-                       CHOPS_OUT=str(raw))
+                       CHOPS_OUT=str(raw),
+                       CHOPS_FALSE_ENDPOINTS=" ".join(sorted(false_endpoints)))
     log_path = folder / "sta.log"
     try:
         with open(log_path, "w") as log:

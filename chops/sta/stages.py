@@ -5,6 +5,7 @@
 import csv
 from pathlib import Path
 
+from chops.cases.definitions import CASES
 from chops.sta import raw as raw_tables
 from chops.sta.runner import StaError, run_case
 
@@ -199,10 +200,13 @@ def write(rows, path):
     return path
 
 
-def stage_table(case_dir, build_dir, corner):
-    """Run OpenSTA on a case and write build/cases/CASE/sta_stages.csv."""
-    folder = run_case(case_dir, build_dir, corner)
+def stage_table(case_dir, build_dir, corner, false_endpoints=None):
+    """Run OpenSTA on a case and write build/cases/CASE/sta_stages.csv. The endpoint edges that
+    the case declares false are taken from its definition unless given."""
     case = Path(case_dir).resolve().name
+    if false_endpoints is None:
+        false_endpoints = CASES[case].false_endpoints if case in CASES else {}
+    folder = run_case(case_dir, build_dir, corner, false_endpoints)
     rows = build(raw_tables.read_raw(folder), case)
     check_arrivals(rows)
     return write(rows, folder.parent / "sta_stages.csv")

@@ -61,6 +61,7 @@ module adder_rtl(a, b, sum, carry, less, equal);
   wire n5;
   wire n50;
   wire n51;
+  wire n52;
   wire n6;
   wire n7;
   wire n8;
@@ -72,13 +73,13 @@ module adder_rtl(a, b, sum, carry, less, equal);
     .A(equal)
   );
   sky130_fd_sc_hd__inv_1 near_10 (
-    .A(n18)
+    .A(n16)
   );
   sky130_fd_sc_hd__inv_1 near_11 (
-    .A(n19)
+    .A(n17)
   );
   sky130_fd_sc_hd__inv_1 near_12 (
-    .A(n2)
+    .A(n19)
   );
   sky130_fd_sc_hd__inv_1 near_13 (
     .A(n20)
@@ -99,16 +100,16 @@ module adder_rtl(a, b, sum, carry, less, equal);
     .A(n25)
   );
   sky130_fd_sc_hd__inv_1 near_19 (
-    .A(n28)
+    .A(n26)
   );
   sky130_fd_sc_hd__inv_1 near_2 (
     .A(less)
   );
   sky130_fd_sc_hd__inv_1 near_20 (
-    .A(n3)
+    .A(n29)
   );
   sky130_fd_sc_hd__inv_1 near_21 (
-    .A(n30)
+    .A(n3)
   );
   sky130_fd_sc_hd__inv_1 near_22 (
     .A(n31)
@@ -117,348 +118,361 @@ module adder_rtl(a, b, sum, carry, less, equal);
     .A(n32)
   );
   sky130_fd_sc_hd__inv_1 near_24 (
-    .A(n36)
+    .A(n33)
   );
   sky130_fd_sc_hd__inv_1 near_25 (
-    .A(n38)
+    .A(n37)
   );
   sky130_fd_sc_hd__inv_1 near_26 (
-    .A(n4)
+    .A(n38)
   );
   sky130_fd_sc_hd__inv_1 near_27 (
-    .A(n40)
+    .A(n39)
   );
   sky130_fd_sc_hd__inv_1 near_28 (
-    .A(n5)
+    .A(n41)
   );
   sky130_fd_sc_hd__inv_1 near_29 (
-    .A(n50)
+    .A(n48)
   );
   sky130_fd_sc_hd__inv_1 near_3 (
     .A(n0)
   );
   sky130_fd_sc_hd__inv_1 near_30 (
-    .A(n7)
+    .A(n5)
   );
   sky130_fd_sc_hd__inv_1 near_31 (
-    .A(n8)
+    .A(n50)
   );
   sky130_fd_sc_hd__inv_1 near_32 (
-    .A(n9)
+    .A(n52)
   );
   sky130_fd_sc_hd__inv_1 near_33 (
-    .A(sum[0])
+    .A(n6)
   );
   sky130_fd_sc_hd__inv_1 near_34 (
-    .A(sum[1])
+    .A(n7)
   );
   sky130_fd_sc_hd__inv_1 near_35 (
-    .A(sum[2])
+    .A(n9)
   );
   sky130_fd_sc_hd__inv_1 near_36 (
+    .A(sum[0])
+  );
+  sky130_fd_sc_hd__inv_1 near_37 (
+    .A(sum[1])
+  );
+  sky130_fd_sc_hd__inv_1 near_38 (
+    .A(sum[2])
+  );
+  sky130_fd_sc_hd__inv_1 near_39 (
     .A(sum[3])
   );
   sky130_fd_sc_hd__inv_1 near_4 (
-    .A(n10)
+    .A(n1)
   );
   sky130_fd_sc_hd__inv_1 near_5 (
-    .A(n12)
+    .A(n10)
   );
   sky130_fd_sc_hd__inv_1 near_6 (
-    .A(n13)
+    .A(n11)
   );
   sky130_fd_sc_hd__inv_1 near_7 (
-    .A(n14)
+    .A(n13)
   );
   sky130_fd_sc_hd__inv_1 near_8 (
-    .A(n15)
+    .A(n14)
   );
   sky130_fd_sc_hd__inv_1 near_9 (
-    .A(n16)
+    .A(n15)
   );
   sky130_fd_sc_hd__inv_1 u0 (
     .A(b[0]),
-    .Y(n36)
+    .Y(n37)
   );
   sky130_fd_sc_hd__inv_1 u1 (
     .A(a[0]),
-    .Y(n35)
+    .Y(n36)
   );
   sky130_fd_sc_hd__nand2_1 u10 (
-    .A(n28),
+    .A(n29),
     .B(a[3]),
-    .Y(n27)
+    .Y(n28)
   );
   sky130_fd_sc_hd__nand2_1 u11 (
-    .A(n29),
-    .B(n27),
-    .Y(n26)
+    .A(n30),
+    .B(n28),
+    .Y(n27)
   );
   sky130_fd_sc_hd__nand2_1 u12 (
     .A(a[2]),
     .B(b[2]),
-    .Y(n37)
+    .Y(n38)
   );
   sky130_fd_sc_hd__inv_1 u13 (
     .A(b[2]),
-    .Y(n38)
+    .Y(n39)
   );
   sky130_fd_sc_hd__nand2_1 u14 (
-    .A(n38),
+    .A(n39),
     .B(a[2]),
-    .Y(n39)
+    .Y(n40)
   );
   sky130_fd_sc_hd__inv_1 u15 (
     .A(a[2]),
-    .Y(n40)
-  );
-  sky130_fd_sc_hd__nand2_1 u16 (
-    .A(n40),
-    .B(b[2]),
     .Y(n41)
   );
-  sky130_fd_sc_hd__nand2_1 u17 (
-    .A(n39),
-    .B(n41),
+  sky130_fd_sc_hd__nand2_1 u16 (
+    .A(n41),
+    .B(b[2]),
     .Y(n42)
   );
-  sky130_fd_sc_hd__nand2_1 u18 (
+  sky130_fd_sc_hd__nand2_1 u17 (
     .A(b[1]),
     .B(a[1]),
     .Y(n43)
   );
-  sky130_fd_sc_hd__inv_1 u19 (
-    .A(n33),
+  sky130_fd_sc_hd__inv_1 u18 (
+    .A(n43),
     .Y(n44)
   );
-  sky130_fd_sc_hd__nand2_1 u2 (
-    .A(n36),
-    .B(n35),
-    .Y(n34)
-  );
-  sky130_fd_sc_hd__inv_1 u20 (
+  sky130_fd_sc_hd__inv_1 u19 (
     .A(b[1]),
     .Y(n45)
   );
-  sky130_fd_sc_hd__inv_1 u21 (
+  sky130_fd_sc_hd__nand2_1 u2 (
+    .A(n37),
+    .B(n36),
+    .Y(n35)
+  );
+  sky130_fd_sc_hd__inv_1 u20 (
     .A(a[1]),
     .Y(n46)
   );
-  sky130_fd_sc_hd__nand2_1 u22 (
+  sky130_fd_sc_hd__nand2_1 u21 (
     .A(n45),
     .B(n46),
     .Y(n47)
   );
-  sky130_fd_sc_hd__nand2_1 u23 (
+  sky130_fd_sc_hd__inv_1 u22 (
     .A(n47),
-    .B(n43),
     .Y(n48)
   );
-  sky130_fd_sc_hd__inv_1 u24 (
-    .A(n48),
+  sky130_fd_sc_hd__nor3_4 u23 (
+    .A(n34),
+    .B(n44),
+    .C(n48),
     .Y(n49)
   );
-  sky130_fd_sc_hd__nand2_1 u25 (
-    .A(n49),
-    .B(n44),
+  sky130_fd_sc_hd__o2bb2ai_1 u24 (
+    .A1_N(n40),
+    .A2_N(n42),
+    .B1(n44),
+    .B2(n49),
     .Y(n50)
   );
-  sky130_fd_sc_hd__nand2_1 u26 (
+  sky130_fd_sc_hd__nand2_1 u25 (
     .A(n50),
-    .B(n43),
+    .B(n38),
     .Y(n51)
   );
-  sky130_fd_sc_hd__nand2_1 u27 (
+  sky130_fd_sc_hd__nand2_1 u26 (
     .A(n51),
-    .B(n42),
+    .B(n27),
+    .Y(n52)
+  );
+  sky130_fd_sc_hd__nand2_1 u27 (
+    .A(n52),
+    .B(n32),
+    .Y(carry)
+  );
+  sky130_fd_sc_hd__inv_1 u28 (
+    .A(n51),
     .Y(n0)
   );
-  sky130_fd_sc_hd__nand2_1 u28 (
-    .A(n0),
-    .B(n37),
-    .Y(n1)
-  );
   sky130_fd_sc_hd__nand2_1 u29 (
-    .A(n1),
-    .B(n26),
-    .Y(n2)
+    .A(n0),
+    .B(n27),
+    .Y(n1)
   );
   sky130_fd_sc_hd__nand2_1 u3 (
     .A(b[0]),
     .B(a[0]),
-    .Y(n33)
+    .Y(n34)
   );
-  sky130_fd_sc_hd__nand2_1 u30 (
-    .A(n2),
-    .B(n31),
-    .Y(carry)
+  sky130_fd_sc_hd__inv_1 u30 (
+    .A(n27),
+    .Y(n2)
   );
-  sky130_fd_sc_hd__inv_1 u31 (
-    .A(n37),
+  sky130_fd_sc_hd__nand2_1 u31 (
+    .A(n51),
+    .B(n2),
     .Y(n3)
   );
-  sky130_fd_sc_hd__a221oi_1 u32 (
-    .A1(n29),
-    .A2(n27),
-    .B1(n51),
-    .B2(n42),
-    .C1(n3),
-    .Y(n4)
-  );
-  sky130_fd_sc_hd__inv_1 u33 (
-    .A(n4),
-    .Y(n5)
-  );
-  sky130_fd_sc_hd__inv_1 u34 (
-    .A(n26),
-    .Y(n6)
-  );
-  sky130_fd_sc_hd__nand2_1 u35 (
+  sky130_fd_sc_hd__nand2_1 u32 (
     .A(n1),
-    .B(n6),
-    .Y(n7)
-  );
-  sky130_fd_sc_hd__nand2_1 u36 (
-    .A(n5),
-    .B(n7),
+    .B(n3),
     .Y(sum[3])
   );
+  sky130_fd_sc_hd__inv_1 u33 (
+    .A(n34),
+    .Y(n4)
+  );
+  sky130_fd_sc_hd__a221oi_1 u34 (
+    .A1(n40),
+    .A2(n42),
+    .B1(n4),
+    .B2(n47),
+    .C1(n44),
+    .Y(n5)
+  );
+  sky130_fd_sc_hd__inv_1 u35 (
+    .A(n5),
+    .Y(n6)
+  );
+  sky130_fd_sc_hd__nand2_1 u36 (
+    .A(n40),
+    .B(n42),
+    .Y(n7)
+  );
   sky130_fd_sc_hd__inv_1 u37 (
-    .A(n43),
+    .A(n7),
     .Y(n8)
   );
-  sky130_fd_sc_hd__a221oi_1 u38 (
-    .A1(n39),
-    .A2(n41),
-    .B1(n44),
-    .B2(n47),
-    .C1(n8),
+  sky130_fd_sc_hd__inv_1 u38 (
+    .A(n49),
     .Y(n9)
   );
-  sky130_fd_sc_hd__inv_1 u39 (
+  sky130_fd_sc_hd__nand2_1 u39 (
     .A(n9),
+    .B(n43),
     .Y(n10)
   );
   sky130_fd_sc_hd__nand2_1 u4 (
-    .A(n34),
-    .B(n33),
-    .Y(n32)
+    .A(n35),
+    .B(n34),
+    .Y(n33)
   );
-  sky130_fd_sc_hd__inv_1 u40 (
-    .A(n42),
+  sky130_fd_sc_hd__nand2_1 u40 (
+    .A(n10),
+    .B(n8),
     .Y(n11)
   );
   sky130_fd_sc_hd__nand2_1 u41 (
-    .A(n51),
-    .B(n11),
-    .Y(n12)
-  );
-  sky130_fd_sc_hd__nand2_1 u42 (
-    .A(n12),
-    .B(n10),
+    .A(n11),
+    .B(n6),
     .Y(sum[2])
   );
-  sky130_fd_sc_hd__nand2_1 u43 (
-    .A(n49),
-    .B(n33),
+  sky130_fd_sc_hd__nand2_1 u42 (
+    .A(n47),
+    .B(n43),
+    .Y(n12)
+  );
+  sky130_fd_sc_hd__inv_1 u43 (
+    .A(n12),
     .Y(n13)
   );
   sky130_fd_sc_hd__nand2_1 u44 (
-    .A(n48),
-    .B(n44),
+    .A(n13),
+    .B(n34),
     .Y(n14)
   );
   sky130_fd_sc_hd__nand2_1 u45 (
-    .A(n13),
-    .B(n14),
-    .Y(sum[1])
-  );
-  sky130_fd_sc_hd__inv_1 u46 (
-    .A(n27),
+    .A(n12),
+    .B(n4),
     .Y(n15)
   );
+  sky130_fd_sc_hd__nand2_1 u46 (
+    .A(n14),
+    .B(n15),
+    .Y(sum[1])
+  );
   sky130_fd_sc_hd__inv_1 u47 (
-    .A(n39),
+    .A(n28),
     .Y(n16)
   );
-  sky130_fd_sc_hd__nand2_1 u48 (
-    .A(n6),
-    .B(n11),
+  sky130_fd_sc_hd__inv_1 u48 (
+    .A(n40),
     .Y(n17)
   );
-  sky130_fd_sc_hd__inv_1 u49 (
-    .A(n17),
+  sky130_fd_sc_hd__nand2_1 u49 (
+    .A(n2),
+    .B(n8),
     .Y(n18)
   );
   sky130_fd_sc_hd__inv_1 u5 (
-    .A(n32),
+    .A(n33),
     .Y(sum[0])
   );
-  sky130_fd_sc_hd__nand2_1 u50 (
-    .A(n46),
-    .B(b[1]),
+  sky130_fd_sc_hd__inv_1 u50 (
+    .A(n18),
     .Y(n19)
   );
   sky130_fd_sc_hd__nand2_1 u51 (
-    .A(n35),
-    .B(b[0]),
+    .A(n46),
+    .B(b[1]),
     .Y(n20)
   );
-  sky130_fd_sc_hd__inv_1 u52 (
-    .A(n20),
+  sky130_fd_sc_hd__nand2_1 u52 (
+    .A(n36),
+    .B(b[0]),
     .Y(n21)
   );
-  sky130_fd_sc_hd__nand2_1 u53 (
-    .A(n45),
-    .B(a[1]),
+  sky130_fd_sc_hd__inv_1 u53 (
+    .A(n21),
     .Y(n22)
   );
   sky130_fd_sc_hd__nand2_1 u54 (
-    .A(n21),
-    .B(n22),
+    .A(n45),
+    .B(a[1]),
     .Y(n23)
   );
   sky130_fd_sc_hd__nand2_1 u55 (
-    .A(n23),
-    .B(n19),
+    .A(n22),
+    .B(n23),
     .Y(n24)
   );
-  sky130_fd_sc_hd__inv_1 u56 (
+  sky130_fd_sc_hd__nand2_1 u56 (
     .A(n24),
+    .B(n20),
     .Y(n25)
   );
-  sky130_fd_sc_hd__a221oi_1 u57 (
-    .A1(n29),
-    .A2(n16),
-    .B1(n18),
-    .B2(n25),
-    .C1(n15),
-    .Y(less)
+  sky130_fd_sc_hd__inv_1 u57 (
+    .A(n25),
+    .Y(n26)
   );
   sky130_fd_sc_hd__a221oi_1 u58 (
-    .A1(n34),
-    .A2(n33),
+    .A1(n30),
+    .A2(n17),
+    .B1(n19),
+    .B2(n26),
+    .C1(n16),
+    .Y(less)
+  );
+  sky130_fd_sc_hd__a221oi_1 u59 (
+    .A1(n35),
+    .A2(n34),
     .B1(n43),
     .B2(n47),
-    .C1(n17),
+    .C1(n18),
     .Y(equal)
   );
   sky130_fd_sc_hd__nand2_1 u6 (
     .A(b[3]),
     .B(a[3]),
-    .Y(n31)
+    .Y(n32)
   );
   sky130_fd_sc_hd__inv_1 u7 (
     .A(a[3]),
-    .Y(n30)
+    .Y(n31)
   );
   sky130_fd_sc_hd__nand2_1 u8 (
-    .A(n30),
+    .A(n31),
     .B(b[3]),
-    .Y(n29)
+    .Y(n30)
   );
   sky130_fd_sc_hd__inv_1 u9 (
     .A(b[3]),
-    .Y(n28)
+    .Y(n29)
   );
 endmodule

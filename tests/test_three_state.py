@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# test_three_state.py    ebufn_2 enable, release and driver-off capacitance
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from chops import kit
+from chops.characterise import capacitance
+from chops.characterise.capacitance import CapPoint
+from chops.characterise.sidestates import DISABLE, ENABLE
+from chops.characterise.sweep import PULL_OHMS, Point, Setup, simulate
+from chops.liberty.reader import read_cells, read_header
+from chops.spice import measure, runner
+
+CELL = kit.full_name("ebufn_2")
+PS = 1e-12
+FF = 1e-15
+VDD = 1.8
+
+
+def _setup():
+    liberty = kit.kit_liberty("tt")
+    info = read_cells(liberty, [CELL])[CELL]
+    return Setup(CELL, "tt", read_header(liberty), ["A", "TE_B"], kit.subckt_ports(CELL), info.tables, ("Z",))
+
+
+# Enable: TE_B falls with A at 1, and Z must start from 0 V held there before the driver turns on
+def test_enable_run_starts_at_the_other_rail(tmp_path):
+    points = [Point("TE_B", "Z", (("A", 1),), "fall", "rise", 0.1, 0.01, ENABLE),
+              Point("TE_B", "Z", (("A", 0),), "fall", "fall", 0.1, 0.01, ENABLE)]
+    results = simulate({"setup": _setup(), "points": points, "folder": str(tmp_path / "run"), "name": "enable"})
+    for number, (point, result) in enumerate(zip(points, results)):
+        waveform = measure.read_wrdata(tmp_path / "run" / f"point_{number:04d}.dat")
+        start, end = waveform["v(Z)"][0], waveform["v(Z)"][-1]
+        if point.output_edge == "rise":
+            assert start < 0.01 and end > 0.9 * VDD
+        else:
+            assert start > VDD - 0.01 and end < 0.1 * VDD
+        assert 20 < result["delay"] * 1e3 < 500
+
+
+# Second simulation of a release: a deck of its own, timed by ngspice's measure statements
+RELEASE = """\
+* ebufn_2 release, 0 to Z, with ngspice's measures
+.lib "{models}" tt
+.include "{netlist}"
+.temp 25
+.options {options}
+Vsupply vdd 0 1.8
+Va a 0 0
+Vte te 0 pwl(0 0 20p 0 {end:.6e} 1.8)
+Xdut a te 0 0 vdd vdd z {cell}
+Cload z 0 {load:.6e}
+Rpull z vdd {pull:g}
+.control
+tran 0.1p 1.5n 0 0.1p
+meas tran before find v(z) at=10p
+meas tran edge when v(te)=0.9 rise=1
+let level = before + 0.18
+meas tran moved when v(z)=$&level rise=1
+let delay = moved - edge
+echo "chops-release $&delay"
+echo chops-done
+.endc
+.end
+"""
+
+
+def test_release_against_ngspice_measures(tmp_path):
+    setup = _setup()
+    slew, load = 0.1, 0.02
+    point = Point("TE_B", "Z", (("A", 0),), "rise", "rise", slew, load, DISABLE)
+    (result,) = simulate({"setup": setup, "points": [point], "folder": str(tmp_path / "run"), "name": "release"})
+    ramp = setup.header.ramp_time(slew, "rise") * setup.header.time_scale
+    deck = RELEASE.format(models=kit.model_library(), netlist=kit.cell_netlist(), options=runner.OPTIONS,
+                          end=20e-12 + ramp, cell=CELL, load=load * 1e-12, pull=PULL_OHMS)
+    text = runner.run(deck, tmp_path / "second", "release")
+    second = [float(line.split()[1]) for line in text.splitlines() if line.startswith("chops-release")]
+    assert len(second) == 1
+    assert result["delay"] * 1e-9 == pytest.approx(second[0], abs=0.5 * PS)
+    assert 5 * PS < second[0] < 200 * PS
+
+
+# Second method for the driver-off capacitance of Z: admittance at 1 MHz against charge over swing
+def test_driver_off_capacitance_of_z_by_two_methods(tmp_path):
+    dut = f"Xdut A TE_B 0 0 vdd vdd Z {CELL}"
+    pins = ["A", "TE_B", "Z"]
+    side = (("A", 1), ("TE_B", 1))
+    points = [CapPoint("Z", side, edge, 100 * PS, 700 * PS, 1 * PS) for edge in ("rise", "fall")]
+    swing = capacitance.run("z_charge", "tt", pins, dut, points, VDD, tmp_path / "charge")
+    (small,) = capacitance.small_signal("z_ac", "tt", pins, dut, "Z", [("A=1 TE_B=1", {"A": VDD, "TE_B": VDD,
+                                                                                       "Z": VDD / 2})],
+                                        tmp_path / "ac")
+    assert 1 * FF < small < 10 * FF
+    for value in swing:
+        assert value == pytest.approx(small, abs=0.25 * small)
+
+
+def test_small_signal_of_a_plain_capacitor(tmp_path):
+    values = capacitance.small_signal("plain_ac", "tt", ["P"], "Cdut P 0 5f", "P",
+                                      [("mid", {"P": 0.9}), ("low", {"P": 0.0})], tmp_path, with_models=False)
+    assert values == [pytest.approx(5 * FF, abs=0.01 * FF)] * 2
+
+
+def test_small_signal_point_without_a_level_fails(tmp_path):
+    with pytest.raises(ValueError, match="no level for pin Q"):
+        capacitance.small_signal("bad_ac", "tt", ["P", "Q"], "Cdut P 0 5f", "P", [("mid", {"P": 0.9})],
+                                 tmp_path, with_models=False)
