@@ -2,7 +2,9 @@
 {% for pin, wave in point.sources -%}
 alter @v{{ pin | lower }}[pwl] = [ {{ wave }} ]
 {% endfor -%}
-alter cload {{ point.load }}
+{% for name in outputs -%}
+alter cload_{{ name | lower }} {{ point.load }}
+{% endfor -%}
 {% if point.pull -%}
 alter rpull = {{ point.pull[0] }}
 alter @vpull[dc] = {{ point.pull[1] }}

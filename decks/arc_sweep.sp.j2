@@ -9,9 +9,11 @@ Vsupply vdd 0 {{ vdd }}
 {% for pin in inputs -%}
 V{{ pin }} {{ pin }} 0 pwl(0 0 1 0)
 {% endfor %}
-* Device under test and load
+* Device under test, every output at the point's load
 Xdut {{ ports }} {{ cell }}
-Cload {{ output }} 0 1f
+{% for name in outputs -%}
+Cload_{{ name | lower }} {{ name }} 0 1f
+{% endfor -%}
 {% if pulled -%}
 * Hold and pull resistor of the three-state output, set per point
 Rpull {{ output }} pull 1e12

@@ -43,11 +43,12 @@ case keeps the figures that showed it on the kit's cells.
        Cases tie side inputs to the recorded state, and the own calculator
        reads the table of the state that is tied (the chops architecture,
        sections 4.2, 5 and 8.2).
-     - The side-state test of a221oi_1 (tests/test_sidestates.py) and the
-       worst-merge test (tests/test_merge.py) in the first part. The cases
-       that tie each state, fa_1 and mux2i_2 in both senses, and one arc tied
-       to a state that is not the slowest come with the cases and stand on
-       the pending list until then.
+     - The side-state tests of a221oi_1, fa_1, mux2i_2 and o2bb2ai_1
+       (tests/test_sidestates.py) and the worst-merge test
+       (tests/test_merge.py). chain_complex ties mux2i_2 S and fa_1 A in
+       both senses, and fa_1 u3 on purpose to a state that is not the
+       slowest. The tie check of the case step holds every other tie to
+       the slowest state, and tests/test_cases.py holds the exemption.
    * - R2
      - On a 3 kOhm net driven by nor3_4 the own pi model gives C1 (near)
        1.46 fF and C2 (far) 23.15 fF, while report_dcalc prints C2=0.0014
@@ -120,9 +121,11 @@ case keeps the figures that showed it on the kit's cells.
        that the held A allows. The impossible edge gets set_false_path with
        its reason beside it, and separate cases hold A at 0 and at 1 (the
        chops architecture, section 5).
-     - The tristate cases at both levels of A, which follow the
-       characterisation of ebufn_2. ebufn_2 and the tristate cases stand on
-       the pending list until then.
+     - tristate_a0 and tristate_a1, whose SDC false-paths the enable edge
+       that the held A cannot give, each with its reason. The stage step
+       fails when an endpoint edge listed as false has a path or an
+       unlisted one has none, and tests/test_cases.py holds the false paths
+       of both cases.
    * - R8
      - A 0.5 ps step over 7 ns costs 2.7 s per fa_1 point, so 6,468 points
        take about 90 minutes on 2 cores. A 10 ps step puts the fa_1 SUM slew
@@ -337,3 +340,62 @@ table below with their measured cases.
        case analysis switch no path and keep their single receiver.
      - The receiver check of the case step, which fails on a switching net
        with fewer than two receivers, and tests/test_cases.py.
+
+
+1.5  Findings of the second four cells
+--------------------------------------
+
+Characterising mux2i_2, fa_1, o2bb2ai_1 and ebufn_2 showed four more faults of
+the plan. They are given in the table below with their measured cases.
+
+.. list-table:: Findings of the second four cells
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The plan measures a release until Z has moved 10 % of the swing
+       towards the rail of a 10 kOhm pull resistor, as though Z started at
+       the other rail. The resistor loads the driver, so Z stands at 0.25 V
+       with A low and at 1.03 V with A high before TE_B rises. Counted from
+       the rail, the 10 % point (0.18 V) lies below the start with A low,
+       and the delay would be negative at every point.
+     - high
+     - The 10 % is counted from the level that Z holds before the TE_B
+       edge.
+     - tests/test_measure.py on synthetic releases from 0.25 V and 1.03 V,
+       with a case just short of 10 %, and tests/test_three_state.py
+       against a deck timed by ngspice's own measures.
+   * - G2
+     - A resistor that holds Z at the other rail before an enable edge
+       loads the driver after it. At 5 fF and 100 ps, 100 kOhm moved the
+       enable slew by 12 % and 1 MOhm by 1 % against 100 MOhm.
+     - medium
+     - The enable deck holds Z through 100 MOhm, which leaves Z within
+       1 mV of the rail before the edge.
+     - signoff's arcs check, which simulates the enable arcs with Z starting
+       at the other rail, and tests/test_three_state.py on the start level.
+   * - G3
+     - A three_state_disable group with delay tables alone draws OpenSTA
+       warning 1210 (missing rise_transition and fall_transition), which
+       fails the liberty check. A released output has no driven edge to
+       measure.
+     - low
+     - The disable group's transitions are written as Liberty's scalar 0,
+       as in the kit. No figure of chops rests on them.
+     - signoff's liberty check in every CI run, and tests/test_writer.py.
+   * - G4
+     - The sweep deck loaded only the output being measured and left a
+       second output open. On fa_1 CIN falling to SUM rising, at 53.13 ps
+       and 8.82 fF with A B = 01, SUM took 394.5 ps with COUT open and
+       381.1 ps with COUT at the same load, and signoff's run of the arc,
+       which loads both outputs alike, gave 381.1 ps. The table then stood
+       0.70 of the bound above signoff's figure.
+     - medium
+     - Every output of the cell carries the point's load in the sweep deck,
+       as it does in the capacitance deck.
+     - signoff's arcs check on fa_1 in every CI run.

@@ -60,7 +60,8 @@ class Characteriser:
             if pin not in self.ports:
                 raise kit.KitError(f"pin {pin} of {self.cell} is not a port of its subcircuit")
         pulled = tuple(output.name for output in self.info.outputs if output.three_state)
-        self.setup = Setup(self.cell, corner, self.header, self.inputs, self.ports, self.info.tables, pulled)
+        self.setup = Setup(self.cell, corner, self.header, self.inputs, self.ports, self.info.tables, pulled,
+                           tuple(output.name for output in self.info.outputs))
         self.states = []
         for output in self.info.outputs:
             if output.three_state:

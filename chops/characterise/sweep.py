@@ -58,6 +58,11 @@ class Setup:
     ports: list
     hints: dict
     pulled: tuple = ()
+    outputs: tuple = ()
+
+    def loaded(self, output):
+        """Outputs that carry the point's load; a cell with two outputs loads both alike."""
+        return self.outputs or (output,)
 
     @property
     def vdd(self):
@@ -116,7 +121,7 @@ def render_circuit(setup, output):
     return runner.render("arc_sweep.sp.j2", cell=kit.full_name(setup.cell), corner=setup.corner,
                          models=kit.model_library(), section=data.process, netlist=kit.cell_netlist(),
                          temp=data.temp, options=runner.OPTIONS, vdd=setup.vdd, inputs=setup.inputs,
-                         ports=ports, output=output, pulled=output in setup.pulled)
+                         ports=ports, output=output, outputs=setup.loaded(output), pulled=output in setup.pulled)
 
 
 def pull(setup, point):
@@ -146,7 +151,7 @@ def render_points(setup, points, folder, span=1.0, step_scale=1.0):
             "file": str(Path(folder).resolve() / f"point_{number:04d}.dat"),
             "pull": pull(setup, point),
         }
-        text = runner.render("arc_point.j2", point=row, output=point.output)
+        text = runner.render("arc_point.j2", point=row, output=point.output, outputs=setup.loaded(point.output))
         lines += [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
     return lines
 
