@@ -8,28 +8,11 @@ set calculator      dmp_ceff_elmore
 set dcalc_digits    10
 set number_format   %.6f
 
-proc fail {message} {
-    error "chops: $message"
-}
-
-proc setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $env($name)
-}
+source [file join [file dirname [info script]] case.tcl]
 
 # ============================================================================
 # Design
 # ============================================================================
-
-set liberty_path  [setting CHOPS_LIBERTY]
-set netlist_path  [setting CHOPS_NETLIST]
-set top           [setting CHOPS_TOP]
-set sdc_path      [setting CHOPS_SDC]
-set spef_path     [setting CHOPS_SPEF]
-set out           [setting CHOPS_OUT]
 
 # Endpoint edges that the case's false paths leave with no path, as y/rise
 set false_endpoints {}
@@ -37,24 +20,7 @@ if {[info exists env(CHOPS_FALSE_ENDPOINTS)]} {
     set false_endpoints [lsort -unique $env(CHOPS_FALSE_ENDPOINTS)]
 }
 
-foreach path [list $liberty_path $netlist_path $sdc_path $spef_path] {
-    if {![file isfile $path]} {
-        fail "input file $path not found"
-    }
-}
-if {![file isdirectory $out]} {
-    fail "output folder $out not found"
-}
-
-read_liberty $liberty_path
-read_verilog $netlist_path
-if {![link_design -no_black_boxes $top]} {
-    fail "design $top could not be linked"
-}
-read_sdc $sdc_path
-if {![read_spef $spef_path]} {
-    fail "SPEF $spef_path could not be read"
-}
+lassign [read_case] top out
 
 set scene [sta::cmd_scene]
 

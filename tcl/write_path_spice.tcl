@@ -7,54 +7,21 @@ set power_pin       VPWR
 set ground_pin      VGND
 set number_format   %.6f
 
-proc fail {message} {
-    error "chops: $message"
-}
-
-proc setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "environment variable $name is not set"
-    }
-    return $env($name)
-}
+source [file join [file dirname [info script]] case.tcl]
 
 # ============================================================================
 # Design
 # ============================================================================
 
-set liberty_path  [setting CHOPS_LIBERTY]
-set netlist_path  [setting CHOPS_NETLIST]
-set top           [setting CHOPS_TOP]
-set sdc_path      [setting CHOPS_SDC]
-set spef_path     [setting CHOPS_SPEF]
-set out           [setting CHOPS_OUT]
 set endpoint      [setting CHOPS_ENDPOINT]
 set edge          [setting CHOPS_EDGE]
-set subckt_path   [setting CHOPS_SUBCKTS]
-set model_path    [setting CHOPS_MODELS]
-
-foreach path [list $liberty_path $netlist_path $sdc_path $spef_path $subckt_path $model_path] {
-    if {![file isfile $path]} {
-        fail "input file $path not found"
-    }
-}
-if {![file isdirectory $out]} {
-    fail "output folder $out not found"
-}
+set subckt_path   [input_file CHOPS_SUBCKTS]
+set model_path    [input_file CHOPS_MODELS]
 if {$edge ni {rise fall}} {
     fail "edge must be rise or fall, not $edge"
 }
 
-read_liberty $liberty_path
-read_verilog $netlist_path
-if {![link_design -no_black_boxes $top]} {
-    fail "design $top could not be linked"
-}
-read_sdc $sdc_path
-if {![read_spef $spef_path]} {
-    fail "SPEF $spef_path could not be read"
-}
+lassign [read_case] top out
 
 # ============================================================================
 # Path

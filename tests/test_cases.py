@@ -12,7 +12,6 @@ from chops.cases.definitions import CASES, Case, FalsePath, Line, cell
 from chops.cases.generate import OWN_LIBERTY, foreign_cells, write_case
 from chops.cases.netlist import Design, Net, NetlistError, Pin, check_shared, read_design
 from chops.cases.ties import TieError
-from chops.liberty.reader import parse_header
 
 ROOT = Path(__file__).resolve().parents[1]
 FF = 1e-15
@@ -67,27 +66,6 @@ def test_a_line_for_a_net_that_is_not_there_fails(tmp_path):
 # SDC
 # ----------------------------------------------------------------------------
 
-HEADER = """\
-library ("test") {
-    delay_model : "table_lookup";
-    time_unit : "1ns";
-    voltage_unit : "1V";
-    current_unit : "1mA";
-    pulling_resistance_unit : "1kohm";
-    leakage_power_unit : "1nW";
-    capacitive_load_unit (1.0, "pf");
-    nom_voltage : 1.8;
-    nom_temperature : 25.0;
-    nom_process : 1.0;
-    operating_conditions ("typical") { voltage : 1.8; process : 1.0; temperature : 25.0; }
-    normalized_driver_waveform ("t") { index_1 ("0.01, 1.5"); index_2 ("0.0, 1.0"); values ("0.0, 0.01", "0.0, 1.5"); }
-    input_threshold_pct_rise : 50; input_threshold_pct_fall : 50;
-    output_threshold_pct_rise : 50; output_threshold_pct_fall : 50;
-    slew_lower_threshold_pct_rise : 20; slew_lower_threshold_pct_fall : 20;
-    slew_upper_threshold_pct_rise : 80; slew_upper_threshold_pct_fall : 80;
-    slew_derate_from_library : 1.0;
-}
-"""
 
 
 def _sdc_case(**changes):
@@ -101,8 +79,8 @@ def _design():
     return Design("small", ports, {}, {})
 
 
-def test_sdc_constrains_every_port():
-    text = sdc.write(_sdc_case(), _design(), parse_header(HEADER))
+def test_sdc_constrains_every_port(make_header):
+    text = sdc.write(_sdc_case(), _design(), make_header())
     lines = text.splitlines()
     assert "create_clock -name vclk -period 10" in lines
     assert "set_input_transition 0.075 [get_ports {a}]" in lines
@@ -116,13 +94,13 @@ def test_sdc_constrains_every_port():
         assert f"set_output_delay 0 -clock vclk [get_ports {{{port}}}]" in lines
 
 
-def test_sdc_of_a_port_without_a_figure_fails():
+def test_sdc_of_a_port_without_a_figure_fails(make_header):
     with pytest.raises(ValueError, match="input d has no transition"):
-        sdc.write(_sdc_case(inputs={"a": 75 * PS}), _design(), parse_header(HEADER))
+        sdc.write(_sdc_case(inputs={"a": 75 * PS}), _design(), make_header())
     with pytest.raises(ValueError, match="output z has no load"):
-        sdc.write(_sdc_case(outputs={"y": 4 * FF}), _design(), parse_header(HEADER))
+        sdc.write(_sdc_case(outputs={"y": 4 * FF}), _design(), make_header())
     with pytest.raises(ValueError, match="tied port q"):
-        sdc.write(_sdc_case(ties={"s": 1, "t": 0, "q": 1}), _design(), parse_header(HEADER))
+        sdc.write(_sdc_case(ties={"s": 1, "t": 0, "q": 1}), _design(), make_header())
 
 
 # ----------------------------------------------------------------------------
@@ -278,11 +256,11 @@ def _tristate_design():
     return Design("small", ports, instances, {})
 
 
-def test_false_paths_are_written_with_their_reasons():
+def test_false_paths_are_written_with_their_reasons(make_header):
     false_paths = (FalsePath((("u1/TE_B", "fall"), ("u1/Z", "rise")), "Z cannot rise with A held at 0"),
                    FalsePath((("u1/TE_B", "rise"),), "the neighbour makes this edge " + "and more " * 12),
                    FalsePath((("a", None), ("u1/Z", None)), "a port and no edge"))
-    text = sdc.write(_sdc_case(false_paths=false_paths), _tristate_design(), parse_header(HEADER))
+    text = sdc.write(_sdc_case(false_paths=false_paths), _tristate_design(), make_header())
     lines = text.splitlines()
     first = lines.index("set_false_path -fall_through [get_pins {u1/TE_B}] -rise_through [get_pins {u1/Z}]")
     assert lines[first - 1] == "# Z cannot rise with A held at 0"
@@ -300,9 +278,9 @@ def test_false_paths_are_written_with_their_reasons():
     (FalsePath((("u1/OE", "fall"),), "no such pin"), "pin u1/OE is not in the design"),
     (FalsePath((("q", None),), "no such port"), "pin q is not in the design"),
 ])
-def test_garbled_false_path_fails(false_path, message):
+def test_garbled_false_path_fails(false_path, message, make_header):
     with pytest.raises(ValueError, match=message):
-        sdc.write(_sdc_case(false_paths=(false_path,)), _tristate_design(), parse_header(HEADER))
+        sdc.write(_sdc_case(false_paths=(false_path,)), _tristate_design(), make_header())
 
 
 def test_committed_tristate_sdc_holds_every_false_path_with_its_reason():

@@ -6,7 +6,6 @@ import hashlib
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 import time
 from pathlib import Path
@@ -18,10 +17,9 @@ from chops.liberty.reader import read_header
 from chops.spice import measure, runner
 from chops.spice.measure import MeasureError
 from chops.spice.runner import SimulationError
-from chops.sta.runner import StaError, case_inputs, check_log, sta
+from chops.sta.runner import StaError, case_inputs, run_script, sta
 
 SCRIPT    = Path(__file__).resolve().parents[2] / "tcl" / "write_path_spice.tcl"
-TIMEOUT   = 600
 JOB       = "second"
 WAVEFORM  = "second.dat"
 CELLS     = "kit_cells.spice"
@@ -114,9 +112,7 @@ def write_path_deck(case_dir, build_dir, corner, endpoint, edge):
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be rise or fall, not {edge!r}")
     case, inputs = case_inputs(case_dir)
-    if not SCRIPT.is_file():
-        raise StaError(f"script {SCRIPT} not found")
-    program = sta()
+    sta()
     data = kit.corner(corner)
     folder = Path(build_dir).resolve() / "cases" / case / "second"
 
@@ -145,21 +141,7 @@ def write_path_deck(case_dir, build_dir, corner, endpoint, edge):
                        CHOPS_EDGE=edge,
                        CHOPS_SUBCKTS=str(cells),
                        CHOPS_MODELS=str(models))
-    log_path = folder / "sta.log"
-    try:
-        with open(log_path, "w") as log:
-            result = subprocess.run([program, "-no_init", "-exit", str(SCRIPT)], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment,
-                                    timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise StaError(f"case {case}: sta did not finish in {TIMEOUT} s (log {log_path})") from None
-
-    text = log_path.read_text(errors="replace")
-    check_log(case, text)
-    if result.returncode != 0:
-        lines = text.splitlines()
-        last = lines[-1].strip() if lines else "(empty log)"
-        raise StaError(f"case {case}: sta exited with {result.returncode}, last log line {len(lines)}: {last}")
+    run_script(SCRIPT, folder, environment, case)
     facts = read_facts(scratch / FACTS)
     if (facts["endpoint"], facts["endpoint_edge"]) != (endpoint, edge):
         raise StaError(f"case {case}: OpenSTA wrote the path to {facts['endpoint']} {facts['endpoint_edge']}, "

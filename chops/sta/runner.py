@@ -48,13 +48,35 @@ def check_log(case, text):
             raise StaError(f"case {case}: sta log line {number}: {line.strip()}")
 
 
+def run_script(script, folder, environment, case):
+    """Run an OpenSTA script in folder, its log kept as sta.log; a warning, an error, a non-zero
+    exit or a time-out fails the case by name."""
+    if not Path(script).is_file():
+        raise StaError(f"script {script} not found")
+    program = sta()
+    log_path = Path(folder) / "sta.log"
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run([program, "-no_init", "-exit", str(script)], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment,
+                                    timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise StaError(f"case {case}: sta did not finish in {TIMEOUT} s (log {log_path})") from None
+
+    text = log_path.read_text(errors="replace")
+    check_log(case, text)
+    if result.returncode != 0:
+        lines = text.splitlines()
+        last = lines[-1].strip() if lines else "(empty log)"
+        raise StaError(f"case {case}: sta exited with {result.returncode}, last log line {len(lines)}: {last}")
+    return text
+
+
 def run_case(case_dir, build_dir, corner, false_endpoints=()):
     """Run the stage table script on one case; returns the folder of its raw tables. Endpoint
     edges named in false_endpoints (as y/rise) must have no path, and every other one a path."""
     case, inputs = case_inputs(case_dir)
-    if not SCRIPT.is_file():
-        raise StaError(f"script {SCRIPT} not found")
-    program = sta()
+    sta()
     folder = Path(build_dir).resolve() / "cases" / case
     raw = folder / "sta"
 
@@ -72,19 +94,5 @@ def run_case(case_dir, build_dir, corner, false_endpoints=()):
                        CHOPS_SPEF=str(inputs["SPEF"]),
                        CHOPS_OUT=str(raw),
                        CHOPS_FALSE_ENDPOINTS=" ".join(sorted(false_endpoints)))
-    log_path = folder / "sta.log"
-    try:
-        with open(log_path, "w") as log:
-            result = subprocess.run([program, "-no_init", "-exit", str(SCRIPT)], cwd=folder, stdout=log,
-                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=environment,
-                                    timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise StaError(f"case {case}: sta did not finish in {TIMEOUT} s (log {log_path})") from None
-
-    text = log_path.read_text(errors="replace")
-    check_log(case, text)
-    if result.returncode != 0:
-        lines = text.splitlines()
-        last = lines[-1].strip() if lines else "(empty log)"
-        raise StaError(f"case {case}: sta exited with {result.returncode}, last log line {len(lines)}: {last}")
+    run_script(SCRIPT, folder, environment, case)
     return raw

@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# case.tcl    Settings and design of a case for OpenSTA
+# ----------------------------------------------------------------------------
+
+proc fail {message} {
+    error "chops: $message"
+}
+
+proc setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "environment variable $name is not set"
+    }
+    return $env($name)
+}
+
+proc input_file {name} {
+    set path [setting $name]
+    if {![file isfile $path]} {
+        fail "input file $path not found"
+    }
+    return $path
+}
+
+# Liberty, netlist, SDC and SPEF named by the CHOPS_ variables, and the output folder
+proc read_case {} {
+    set out [setting CHOPS_OUT]
+    if {![file isdirectory $out]} {
+        fail "output folder $out not found"
+    }
+    set top [setting CHOPS_TOP]
+    read_liberty [input_file CHOPS_LIBERTY]
+    read_verilog [input_file CHOPS_NETLIST]
+    if {![link_design -no_black_boxes $top]} {
+        fail "design $top could not be linked"
+    }
+    read_sdc [input_file CHOPS_SDC]
+    set spef_path [input_file CHOPS_SPEF]
+    if {![read_spef $spef_path]} {
+        fail "SPEF $spef_path could not be read"
+    }
+    return [list $top $out]
+}
