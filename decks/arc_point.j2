@@ -9,6 +9,10 @@ alter cload_{{ name | lower }} {{ point.load }}
 alter rpull = {{ point.pull[0] }}
 alter @vpull[dc] = {{ point.pull[1] }}
 {% endif -%}
+{% if point.halt -%}
+stop when v({{ point.halt }}) > 0.5
+{% endif -%}
 tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
 wrdata {{ point.file }} v({{ point.pin }}) v({{ output }})
 destroy all
+delete all

@@ -14,6 +14,10 @@ Xdut {{ ports }} {{ cell }}
 {% for name in outputs -%}
 Cload_{{ name | lower }} {{ name }} 0 1f
 {% endfor -%}
+* Halt flags: every input at a rail and the output past the halt share of its swing
+Bsettled settled 0 V = ({{ settled }}) ? 1 : 0
+Bhalt_rise halt_rise 0 V = ((v(settled) > 0.5) && (v({{ output }}) > {{ halt_high }})) ? 1 : 0
+Bhalt_fall halt_fall 0 V = ((v(settled) > 0.5) && (v({{ output }}) < {{ halt_low }})) ? 1 : 0
 {% if pulled -%}
 * Hold and pull resistor of the three-state output, set per point
 Rpull {{ output }} pull 1e12

@@ -6,8 +6,7 @@ writes a Liberty library of its own, chops_tt, at the tt corner (25 C, 1.80 V).
 Every cell is simulated from the kit's SPICE netlist with the combined sky130A
 device models, section tt. Thresholds, slew derate, units and the driver
 waveform are read from the header of the kit's tt Liberty, which is read in
-place and never copied. The figures below come from run A unless a table says
-otherwise.
+place and never copied. Each figure below names the run that made it.
 
 .. list-table:: Runs that made the figures
    :header-rows: 1
@@ -65,20 +64,26 @@ point past the bound is left out of the library.
 Each point's maximum time step is a fortieth of the shorter of its input ramp
 and its expected output transition, at most 10 ps, and its stop time follows
 from the same figures. The expected output figures come from the kit's tables
-and only size the transient. Pin capacitance is the charge drawn from the
-input source over the whole transient divided by the swing, with the output
-loaded by the middle load of the grid, in every side state of the pin. The
-largest value per edge is written.
+and only size the transient. A transient ends before its stop time once every
+input rests within 1 % of a rail and the output has passed 97 % of its swing,
+which ngspice checks at every time point, so the settled tail is not
+simulated. On 120 fa_1 points drawn with a fixed seed this took the run from
+80.8 s to 24.3 s on one core, two model loads included, with every delay and
+slew equal to the last digit. A three-state release runs to its stop time. Every output of a cell carries the point's load,
+so that fa_1's SUM is timed with COUT loaded alike. Pin capacitance is the
+charge drawn from the input source over the whole transient divided by the
+swing, with every output loaded by the middle load of the grid, in every side
+state of the pin. The largest value per edge is written.
 
 
 1.2  Library contents
 ---------------------
 
-The cells of chops_tt and their sweeps are listed below (run A).
+The cells of chops_tt and their sweeps are listed below (run F).
 
 .. list-table:: Cells, grids and sweep size
    :header-rows: 1
-   :widths: 14 12 12 38 14
+   :widths: 14 10 10 46 14
 
    * - Cell
      - Groups
@@ -105,22 +110,41 @@ The cells of chops_tt and their sweeps are listed below (run A).
      - 2
      - A 10 by 12, B 9 by 11
      - 2,100
+   * - mux2i_2
+     - 4
+     - 6
+     - A0 9 by 7, A1 9 by 7, S 9 by 7
+     - 3,396
+   * - fa_1
+     - 9
+     - 18
+     - A 7 by 7, B 8 by 7, CIN 8 by 7
+     - 6,697
+   * - o2bb2ai_1
+     - 4
+     - 12
+     - A1_N 8 by 7, A2_N 8 by 7, B1 9 by 7, B2 10 by 8
+     - 4,436
+   * - ebufn_2
+     - 3
+     - 5
+     - A 7 by 7, TE_B 11 by 10
+     - 2,528
 
-The four cells took 11,896 transient points. Every ngspice process holds one
-cell's circuit and runs its points in turn, so the models load once per
-worker and cell. Run A loaded them twelve times, eight times for the sweeps on
-two workers and once for each cell's capacitance run.
+The eight cells took 28,953 transient points in run F. Every ngspice
+process holds one cell's circuit and runs its points in turn, so the models
+load once per worker, cell and output.
 
 
 1.3  Accuracy
 -------------
 
 The worst unseen point of each cell is given below as a share of the bound,
-with its errors (table minus direct run, run A).
+with its errors (table minus direct run, run F).
 
 .. list-table:: Unseen points against direct runs
    :header-rows: 1
-   :widths: 14 12 16 16 18 24
+   :widths: 14 10 12 30 16 18
 
    * - Cell
      - Points
@@ -152,18 +176,45 @@ with its errors (table minus direct run, run A).
      - B, Y falling
      - -1.43
      - -0.37
+   * - mux2i_2
+     - 384
+     - 0.64
+     - A0, Y falling
+     - -3.78
+     - +0.45
+   * - fa_1
+     - 720
+     - 0.66
+     - CIN, COUT rising
+     - -7.10
+     - -0.98
+   * - o2bb2ai_1
+     - 390
+     - 0.60
+     - B2, Y falling
+     - -1.55
+     - -0.35
+   * - ebufn_2
+     - 432
+     - 0.71
+     - TE_B, Z falling (three_state_disable)
+     - -1.46
+     - none
 
-``signoff run signoff/chops.toml`` in run A passed all 99 arc items, whose
-worst lies at 0.66 of the bound (a221oi_1 A1 to Y falling, between grid
-points, 3.7 ps below the slowest state's 111.8 ps). The median error of the
-library against the kit's tt tables is 12.8 % over 3,896 entries, within the
-specification's 25 % for plain netlists. nor3_4 lies furthest from the kit at
-16.8 %. The plain netlists carry no wiring parasitics, and the library's
-input capacitance is 2 % to 15 % below the kit's, as the table below shows.
+``signoff run signoff/chops.toml`` in run F passed all 263 arc items. The
+worst table lies 0.66 of the bound from signoff's slowest side state
+(a221oi_1 A1 to Y falling, between grid points, 108.1 ps against 111.8 ps).
+signoff does not simulate three_state_disable, and it compares capacitance
+only within a factor of 1.35. The median error of the library against the
+kit's tt tables is 13.6 % over 8,492 entries, within the specification's 25 %
+for plain netlists, and mux2i_2 lies furthest from the kit at 20.3 %. The
+plain netlists carry no wiring parasitics, and the library's input
+capacitance lies below the kit's, as the table below shows. fa_1 lies
+furthest below, by 38 % to 42 %.
 
-.. list-table:: Input pin capacitance in fF (run A, kit value for comparison)
+.. list-table:: Input pin capacitance in fF (run F, kit value for comparison)
    :header-rows: 1
-   :widths: 16 10 14 14 14
+   :widths: 16 18 22 22 22
 
    * - Cell
      - Pin
@@ -173,7 +224,7 @@ input capacitance is 2 % to 15 % below the kit's, as the table below shows.
    * - nor3_4
      - A, B, C
      - 8.08, 8.09, 8.23
-     - 8.14, 8.15, 8.23
+     - 8.14, 8.15, 8.22
      - 8.67, 9.00, 8.38
    * - a221oi_1
      - A1, A2, B1, B2, C1
@@ -190,6 +241,26 @@ input capacitance is 2 % to 15 % below the kit's, as the table below shows.
      - 2.06, 2.02
      - 2.06, 2.00
      - 2.32, 2.32
+   * - mux2i_2
+     - A0, A1, S
+     - 4.11, 4.11, 6.03
+     - 4.11, 4.11, 6.02
+     - 4.33, 4.19, 6.41
+   * - fa_1
+     - A, B, CIN
+     - 3.92, 3.71, 2.82
+     - 3.91, 3.72, 2.82
+     - 6.73, 6.03, 4.52
+   * - o2bb2ai_1
+     - A1_N, A2_N, B1, B2
+     - 2.02, 2.06, 1.99, 2.02
+     - 2.00, 2.06, 1.98, 2.00
+     - 2.36, 2.50, 2.32, 2.38
+   * - ebufn_2
+     - A, TE_B (section 1.5)
+     - 1.33, 3.22
+     - 1.33, 3.26
+     - 1.82, 4.08
 
 The capacitance measurement is held to a plain 5 fF capacitor in ngspice,
 which reads 5.000 fF on both edges against a tolerance of 0.01 fF. The delay
@@ -221,6 +292,91 @@ item named in the table (run B).
        ngspice (+44.8 %)
 
 
+
+1.5  Three-state cell
+---------------------
+
+ebufn_2 drives Z from A while TE_B is low. A to Z is characterised with TE_B
+held low. TE_B to Z has a three_state_enable group (negative unate, TE_B
+falling) and a three_state_disable group (positive unate, TE_B rising), and
+each of their tables is simulated in the one state of A that gives its edge.
+The deck holds Z with a resistor whose value and rail are set for each point,
+as listed below.
+
+.. list-table:: Resistor on Z in the characterisation deck
+   :header-rows: 1
+   :widths: 26 18 56
+
+   * - Arc
+     - Resistor
+     - Rail
+   * - A to Z
+     - 1 TOhm
+     - ground, so the resistor is open
+   * - three_state_enable
+     - 100 MOhm
+     - the rail opposite the edge, so Z starts there before TE_B falls
+   * - three_state_disable
+     - 10 kOhm
+     - the rail that Z moves to once it is released (vdd for the rise,
+       0 to Z, and ground for the fall, 1 to Z)
+
+The enable resistor must hold Z at its start level without loading the
+driver. At 5 fF and 100 ps, 100 kOhm moved the enable slew by 12 % and
+1 MOhm by 1 % against 100 MOhm, which leaves Z within 1 mV of the rail
+before the edge. The disable delay runs from the TE_B threshold crossing
+until Z has moved 10 % of the swing towards the rail of the 10 kOhm
+resistor, from the level that Z holds before the edge. That level is not the
+rail, because the resistor loads the driver: Z stands at 0.25 V with A low
+and at 1.03 V with A high. A released output has no driven edge, so the
+disable group's transitions are written as Liberty's scalar 0, as in the
+kit, because OpenSTA warns on a three_state_disable group without them. The
+disable delay is negative at slow TE_B edges with A high (-780 ps at 1.5 ns
+and 3.3 fF), because the driver turns off well before TE_B reaches its
+threshold and Z then has only 0.18 V to fall.
+
+Z is a three-state pin, and its capacitance is measured with TE_B high, so
+that the driver is off, by charge over a full swing of a source on Z with A
+at each level. TE_B cannot be swung fully with the driver off, because its
+falling edge turns the driver on. Its driver-off figure is the small-signal
+capacitance at TE_B high, from the admittance at 1 MHz with A at each level,
+and its charge over swing on both edges with A at each level is given beside
+it. The largest of these is written. The figures are listed below.
+
+.. list-table:: ebufn_2 capacitance in fF
+   :header-rows: 1
+   :widths: 14 36 14 14 22
+
+   * - Pin
+     - Figure
+     - A = 0
+     - A = 1
+     - Written
+   * - TE_B
+     - small-signal at TE_B high, 1 MHz
+     - 2.16
+     - 2.17
+     - 3.26
+   * - TE_B
+     - charge over swing, rising and falling
+     - 3.18, 3.22
+     - 3.22, 3.26
+     -
+   * - Z
+     - charge over swing at TE_B high, rising and falling
+     - 2.51, 2.70
+     - 3.18, 2.91
+     - 3.18
+   * - Z
+     - small-signal at 0.9 V and TE_B high, 1 MHz
+     - 3.11
+     - 3.37
+     -
+
+The figures are those of run F. The small-signal figure of Z is a second
+method that signoff does not apply, and its larger value lies within 6 % of
+the written charge figure.
+
 2  Cases and OpenSTA stage tables
 =================================
 
@@ -237,10 +393,11 @@ Every net that switches is a resistive line of equal pi segments from its
 driver, with a near receiver after the first segment and a far one at the
 end. Side inputs are primary inputs held by ``set_case_analysis``, tied to
 the side state that the characteriser recorded as slowest for both output
-edges, and the case step fails when a tie is not. Each held input keeps one
-receiver. The SDC sets a 10 ns virtual clock, zero input and output delays,
-an input transition on every input and 5 fF on every output. The cases are
-listed below.
+edges, and the case step fails when a tie is not, except for the one tie of
+chain_complex that is off the slowest state on purpose. Each held input
+keeps one receiver. The SDC sets a 10 ns virtual clock, zero input and output
+delays, an input transition on every input and 5 fF on every output. The
+cases are listed below.
 
 .. list-table:: Cases
    :header-rows: 1
@@ -263,13 +420,38 @@ listed below.
    * - adder_rtl
      - A 4-bit adder with less-than and equal outputs, synthesised with
        ``synth`` and ``abc -liberty`` onto the committed chops_tt.lib
-     - 96
+     - 100
      - 300 Ohm, 4 fF on every net
+   * - chain_complex
+     - mux2i_2 S in both senses, fa_1 A to SUM in both senses and to COUT,
+       o2bb2ai_1 A1_N and a221oi_1 B1. fa_1 u3 is tied to B CIN = 00,
+       which is slowest for SUM falling only, so that SUM rising runs a
+       state that its table does not hold.
+     - 15
+     - s_pos: 50 Ohm, 2 fF. sum_pos: 2 kOhm, 25 fF. m_neg: 1.5 kOhm,
+       15 fF.
+   * - tristate_a0, tristate_a1
+     - ebufn_2 u1 and u2 on one bus with opposite enables (u2's TE_B on en,
+       u1's through an inv_1), A of u1 held at 0 or 1 and u2's at the
+       other level, and ebufn_2 u8 driving a second bus through A, with the
+       disabled u9 on it.
+     - 13
+     - bus_en: 1 kOhm, 20 fF, rooted at u1/Z. bus_data: 500 Ohm, 10 fF.
 
-Yosys 0.69 maps adder_rtl onto 33 nand2_1, 22 inv_1 and 4 a221oi_1 of the
-own sample, and the case step fails when it picks any other cell. 37 of its
-67 nets come out of mapping with one receiver, and each gets an inv_1 load
-(near_N) at its near end (finding E2 of the design review).
+Yosys 0.69 maps adder_rtl onto 32 nand2_1, 23 inv_1, 3 a221oi_1, 1 nor3_4
+and 1 o2bb2ai_1 of the own sample, and the case step fails when it picks a
+cell outside it. 40 of its 68 nets come out of mapping with one receiver, and
+each gets an inv_1 load (near_N) at its near end (finding E2 of the design
+review).
+
+A bus has its drivers along its line and is rooted at the driver under test.
+The SDC of each tristate case sets a false path, with its reason beside it,
+on every edge that its drivers cannot give or that the deck cannot measure:
+the enable edge that the held A rules out (finding R7), the disable edges,
+which hand the bus to the other driver, and u2's enable while the two
+drivers overlap. The stage step fails when an endpoint edge that the case
+lists as false has a path, or one that it does not list has none. y_en
+falling in tristate_a0 and y_en rising in tristate_a1 are false by design.
 
 
 2.2  Stage tables
@@ -287,9 +469,11 @@ read every SPEF with no warning. The delay calculator is OpenSTA's default,
 dmp_ceff_elmore, and the run is repeated with it named to show that it is the
 one in use.
 
-The stage tables of run C are summarised below.
+The stage tables of run F are summarised below. A bus counts the Z pin
+capacitance of both of its drivers in its load. OpenSTA has no wire arc to
+the disabled driver's Z, so that pin has no row of its own.
 
-.. list-table:: Timed paths and arcs (run C)
+.. list-table:: Timed paths and arcs (run F)
    :header-rows: 1
    :widths: 20 16 16 16 32
 
@@ -310,9 +494,24 @@ The stage tables of run C are summarised below.
      - 24
    * - adder_rtl
      - 14
-     - 97
-     - 261
-     - 150
+     - 89
+     - 256
+     - 153
+   * - chain_complex
+     - 6
+     - 16
+     - 44
+     - 22
+   * - tristate_a0
+     - 3
+     - 7
+     - 20
+     - 10
+   * - tristate_a1
+     - 3
+     - 7
+     - 20
+     - 10
 
 On the R9 net OpenSTA puts Ceff at 20.1 fF of the 64.4 fF total for Y
 falling (run C). The kit table gives 50.2 ps of cell delay at Ceff and
@@ -326,7 +525,7 @@ nor3_4 stage of chain_basic (1.5 ns, Y falling) at +3.17 ps.
 
 Every timed path of every case is simulated in ngspice as one chain of the
 kit's subcircuits, so each stage is driven by the real waveform of the stage
-before. The figures of this section come from run D.
+before. The figures of this section come from run F.
 
 
 3.1  Path decks
@@ -340,8 +539,12 @@ waveform at the SDC's input transition. Side inputs are tied to their
 case-analysis values. In adder_rtl, which has none, each cell on the path is
 tied at its side pins to the state that build/cells records as slowest for
 its pin and output edge, and each receiver off the path to the slowest state
-of the pin that the path drives. These ties are recorded in
-``build/cases/CASE/side_states.csv``. The output of a receiver off the path
+of the pin that the path drives. Where a side pin sits on a net of the same
+path, which happens once in adder_rtl, the pin is tied at the cell and a copy
+of the cell in the same state stands on the net in its place, so that the
+net keeps that receiver's load. These ties are recorded in
+``build/cases/CASE/side_states.csv``. Every driver of a bus is in the deck,
+each behind its own zero-volt source. The output of a receiver off the path
 is loaded by the Liberty pin capacitance of its own fanout.
 
 Crossings and slews are taken at the thresholds of the Liberty header, the
@@ -361,10 +564,10 @@ A stage is a cell arc with the net arc to its on-path receiver. Its error is
 the OpenSTA stage delay less the SPICE stage delay, over the larger of the
 SPICE delay's size and 40 ps, and each stage counts once however many paths
 run through it. The kit median is the median of the error's size, and CI
-fails when it is past the specification's 25 %. The results of run D are
+fails when it is past the specification's 25 %. The results of run F are
 given below.
 
-.. list-table:: OpenSTA with the kit's tt tables against SPICE (run D)
+.. list-table:: OpenSTA with the kit's tt tables against SPICE (run F)
    :header-rows: 1
    :widths: 22 14 20 44
 
@@ -381,47 +584,94 @@ given below.
      - 13.1 %
      -
    * - adder_rtl
-     - 66
-     - 7.6 %
+     - 67
+     - 7.8 %
+     -
+   * - chain_complex
+     - 14
+     - 26.9 %
+     - the kit's mux2i_2 S and fa_1 tables lie 30 % to 47 % above SPICE
+   * - tristate_a0
+     - 7
+     - 18.1 %
+     -
+   * - tristate_a1
+     - 7
+     - 13.1 %
      -
    * - All (kit median)
-     - 90
-     - 8.3 %
-     - signed median +0.6 %. OpenSTA is later than SPICE on 48 stages and
-       earlier on 42.
+     - 119
+     - 10.2 %
+     - signed median +4.8 %. OpenSTA is later than SPICE on 74 stages and
+       earlier on 45.
    * - Output rising
-     - 45
-     - 9.5 %
-     - signed median -8.3 %, worst -31.8 %
+     - 58
+     - 12.0 %
+     - signed median -3.6 %, worst +47.4 %
    * - Output falling
-     - 45
-     - 6.0 %
-     - signed median +5.1 %, worst +50.5 %
+     - 61
+     - 10.0 %
+     - signed median +10.0 %, worst +50.5 %
 
-Four stages lie past 25 %. They are listed below with their stage delays.
+Thirteen stages lie past 25 %. They are listed below with their stage delays.
 
-.. list-table:: Stages past 25 % (run D)
+.. list-table:: Stages past 25 % (run F)
    :header-rows: 1
    :widths: 55 15 15 15
 
-   * - Stage
+   * - Stage (case, instance, input edge, output edge, receiver)
      - OpenSTA (ps)
      - SPICE (ps)
      - Error
-   * - resistive u1 (nor3_4) C rising, Y falling, to the near receiver u2/A
-       of the R9 net
+   * - resistive u1 (nor3_4) C rising, Y falling, to u2/A on the R9 net
      - 110.90
      - 73.69
      - +50.5 %
+   * - chain_complex u1 (mux2i_2) S rising, Y rising, to u3/A
+     - 358.14
+     - 242.95
+     - +47.4 %
+   * - chain_complex u10 (fa_1) A rising, SUM falling, to u12/A1_N
+     - 509.35
+     - 360.00
+     - +41.5 %
+   * - chain_complex u10 (fa_1) A falling, SUM rising, to u12/A1_N
+     - 615.44
+     - 436.98
+     - +40.8 %
+   * - chain_complex u8 (mux2i_2) S falling, Y rising, to u10/A
+     - 404.87
+     - 288.43
+     - +40.4 %
+   * - chain_complex u10 (fa_1) A falling, COUT falling, to y_cout
+     - 547.50
+     - 389.87
+     - +40.4 %
+   * - adder_rtl u23 (nand2_1) B falling, Y rising, to u24/B2
+     - 199.83
+     - 143.44
+     - +39.3 %
+   * - chain_basic u1 (nor3_4) C rising at 1.5 ns, Y falling
+     - 3.39
+     - -11.35
+     - +36.9 %
    * - resistive u2 (inv_1) A falling, Y rising, the near receiver of the
        R9 net
      - 136.65
      - 200.29
      - -31.8 %
-   * - chain_basic u1 (nor3_4) C rising at 1.5 ns, Y falling
-     - 3.39
-     - -11.35
-     - +36.9 %
+   * - chain_complex u3 (fa_1) A falling, SUM falling, to u5/B1
+     - 656.17
+     - 502.99
+     - +30.4 %
+   * - chain_complex u1 (mux2i_2) S falling, Y falling, to u3/A
+     - 220.59
+     - 169.96
+     - +29.8 %
+   * - tristate_a1 u8 (ebufn_2) A rising, Z rising, to u11/A
+     - 270.14
+     - 208.48
+     - +29.6 %
    * - resistive u1 (nor3_4) C falling, Y rising, to u2/A
      - 507.48
      - 405.48
@@ -432,14 +682,19 @@ the nor3_4 output into the near receiver, and 64 ps early at that receiver's
 own output. How much of the second figure the waveform's tail behind the
 5 kOhm line accounts for is for the ramp rerun to measure, which is not built
 yet. The slow nor3_4 stage of chain_basic keeps a SPICE delay of -11.55 ps
-for its cell arc, against +3.17 ps in OpenSTA.
+for its cell arc, against +3.17 ps in OpenSTA. The same data stage of the two
+tristate cases differs only in the level at which the disabled u9 holds A,
+and SPICE gives it 227.0 and 208.5 ps, so the state of a disabled driver on
+a bus moves its neighbour's delay.
 
-On 34 path nets SPICE puts the far receiver's slew below the near one's by
-0.002 to 0.054 ps, while its arrival is always later. The near and far
-receivers of these nets differ in kind, side state or output load, and on
-chain_basic n2 a step of 0.2 ps gives the same order, so the receivers' own
-charge sets it and not the time step. The nets are listed by name in
-``build/reports/misses.txt`` and stand on the pending list.
+On 42 path nets SPICE puts the far receiver's slew at or below the near
+one's, by up to 0.054 ps on the lines and 0.62 ps on the buses, where a
+disabled driver's Z sits between the receivers, while the far arrival is
+always later. The near and far receivers of these nets differ in kind, side
+state or output load, and on chain_basic n2 a step of 0.2 ps gives the same
+order, so the receivers' own charge sets it and not the time step. The nets
+are listed by name in ``build/reports/misses.txt`` and stand on the pending
+list.
 
 
 3.3  Second simulation
@@ -451,9 +706,9 @@ rising, with the kit's subcircuits and the SPEF's parasitics, and ngspice
 runs it at 25 C with the same options. OpenSTA 3.1.0 cannot read the kit's
 cell netlist as it stands, so it is given a copy with each subcircuit's lines
 ending in the cell's name, outside the repository. The endpoint arrivals of
-run D are given below.
+run F are given below.
 
-.. list-table:: chain_basic, y rising, endpoint arrival (run D)
+.. list-table:: chain_basic, y rising, endpoint arrival (run F)
    :header-rows: 1
    :widths: 60 20 20
 

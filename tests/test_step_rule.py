@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------------
 
 from chops import kit
-from chops.characterise.sweep import Point, Setup, simulate
+from chops.characterise.sidestates import DISABLE, ENABLE
+from chops.characterise.sweep import Point, Setup, halt, simulate, timing
 from chops.liberty.reader import read_cells, read_header
+from chops.spice import measure
 
 LIMIT_NS = 0.5e-3
 
@@ -30,3 +32,33 @@ def test_inv_1_corners_at_a_tenth_of_the_step(tmp_path):
     for point, coarse, reference in zip(points, chosen, fine):
         assert abs(coarse["delay"] - reference["delay"]) <= LIMIT_NS, point.label
         assert abs(coarse["slew"] - reference["slew"]) <= LIMIT_NS, point.label
+
+
+def test_halted_transients_keep_every_figure(tmp_path):
+    """A point's transient ends once its inputs rest at a rail and its output is 97 % of the way
+    over; the figures must equal those of the run to its full stop time."""
+    liberty = kit.kit_liberty("tt")
+    header = read_header(liberty)
+    cell = kit.full_name("inv_1")
+    info = read_cells(liberty, [cell])[cell]
+    setup = Setup(cell, "tt", header, ["A"], kit.subckt_ports(cell), info.tables)
+    slews, loads = info.index["A", "Y"]
+    points = []
+    for slew, load in ((slews[0], loads[0]), (slews[-1], loads[0]), (slews[-1], loads[-1])):
+        points.append(Point("A", "Y", (), "rise", "fall", slew, load))
+        points.append(Point("A", "Y", (), "fall", "rise", slew, load))
+
+    halted = simulate({"setup": setup, "points": points, "folder": str(tmp_path / "halted"), "name": "halted"})
+    full = simulate({"setup": setup, "points": points, "folder": str(tmp_path / "full"), "name": "full",
+                     "halting": False})
+    for point, short, reference in zip(points, halted, full):
+        assert abs(short["delay"] - reference["delay"]) <= 1e-6, point.label
+        assert abs(short["slew"] - reference["slew"]) <= 1e-6, point.label
+        waveform = measure.read_wrdata(tmp_path / "halted" / f"point_{points.index(point):04d}.dat")
+        assert waveform["time"][-1] < timing(setup, point)[2], point.label
+
+
+def test_a_release_runs_to_its_stop_time():
+    assert halt(Point("TE_B", "Z", (("A", 0),), "rise", "rise", 0.1, 0.01, DISABLE)) is None
+    assert halt(Point("TE_B", "Z", (("A", 1),), "fall", "rise", 0.1, 0.01, ENABLE)) == "halt_rise"
+    assert halt(Point("A", "Y", (), "rise", "fall", 0.1, 0.01)) == "halt_fall"

@@ -26,6 +26,11 @@ HOLD_OHMS = 1e8
 PULL_OHMS = 1e4
 OPEN_OHMS = 1e12
 
+# A transient ends once every input rests within SETTLED_SHARE of a rail and the output has passed
+# HALT_SHARE of its swing, well beyond the slew thresholds, so the tail of the stop time is not run
+SETTLED_SHARE = 0.01
+HALT_SHARE = 0.97
+
 
 @dataclass(frozen=True)
 class Point:
@@ -121,7 +126,18 @@ def render_circuit(setup, output):
     return runner.render("arc_sweep.sp.j2", cell=kit.full_name(setup.cell), corner=setup.corner,
                          models=kit.model_library(), section=data.process, netlist=kit.cell_netlist(),
                          temp=data.temp, options=runner.OPTIONS, vdd=setup.vdd, inputs=setup.inputs,
-                         ports=ports, output=output, outputs=setup.loaded(output), pulled=output in setup.pulled)
+                         ports=ports, output=output, outputs=setup.loaded(output), pulled=output in setup.pulled,
+                         settled=" && ".join(f"((v({pin}) < {SETTLED_SHARE * setup.vdd:.6g}) || "
+                                             f"(v({pin}) > {(1 - SETTLED_SHARE) * setup.vdd:.6g}))"
+                                             for pin in setup.inputs),
+                         halt_high=f"{HALT_SHARE * setup.vdd:.6g}", halt_low=f"{(1 - HALT_SHARE) * setup.vdd:.6g}")
+
+
+def halt(point):
+    """Flag that ends a point's transient; a three-state release runs to its stop time."""
+    if point.mode == DISABLE:
+        return None
+    return f"halt_{point.output_edge}"
 
 
 def pull(setup, point):
@@ -135,7 +151,7 @@ def pull(setup, point):
     return OPEN_OHMS, 0.0
 
 
-def render_points(setup, points, folder, span=1.0, step_scale=1.0):
+def render_points(setup, points, folder, span=1.0, step_scale=1.0, halting=True):
     """Control lines of a list of points; each writes its waveform into folder."""
     lines = []
     for number, point in enumerate(points):
@@ -150,6 +166,7 @@ def render_points(setup, points, folder, span=1.0, step_scale=1.0):
             "pin": point.pin,
             "file": str(Path(folder).resolve() / f"point_{number:04d}.dat"),
             "pull": pull(setup, point),
+            "halt": halt(point) if halting else None,
         }
         text = runner.render("arc_point.j2", point=row, output=point.output, outputs=setup.loaded(point.output))
         lines += [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
@@ -184,13 +201,13 @@ def _session(setup, output, base):
     return session
 
 
-def _run(setup, points, folder, name, base, span, step_scale):
+def _run(setup, points, folder, name, base, span, step_scale, halting=True):
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("point_*.dat"):
         stale.unlink()
     try:
         session = _session(setup, points[0].output, base)
-        output = session.command(render_points(setup, points, folder, span, step_scale))
+        output = session.command(render_points(setup, points, folder, span, step_scale, halting))
     except runner.SimulationError as error:
         raise runner.SimulationError(f"job {name}: {error}") from None
     (folder / f"{name}.log").write_text("".join(output))
@@ -202,10 +219,11 @@ def simulate(job):
     setup, points, folder, name = job["setup"], job["points"], Path(job["folder"]), job["name"]
     base = Path(job.get("sessions", folder.parent))
     step_scale = job.get("step_scale", 1.0)
+    halting = job.get("halting", True)
     outputs = {point.output for point in points}
     if len(outputs) != 1:
         raise ValueError(f"job {name} mixes outputs {sorted(outputs)}")
-    _run(setup, points, folder, name, base, 1.0, step_scale)
+    _run(setup, points, folder, name, base, 1.0, step_scale, halting)
     results, retry = [None] * len(points), []
     for number, point in enumerate(points):
         try:
@@ -214,7 +232,7 @@ def simulate(job):
             retry.append(number)
     if retry:
         again = [points[number] for number in retry]
-        _run(setup, again, folder / "retry", name, base, RETRY_SPAN, step_scale)
+        _run(setup, again, folder / "retry", name, base, RETRY_SPAN, step_scale, halting)
         for position, number in enumerate(retry):
             try:
                 results[number] = _measure(setup, folder / "retry", position, points[number])
