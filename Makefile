@@ -13,9 +13,9 @@ JOBS    := $(if $(WORKERS),--workers $(WORKERS),)
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup test characterise liberty cell cases stages paths compare signoff sample clean
+.PHONY: all setup test characterise liberty cell cases stages paths rerun compare signoff sample clean
 
-all: liberty cases stages paths compare signoff
+all: liberty cases stages paths rerun compare signoff
 
 # Set-up
 $(VENV)/.installed: pyproject.toml
@@ -52,6 +52,9 @@ stages: setup
 # Timed paths in ngspice, and OpenSTA against SPICE in build/reports
 paths: setup
 	$(RUN) -m chops $(JOBS) --corner $(CORNER) simulate
+
+rerun: setup
+	$(RUN) -m chops $(JOBS) --corner $(CORNER) rerun
 
 compare: setup
 	$(RUN) -m chops $(JOBS) --corner $(CORNER) second

@@ -105,6 +105,25 @@ def _compare(arguments):
     return 0
 
 
+def _rerun(arguments):
+    import csv
+    from pathlib import Path
+    from chops.analysis import report
+    from chops.cases.definitions import CASES
+    from chops.paths.ramp import rerun
+
+    names = arguments.cases or list(CASES)
+    rows, three_state = [], set()
+    for name, (path, stages, count, step, enables) in zip(names, rerun(names, arguments.root, arguments.build,
+                                                                       arguments.corner, arguments.workers)):
+        print(f"{name:12s} {stages:3d} stages rerun, {count:4d} rows, step {step / 1e-12:.2f} ps  -> {path}")
+        with open(path, newline="") as handle:
+            rows += [row for row in csv.DictReader(handle)]
+        three_state |= {(name, instance, pin) for instance, pin in enables}
+    for line in report.write_tail(rows, three_state, Path(arguments.build) / "reports"):
+        print(line)
+
+
 def _second(arguments):
     from pathlib import Path
     from chops.analysis import compare
@@ -157,6 +176,10 @@ def main(argv=None):
     step.add_argument("cases", nargs="*")
     step.add_argument("--root", default="tests/cases")
     step.set_defaults(run=_compare)
+    step = steps.add_parser("rerun", help="every stage again on an ideal ramp, and the waveform tail report")
+    step.add_argument("cases", nargs="*")
+    step.add_argument("--root", default="tests/cases")
+    step.set_defaults(run=_rerun)
     step = steps.add_parser("second", help="one chain_basic path on OpenSTA's write_path_spice deck")
     step.add_argument("--root", default="tests/cases")
     step.set_defaults(run=_second)

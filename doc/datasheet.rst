@@ -679,9 +679,8 @@ Thirteen stages lie past 25 %. They are listed below with their stage delays.
 
 The R9 net shows both sides of a resistive line. OpenSTA is 37 ps late at
 the nor3_4 output into the near receiver, and 64 ps early at that receiver's
-own output. How much of the second figure the waveform's tail behind the
-5 kOhm line accounts for is for the ramp rerun to measure, which is not built
-yet. The slow nor3_4 stage of chain_basic keeps a SPICE delay of -11.55 ps
+own output. The ramp rerun of section 3.4 puts 45.7 ps of the second figure
+on the waveform's tail behind the 5 kOhm line. The slow nor3_4 stage of chain_basic keeps a SPICE delay of -11.55 ps
 for its cell arc, against +3.17 ps in OpenSTA. The same data stage of the two
 tristate cases differs only in the level at which the disabled u9 holds A,
 and SPICE gives it 227.0 and 208.5 ps, so the state of a disabled driver on
@@ -732,3 +731,54 @@ OpenSTA's deck leaves out the SDC load of the output port and the gate of
 u0, whose input shares the ideal source's net. With the port load added the
 two decks agree within 0.14 ps. The 44.64 ps of the deck as written stands on
 the pending list as a listed miss.
+
+
+3.4  Waveform tail
+------------------
+
+Every stage of every timed path is simulated a second time with its cell
+input driven by the Liberty's driver waveform, stretched so that its slew
+between the header's thresholds equals the SPICE slew measured at that pin
+in the chained run. The cell keeps its recorded side state and its net is the
+same RC tree. Every receiver is its kit subcircuit with its output loaded by
+the total capacitance of the net it drives, wire and pins, so that its output
+moves at the rate it has in the design and its Miller charge on the stage's
+net is the one the chained run sees. A bus has no upstream edge in this deck
+to hand it over, so its other driver stands at its level after the edge and
+the bus is held at the stage's start level through 100 MOhm, as in the
+characteriser's enable deck. The chained delay less the ramp delay is the
+delay moved by the real waveform's tail, listed per stage in
+``build/reports/tail.md`` and summarised by arc class below (run G). A stage
+that several paths share with one chained input counts once.
+
+.. list-table:: Waveform tail by arc class (run G)
+   :header-rows: 1
+   :widths: 18 12 18 18 34
+
+   * - Arc class
+     - Stages
+     - Median tail
+     - Median share
+     - Largest
+   * - cell rise
+     - 55
+     - +3.81 ps
+     - +2.5 %
+     - +45.72 ps, resistive u2 A falling, the near receiver of the R9 net
+   * - cell fall
+     - 57
+     - +2.23 ps
+     - +2.1 %
+     - +12.45 ps, chain_basic u5 B1 rising
+   * - three-state
+     - 2
+     - +8.38 ps
+     - +4.0 %
+     - +10.13 ps, tristate_a1 u1 TE_B falling
+
+The tail makes 88 of the 114 stages slower than the ramp of equal slew and 26
+faster. The first
+stage of chain_basic, whose input comes from the SDC's own ramp through a
+50 Ohm line, gives its chained delay again within 0.25 ps on both edges
+(-11.48 against -11.55 ps and 429.68 against 429.94 ps), and every ramp
+rerun's input slew equals its chained slew within 0.1 ps.

@@ -95,3 +95,66 @@ def write(results, folder):
         summary.append(f"{case}: median {compare.kit_median(own):.2f}% over {len(own)} stages")
     (folder / "summary.txt").write_text("\n".join(summary) + "\n")
     return median, worst, past, order_misses, summary
+
+
+# ----------------------------------------------------------------------------
+# Waveform tail
+# ----------------------------------------------------------------------------
+
+TAIL_COLUMNS = ("case", "path", "instance", "from_pin", "to_pin", "from_edge", "to_edge", "arc_class",
+                "chained_input_slew_ps", "slew_ratio", "net_ohms", "chained_delay_ps", "delay_ps", "tail_ps",
+                "tail_share")
+
+
+def arc_class(row, three_state):
+    """Cell rise or fall, or three-state for an arc out of an enable pin."""
+    if (row["case"], row["instance"], row["from_pin"].split("/")[-1]) in three_state:
+        return "three-state"
+    return f"cell {row['to_edge']}"
+
+
+def write_tail(rows, three_state, folder):
+    """Tail effect of every cell arc (chained delay less ramp delay), by stage and by arc class;
+    returns the summary lines."""
+    import statistics
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    # A stage that several paths share with the same chained input counts once
+    cells, seen = [], set()
+    for row in rows:
+        key = (row["case"], row["from_pin"], row["to_pin"], row["from_edge"], row["chained_input_slew_ps"])
+        if row["kind"] == "cell" and key not in seen:
+            seen.add(key)
+            cells.append(dict(row, arc_class=arc_class(row, three_state)))
+    if not cells:
+        raise compare.CompareError("no ramp rows to report")
+    with open(folder / "tail.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(TAIL_COLUMNS)
+        for row in cells:
+            writer.writerow([row[column] for column in TAIL_COLUMNS])
+
+    lines = ["# Waveform tail: chained SPICE delay less the ramp rerun's, per cell arc", "",
+             "| Arc class | Stages | Median tail (ps) | Median share | Largest tail (ps) | Where |",
+             "|---|---|---|---|---|---|"]
+    summary = []
+    for name in sorted({row["arc_class"] for row in cells}):
+        own = [row for row in cells if row["arc_class"] == name]
+        tails = [float(row["tail_ps"]) for row in own]
+        shares = [float(row["tail_share"]) for row in own if row["tail_share"] != ""]
+        largest = max(own, key=lambda row: (abs(float(row["tail_ps"])), row["case"], row["path"], row["to_pin"]))
+        where = f"{largest['case']} {largest['from_pin']} {largest['from_edge']} -> {largest['to_pin']}"
+        line = (f"{name}: {len(own)} stages, median tail {statistics.median(tails):+.2f} ps "
+                f"({100 * statistics.median(shares):+.1f}% of the chained delay), largest "
+                f"{float(largest['tail_ps']):+.2f} ps at {where}")
+        summary.append(line)
+        lines.append(f"| {name} | {len(own)} | {statistics.median(tails):+.2f} | {100 * statistics.median(shares):+.1f}% "
+                     f"| {float(largest['tail_ps']):+.2f} | {where} |")
+    lines += ["", "| Case | Path | Arc | Edge | Input slew (ps) | Slew ratio | Net (Ohm) | Chained (ps) | Ramp (ps) "
+                  "| Tail (ps) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    lines += [f"| {row['case']} | {row['path']} | {row['from_pin']} -> {row['to_pin']} | {row['from_edge']} -> "
+              f"{row['to_edge']} | {row['chained_input_slew_ps']} | {row['slew_ratio']} | {row['net_ohms']} | "
+              f"{row['chained_delay_ps']} | {row['delay_ps']} | {row['tail_ps']} |" for row in cells]
+    (folder / "tail.md").write_text("\n".join(lines) + "\n")
+    return summary

@@ -1,0 +1,361 @@
+# ----------------------------------------------------------------------------
+# ramp.py    Each stage again on an ideal ramp of equal slew
+# ----------------------------------------------------------------------------
+
+import csv
+import hashlib
+from pathlib import Path
+
+import numpy as np
+
+from chops import jobs, kit
+from chops.cases import spef as spef_reader
+from chops.cases.definitions import CASES
+from chops.cases.netlist import load_design
+from chops.characterise.sweep import HOLD_OHMS, dut_ports
+from chops.liberty.function import Function
+from chops.liberty.reader import read_cells, read_header
+from chops.paths import deck
+from chops.paths.deck import Copy, DeckError
+from chops.paths.simulate import by_path, charges, digest, pin_capacitances, read_table
+from chops.spice import measure, runner
+
+COLUMNS = (
+    "case", "path", "row", "kind", "instance", "net", "from_pin", "to_pin", "from_edge", "to_edge",
+    "chained_input_slew_ps", "input_slew_ps", "slew_ps", "delay_ps", "chained_delay_ps", "tail_ps", "tail_share",
+    "slew_ratio", "net_ohms", "ceff_ff", "charge_threshold_fc", "charge_total_fc", "side_state", "spef_sha256",
+    "run",
+)
+
+# Stages whose chained input slews agree within this are run once
+SLEW_ROUNDING_PS = 0.01
+
+
+# ----------------------------------------------------------------------------
+# Input ramp
+# ----------------------------------------------------------------------------
+
+def matched_waveform(header, slew, edge, vdd, start):
+    """The Liberty driver waveform at a slew, stretched in time so that its slew between the
+    header's thresholds for that edge, over the derate, is exactly slew (seconds)."""
+    # The shape comes from the table's nearest row where the slew lies past its ends, and the
+    # stretch below then sets the slew itself
+    index = header.driver_waveform["index_1"]
+    shape = min(max(slew / header.time_scale, index[0]), index[-1])
+    points = deck.driver_waveform(header, shape, edge, vdd, 0.0)
+    times = np.array([time for time, _ in points])
+    moved = np.array([volt / vdd if edge == "rise" else 1.0 - volt / vdd for _, volt in points])
+    if np.any(np.diff(moved) <= 0.0):
+        raise DeckError("the driver waveform does not move monotonically")
+    lower = header.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100.0
+    upper = header.thresholds[f"slew_upper_threshold_pct_{edge}"] / 100.0
+    first, second = (lower, upper) if edge == "rise" else (1.0 - upper, 1.0 - lower)
+    measured = (np.interp(second, moved, times) - np.interp(first, moved, times)) / header.slew_derate
+    scale = slew / measured
+    return [(start + time * scale, volt) for time, (_, volt) in zip(times, points)]
+
+
+# ----------------------------------------------------------------------------
+# Stages
+# ----------------------------------------------------------------------------
+
+def stages(sta_rows, spice_rows):
+    """Cell arcs of every path with their chained SPICE figures and the net rows after them.
+    Stages with the same cell arc and chained input slew are run once."""
+    spice = {(row["path"], row["row"]): row for row in spice_rows}
+    unique, found = {}, []
+    for path, rows in by_path(sta_rows).items():
+        for row in rows:
+            if row["kind"] != "cell":
+                continue
+            chained = spice.get((path, row["row"]))
+            if chained is None or chained["to_pin"] != row["to_pin"]:
+                raise DeckError(f"path {path} row {row['row']}: no chained SPICE row for {row['from_pin']} -> "
+                                f"{row['to_pin']}")
+            try:
+                slew = float(chained["input_slew_ps"])
+            except ValueError:
+                raise DeckError(f"path {path} row {row['row']}: chained input slew "
+                                f"{chained['input_slew_ps']!r} is not a number") from None
+            if not chained.get("side_state"):
+                raise DeckError(f"path {path} row {row['row']}: {row['instance']} has no recorded side state")
+            nets = [dict(other, chained=spice[(path, other["row"])]) for other in rows
+                    if other["kind"] == "net" and other["from_pin"] == row["to_pin"]]
+            key = (row["from_pin"], row["to_pin"], row["from_edge"], round(slew / SLEW_ROUNDING_PS))
+            stage = unique.setdefault(key, {"key": key, "path": path, "row": row, "chained": chained, "nets": nets,
+                                            "slew_ps": slew, "path_rows": rows})
+            found.append((path, row, chained, nets, stage))
+    return list(unique.values()), found
+
+
+def _level_on_path(path_rows, net, stage_row):
+    """Level of a net of the path at the time the stage switches: after its edge where the net comes
+    before the stage on the path, before it where it comes after."""
+    positions = [int(row["row"]) for row in path_rows if row["kind"] == "net" and row["net"] == net]
+    edges = {row["to_edge"] for row in path_rows if row["kind"] == "net" and row["net"] == net}
+    if not positions or len(edges) != 1:
+        return None
+    edge = edges.pop()
+    after = min(positions) < int(stage_row["row"])
+    return int((edge == "rise") == after)
+
+
+def build_stage(index, stage, case, design, spef, header, corner, pin_caps, recorded):
+    """Deck lines of one stage: the ramp at the cell input, the cell with its recorded side state,
+    its output net from the SPEF, and every other cell on that net."""
+    copy = Copy(index, stage["path"], [])
+    vdd = kit.corner(corner).vdd
+    row, path = stage["row"], stage["path"]
+    instance, pin = row["instance"], row["from_pin"].split("/")[-1]
+    output = row["to_pin"].split("/")[-1]
+    cell, pins = design.instances[instance]
+    net_name = pins[output]
+    if net_name not in spef.nets:
+        raise DeckError(f"stage {row['from_pin']} -> {row['to_pin']}: net {net_name} is not in the SPEF")
+    net = spef.nets[net_name]
+    side = deck.parse_state(stage["chained"]["side_state"])
+    lines = copy.lines
+
+    # Ramp and output net
+    points = matched_waveform(header, stage["slew_ps"] * 1e-12, row["from_edge"], vdd, deck.LEAD)
+    wave = " ".join(f"{time:.6e} {volt:.6g}" for time, volt in [(0.0, points[0][1])] + points)
+    lines.append(f"Vin_{copy.label(row['from_pin'])} {copy.node(f'{instance}:{pin}')} 0 pwl({wave})")
+    for number, (first, second, ohms) in enumerate(net.resistors, 1):
+        lines.append(f"R{copy.label(net_name)}_{number} {copy.node(first)} {copy.node(second)} {ohms:.6g}")
+    for number, (node, farads) in enumerate(net.caps.items(), 1):
+        lines.append(f"C{copy.label(net_name)}_{number} {copy.node(node)} 0 {farads:.6e}")
+    for connection in net.receivers:
+        if connection.kind == "P":
+            load = case.outputs.get(connection.name.split("[")[0])
+            if load is None:
+                raise DeckError(f"stage {row['to_pin']}: output {connection.name} has no load")
+            lines.append(f"Cload_{copy.label(connection.name)} {copy.node(connection.name)} 0 {load:.6e}")
+
+    # A bus has no edge upstream of the stage to hand it over, so the other drivers stand at their
+    # levels after it and the bus is held at the stage's start level through the characteriser's
+    # hold resistor, which moves an enable by under 0.3 %
+    if len(net.drivers) > 1:
+        start = "vdd" if row["to_edge"] == "fall" else "0"
+        lines.append(f"Rhold_{copy.label(net_name)} {copy.node(f'{instance}:{output}')} {start} {HOLD_OHMS:g}")
+
+    # Every cell on the net
+    others = {connection.name.split(":")[0] for connection in net.connections if connection.kind == "I"}
+    for name in sorted(others):
+        kind, name_pins = design.instances[name]
+        inputs = deck._inputs(design, name)
+        state = deck.parse_state(recorded[name]) if name in recorded else {}
+        nodes = {}
+        for port in kit.subckt_ports(kind):
+            if port in deck.SUPPLIES:
+                continue
+            attached = name_pins.get(port)
+            if name == instance and port == pin:
+                nodes[port] = copy.node(f"{instance}:{pin}")
+            elif name == instance and port in side:
+                nodes[port] = "vdd" if side[port] else "0"
+            elif port not in inputs:
+                if attached == net_name:
+                    nodes[port] = copy.node(f"{name}/{port}/driver")
+                    source = f"Vdrv_{copy.label(f'{name}/{port}')}"
+                    copy.sources[f"{name}/{port}"] = source
+                    lines.append(f"{source} {nodes[port]} {copy.node(f'{name}:{port}')} 0")
+                else:
+                    nodes[port] = copy.node(f"{name}/{port}/open")
+                    load = own_net_capacitance(design, spef, attached, case, pin_caps)
+                    if load > 0.0:
+                        lines.append(f"Cown_{copy.label(f'{name}/{port}')} {nodes[port]} 0 {load:.6e}")
+            elif attached == net_name:
+                nodes[port] = copy.node(f"{name}:{port}")
+            elif attached in case.ties:
+                nodes[port] = "vdd" if case.ties[attached] else "0"
+            elif _level_on_path(stage["path_rows"], attached, row) is not None:
+                nodes[port] = "vdd" if _level_on_path(stage["path_rows"], attached, row) else "0"
+            elif port in state:
+                nodes[port] = "vdd" if state[port] else "0"
+            else:
+                raise DeckError(f"stage {row['from_pin']} -> {row['to_pin']}: pin {name}/{port} has no level "
+                                f"in the ramp deck")
+        if name == instance and set(side) | {pin} != inputs:
+            raise DeckError(f"stage {row['from_pin']} -> {row['to_pin']}: side state "
+                            f"{stage['chained']['side_state']} does not cover the inputs of {instance}")
+        lines.append(f"X{copy.label(name)} {dut_ports([nodes.get(port, port) for port in kit.subckt_ports(kind)])} "
+                     f"{kind}")
+    if f"{instance}/{output}" not in copy.sources:
+        raise DeckError(f"stage {row['from_pin']} -> {row['to_pin']}: {instance} does not drive net {net_name}")
+    return copy
+
+
+def own_net_capacitance(design, spef, net, case, pin_caps):
+    """Wire, pin and port capacitance of a receiver's own output net in farads."""
+    if net is None or net not in design.nets:
+        return 0.0
+    wire = sum(spef.nets[net].caps.values()) if net in spef.nets else 0.0
+    return wire + deck.fanout_capacitance(design, net, case, pin_caps)
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def measure_stage(copy, stage, waves, header, vdd):
+    """Ramp figures of the cell arc and of the net arcs after it; a figure that cannot be taken
+    fails its row by name."""
+    time = waves["time"]
+    row = stage["row"]
+
+    def voltage(pin):
+        return waves[f"v({deck.probe_node(copy, pin)})"]
+
+    def level(pin, edge):
+        kind = "output" if pin in copy.sources else "input"
+        return header.thresholds[f"{kind}_threshold_pct_{edge}"] / 100.0 * vdd
+
+    def crossing(pin, edge):
+        return measure.crossing(time, voltage(pin), level(pin, edge), edge, name=pin)
+
+    results, failures = [], []
+    try:
+        t_in, t_out = crossing(row["from_pin"], row["from_edge"]), crossing(row["to_pin"], row["to_edge"])
+        figures = {
+            "input_slew_ps": measure.slew(time, voltage(row["from_pin"]), header, vdd, row["from_edge"],
+                                          name=row["from_pin"]) / 1e-12,
+            "slew_ps": measure.slew(time, voltage(row["to_pin"]), header, vdd, row["to_edge"],
+                                    name=row["to_pin"]) / 1e-12,
+            "delay_ps": (t_out - t_in) / 1e-12,
+        }
+        figures |= charges(time, voltage(row["from_pin"]), voltage(row["to_pin"]),
+                           waves[f"i({copy.sources[row['to_pin']]})"], row["from_edge"], t_out, vdd)
+        results.append((row, figures))
+    except (measure.MeasureError, KeyError) as error:
+        return [], [(stage["path"], row, str(error))]
+    for net_row in stage["nets"]:
+        try:
+            t_rcv = crossing(net_row["to_pin"], net_row["to_edge"])
+            results.append((net_row, {
+                "input_slew_ps": results[0][1]["slew_ps"],
+                "slew_ps": measure.slew(time, voltage(net_row["to_pin"]), header, vdd, net_row["to_edge"],
+                                        name=net_row["to_pin"]) / 1e-12,
+                "delay_ps": (t_rcv - t_out) / 1e-12,
+            }))
+        except (measure.MeasureError, KeyError) as error:
+            failures.append((stage["path"], net_row, str(error)))
+    return results, failures
+
+
+def tail(chained_ps, ramp_ps):
+    """Delay that the chained waveform's tail adds over the ramp, in ps and as a share of the chained
+    delay (None where the chained delay is zero); either sign is kept."""
+    moved = chained_ps - ramp_ps
+    return moved, (moved / abs(chained_ps) if chained_ps else None)
+
+
+# ----------------------------------------------------------------------------
+# One case
+# ----------------------------------------------------------------------------
+
+def _recorded(path):
+    states = {}
+    for row in read_table(path):
+        states.setdefault(row["path"], {})[row["instance"]] = row["state"]
+    return states
+
+
+def rerun_case(job):
+    name, root, build, corner = job["case"], Path(job["root"]), Path(job["build"]), job["corner"]
+    case = CASES[name]
+    case_dir = root / name
+    folder = build / "cases" / name
+    work = folder / "ramp"
+    header = read_header(kit.kit_liberty(corner))
+    vdd = kit.corner(corner).vdd
+
+    sta_rows = read_table(folder / "sta_stages.csv")
+    spice_rows = read_table(folder / "spice_stages.csv")
+    spef_path = case_dir / f"{name}.spef"
+    stamp = digest(spef_path)
+    if {row["spef_sha256"] for row in spice_rows} != {stamp}:
+        raise DeckError(f"case {name}: spice_stages.csv was built from another SPEF than {spef_path}")
+    recorded = _recorded(folder / "side_states.csv")
+    design = load_design(case_dir, work, kit.kit_liberty(corner), case.buses)
+    parasitics = spef_reader.read(spef_path)
+    pin_caps = pin_capacitances(design, corner)
+    unique, found = stages(sta_rows, spice_rows)
+    copies = [build_stage(index, stage, case, design, parasitics, header, corner, pin_caps,
+                          recorded.get(stage["path"], {}))
+              for index, stage in enumerate(unique)]
+
+    # Step from the fastest slew of the stages, stop from their slowest ramp and delay
+    slews = [stage["slew_ps"] for stage in unique] + [float(net["chained"]["slew_ps"])
+                                                     for stage in unique for net in stage["nets"]]
+    span = max(header.slew_span(edge) for edge in ("rise", "fall"))
+    step = min(max(min(slews) * 1e-12 * header.slew_derate / span / deck.STEPS_PER_EDGE, deck.MIN_STEP),
+               deck.MAX_STEP)
+    longest = max(stage["slew_ps"] * header.slew_derate / min(header.slew_span(edge) for edge in ("rise", "fall"))
+                  + 3.0 * max(abs(float(stage["chained"]["delay_ps"])), float(stage["chained"]["slew_ps"]))
+                  for stage in unique)
+    stop = deck.LEAD + longest * 1e-12 + deck.SETTLE
+
+    for stale in work.glob("wave_*.dat"):
+        stale.unlink()
+    for copy, stage in zip(copies, unique):
+        copy.rows = [stage["row"]] + stage["nets"]
+    text, outputs = deck.render(case, copies, header, corner, step, stop, work)
+    run = f"{name}_ramp {hashlib.sha256(text.encode()).hexdigest()[:16]}"
+    runner.run(text, work, f"{name}_ramp")
+    waves = {}
+    for file, _ in outputs:
+        waves |= measure.read_wrdata(file)
+
+    figures, failures = {}, []
+    for copy, stage in zip(copies, unique):
+        results, missed = measure_stage(copy, stage, waves, header, vdd)
+        failures += missed
+        figures[stage["key"]] = {row["to_pin"]: values for row, values in results}
+    if failures:
+        named = "; ".join(f"{path} {row['from_pin']} -> {row['to_pin']}: {error}" for path, row, error in failures)
+        raise runner.SimulationError(f"case {name}: {len(failures)} ramp rows could not be measured: {named}")
+
+    table = []
+    for path, row, chained, nets, stage in found:
+        measured = figures[stage["key"]]
+        resistance = sum(ohms for _, _, ohms in parasitics.nets[nets[0]["net"]].resistors) if nets else 0.0
+        for entry in [row] + nets:
+            values = measured[entry["to_pin"]]
+            chained_row = chained if entry is row else entry["chained"]
+            chained_delay = float(chained_row["delay_ps"])
+            moved, share = tail(chained_delay, values["delay_ps"])
+            record = {column: "" for column in COLUMNS} | {
+                "case": name, "path": path, "row": entry["row"], "kind": entry["kind"],
+                "instance": row["instance"], "net": entry["net"], "from_pin": entry["from_pin"],
+                "to_pin": entry["to_pin"], "from_edge": entry["from_edge"], "to_edge": entry["to_edge"],
+                "chained_input_slew_ps": f"{float(chained_row['input_slew_ps']):.4f}",
+                "chained_delay_ps": f"{chained_delay:.4f}", "tail_ps": f"{moved:.4f}",
+                "tail_share": "" if share is None else f"{share:.6f}",
+                "slew_ratio": f"{float(chained['input_slew_ps']) / float(chained['slew_ps']):.4f}",
+                "net_ohms": f"{resistance:.6g}", "side_state": chained["side_state"], "spef_sha256": stamp,
+                "run": run}
+            record |= {key: f"{value:.4f}" for key, value in values.items() if key in COLUMNS}
+            table.append(record)
+
+    target = folder / "ramp_stages.csv"
+    with open(target, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows(table)
+    return str(target), len(unique), len(table), step, enable_pins(design, corner)
+
+
+def enable_pins(design, corner):
+    """(instance, pin) of every three-state enable pin of a design."""
+    cells = read_cells(kit.kit_liberty(corner), sorted({cell for cell, _ in design.instances.values()}))
+    found = set()
+    for instance, (cell, _) in design.instances.items():
+        for pin in cells[cell].outputs:
+            if pin.three_state:
+                found |= {(instance, enable) for enable in Function(pin.three_state).inputs}
+    return found
+
+
+def rerun(names, root="tests/cases", build="build", corner="tt", workers=None):
+    work = [{"case": name, "root": str(root), "build": str(build), "corner": corner} for name in names]
+    return jobs.run_all(rerun_case, work, workers, label="ramp decks")

@@ -56,6 +56,7 @@ library.
 | Cases | `python -m chops cases [CASE...]` | `tests/cases/CASE/{design.v, netlist.v, CASE.spef, CASE.sdc}` |
 | Stage tables | `python -m chops stages [CASE...]` | `build/cases/CASE/sta_stages.csv` |
 | Path decks | `python -m chops simulate [CASE...]` | `build/cases/CASE/spice_stages.csv` and `side_states.csv` |
+| Ramp rerun | `python -m chops rerun [CASE...]` | `build/cases/CASE/ramp_stages.csv`, `build/reports/tail.md` |
 | Comparison | `python -m chops compare [CASE...]` | `build/reports/`; fails when the kit median is past 25% |
 | Sign off | `signoff run signoff/chops.toml` | `build/signoff/chops/report.json` |
 | Pending list | `python -m chops pending` | prints `signoff/pending`, fails when an accuracy gate stands on it |
