@@ -122,3 +122,15 @@ def test_command_line_names_unknown_cell(capsys):
 
     assert main(["characterise", "nokit_cell"]) == 1
     assert "nokit_cell" in capsys.readouterr().err
+
+
+def test_session_output_larger_than_a_pipe(tmp_path):
+    # About 200 kB of output from one batch, well past a pipe's 64 kB
+    session = runner.Session("* quiet circuit\nR1 a 0 1k\n.end\n", tmp_path, "echo")
+    try:
+        output = session.command([f"echo {number:05d} " + "x" * 90 for number in range(2000)])
+        # ngspice repeats each command after its prompt, then prints what it echoes
+        lines = [line for line in output if line[:5].isdigit() and line.strip().endswith("x" * 90)]
+        assert len(lines) == 2000 and lines[-1].split()[0] == "01999"
+    finally:
+        session.close()

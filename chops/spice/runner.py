@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
@@ -94,19 +95,30 @@ class Session:
         """Send control lines and return what ngspice printed up to the mark."""
         if not self.alive():
             raise SimulationError(f"session {self.name}: ngspice is not running")
-        try:
-            self.process.stdin.write("\n".join(lines) + f"\necho {self.MARK}\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SimulationError(f"session {self.name}: ngspice closed its input") from None
+
+        # The lines are written from a thread of their own while the output is read here, because
+        # ngspice stops reading its input once its own output pipe is full
+        closed = []
+
+        def write():
+            try:
+                self.process.stdin.write("\n".join(lines) + f"\necho {self.MARK}\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, ValueError):
+                closed.append(True)
+
+        writer = threading.Thread(target=write, daemon=True)
+        writer.start()
         output = []
         while True:
             line = self.process.stdout.readline()
             if not line:
                 self.process.wait()
-                raise SimulationError(f"session {self.name}: ngspice exited with "
-                                      f"{self.process.returncode}\n" + "".join(output[-12:]))
+                writer.join()
+                reason = "closed its input" if closed else f"exited with {self.process.returncode}"
+                raise SimulationError(f"session {self.name}: ngspice {reason}\n" + "".join(output[-12:]))
             if line.strip() == self.MARK:
+                writer.join()
                 return output
             output.append(line)
 
