@@ -31,6 +31,11 @@ place and never copied. Each figure below names the run that made it.
      - The same command on a clean clone of commit fcd2c97, two cores,
        2026-12-20, which also simulates every timed path and compares it
        with OpenSTA. It took 1,105 s and ended SIGNOFF PASS.
+   * - E
+     - The same command on a clean clone of commit b29cf85, two cores,
+       2026-12-20, with the eight cells and six cases and every transient
+       run to its stop time. It took 3,130 s, 2,678 s of them in
+       characterisation, and ended SIGNOFF PASS.
 
 
 1.1  Method
@@ -749,7 +754,7 @@ the bus is held at the stage's start level through 100 MOhm, as in the
 characteriser's enable deck. The chained delay less the ramp delay is the
 delay moved by the real waveform's tail, listed per stage in
 ``build/reports/tail.md`` and summarised by arc class below (run G). A stage
-that several paths share with one chained input counts once.
+that several paths share with one chained input is run once and counts once.
 
 .. list-table:: Waveform tail by arc class (run G)
    :header-rows: 1
@@ -761,13 +766,13 @@ that several paths share with one chained input counts once.
      - Median share
      - Largest
    * - cell rise
-     - 55
-     - +3.81 ps
+     - 54
+     - +4.12 ps
      - +2.5 %
      - +45.72 ps, resistive u2 A falling, the near receiver of the R9 net
    * - cell fall
-     - 57
-     - +2.23 ps
+     - 55
+     - +2.16 ps
      - +2.1 %
      - +12.45 ps, chain_basic u5 B1 rising
    * - three-state
@@ -776,7 +781,7 @@ that several paths share with one chained input counts once.
      - +4.0 %
      - +10.13 ps, tristate_a1 u1 TE_B falling
 
-The tail makes 88 of the 114 stages slower than the ramp of equal slew and 26
+The tail makes 85 of the 111 stages slower than the ramp of equal slew and 26
 faster. The first
 stage of chain_basic, whose input comes from the SDC's own ramp through a
 50 Ohm line, gives its chained delay again within 0.25 ps on both edges

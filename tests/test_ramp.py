@@ -116,3 +116,30 @@ def test_first_stage_agrees_with_the_chained_run(tmp_path):
     for row in rows:
         if row["kind"] == "cell":
             assert float(row["input_slew_ps"]) == pytest.approx(float(row["chained_input_slew_ps"]), abs=0.1)
+
+
+def _tail_row(stage, tail_ps, path="y/rise", to_edge="fall"):
+    return {"case": "c", "stage": str(stage), "path": path, "row": "2", "kind": "cell", "instance": "u1",
+            "from_pin": "u1/A", "to_pin": "u1/Y", "from_edge": "rise", "to_edge": to_edge,
+            "chained_input_slew_ps": "100.0000", "slew_ratio": "1.2", "net_ohms": "100",
+            "chained_delay_ps": "50.0", "delay_ps": f"{50.0 - tail_ps:.4f}", "tail_ps": f"{tail_ps:.4f}",
+            "tail_share": f"{tail_ps / 50.0:.6f}"}
+
+
+def test_tail_report_counts_a_shared_stage_once(tmp_path):
+    from chops.analysis import report
+
+    rows = [_tail_row(0, 3.0), _tail_row(0, 3.0, path="z/rise"), _tail_row(1, -5.0, to_edge="rise")]
+    summary = report.write_tail(rows, set(), tmp_path)
+    assert summary == ["cell fall: 1 stages, median tail +3.00 ps (+6.0% of the chained delay), largest +3.00 ps "
+                       "at c u1/A rise -> u1/Y",
+                       "cell rise: 1 stages, median tail -5.00 ps (-10.0% of the chained delay), largest -5.00 ps "
+                       "at c u1/A rise -> u1/Y"]
+
+
+def test_tail_report_without_rows_fails(tmp_path):
+    from chops.analysis import report
+    from chops.analysis.compare import CompareError
+
+    with pytest.raises(CompareError):
+        report.write_tail([], set(), tmp_path)

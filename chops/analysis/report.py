@@ -120,10 +120,10 @@ def write_tail(rows, three_state, folder):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # A stage that several paths share with the same chained input counts once
+    # A stage that several paths share with the same chained input was run once and counts once
     cells, seen = [], set()
     for row in rows:
-        key = (row["case"], row["from_pin"], row["to_pin"], row["from_edge"], row["chained_input_slew_ps"])
+        key = (row["case"], row["stage"])
         if row["kind"] == "cell" and key not in seen:
             seen.add(key)
             cells.append(dict(row, arc_class=arc_class(row, three_state)))

@@ -21,7 +21,7 @@ from chops.paths.simulate import by_path, charges, digest, pin_capacitances, rea
 from chops.spice import measure, runner
 
 COLUMNS = (
-    "case", "path", "row", "kind", "instance", "net", "from_pin", "to_pin", "from_edge", "to_edge",
+    "case", "stage", "path", "row", "kind", "instance", "net", "from_pin", "to_pin", "from_edge", "to_edge",
     "chained_input_slew_ps", "input_slew_ps", "slew_ps", "delay_ps", "chained_delay_ps", "tail_ps", "tail_share",
     "slew_ratio", "net_ohms", "ceff_ff", "charge_threshold_fc", "charge_total_fc", "side_state", "spef_sha256",
     "run",
@@ -82,8 +82,8 @@ def stages(sta_rows, spice_rows):
             nets = [dict(other, chained=spice[(path, other["row"])]) for other in rows
                     if other["kind"] == "net" and other["from_pin"] == row["to_pin"]]
             key = (row["from_pin"], row["to_pin"], row["from_edge"], round(slew / SLEW_ROUNDING_PS))
-            stage = unique.setdefault(key, {"key": key, "path": path, "row": row, "chained": chained, "nets": nets,
-                                            "slew_ps": slew, "path_rows": rows})
+            stage = unique.setdefault(key, {"key": key, "number": len(unique), "path": path, "row": row,
+                                            "chained": chained, "nets": nets, "slew_ps": slew, "path_rows": rows})
             found.append((path, row, chained, nets, stage))
     return list(unique.values()), found
 
@@ -325,7 +325,7 @@ def rerun_case(job):
             chained_delay = float(chained_row["delay_ps"])
             moved, share = tail(chained_delay, values["delay_ps"])
             record = {column: "" for column in COLUMNS} | {
-                "case": name, "path": path, "row": entry["row"], "kind": entry["kind"],
+                "case": name, "stage": stage["number"], "path": path, "row": entry["row"], "kind": entry["kind"],
                 "instance": row["instance"], "net": entry["net"], "from_pin": entry["from_pin"],
                 "to_pin": entry["to_pin"], "from_edge": entry["from_edge"], "to_edge": entry["to_edge"],
                 "chained_input_slew_ps": f"{float(chained_row['input_slew_ps']):.4f}",
