@@ -36,6 +36,16 @@ place and never copied. Each figure below names the run that made it.
        2026-12-20, with the eight cells and six cases and every transient
        run to its stop time. It took 3,130 s, 2,678 s of them in
        characterisation, and ended SIGNOFF PASS.
+   * - F
+     - The same command on a clean clone of commit 87eddbb, two cores,
+       2026-12-20, with each transient ended once its output has settled and
+       the ramp rerun of every stage. It took 2,230 s, 1,570 s of them in
+       characterisation, and ended SIGNOFF PASS with both planted faults
+       caught.
+   * - G
+     - The same command on a clean clone of the commit that adds this row, on
+       all eight cores, 2026-12-20. It counts each rerun stage once in the
+       tail report, and the figures of section 3.4 come from it.
 
 
 1.1  Method
