@@ -140,6 +140,22 @@ def fanout_capacitance(design, net, case, pin_caps):
     return total
 
 
+def net_lines(copy, net, case):
+    """A net's resistors and ground capacitors from the SPEF, with the SDC load of each output port."""
+    lines = [f"* net {net.name}"]
+    for number, (first, second, ohms) in enumerate(net.resistors, 1):
+        lines.append(f"R{copy.label(net.name)}_{number} {copy.node(first)} {copy.node(second)} {ohms:.6g}")
+    for number, (node, farads) in enumerate(net.caps.items(), 1):
+        lines.append(f"C{copy.label(net.name)}_{number} {copy.node(node)} 0 {farads:.6e}")
+    for connection in net.receivers:
+        if connection.kind == "P":
+            load = case.outputs.get(connection.name.split("[")[0])
+            if load is None:
+                raise DeckError(f"{copy.path}: output {connection.name} has no load")
+            lines.append(f"Cload_{copy.label(connection.name)} {copy.node(connection.name)} 0 {load:.6e}")
+    return lines
+
+
 def build_copy(index, path, rows, case, design, spef, header, corner, states, pin_caps):
     """Deck lines of one path: its nets from the SPEF, every cell, receiver and further driver on
     them, the input driver waveform, and a zero-volt source at each driver pin. A bus's driver off
@@ -186,18 +202,9 @@ def build_copy(index, path, rows, case, design, spef, header, corner, states, pi
         if net_name not in spef.nets:
             raise DeckError(f"path {path}: net {net_name} is not in the SPEF")
         net = spef.nets[net_name]
-        lines.append(f"* net {net_name}")
-        for number, (first_node, second_node, ohms) in enumerate(net.resistors, 1):
-            lines.append(f"R{copy.label(net_name)}_{number} {copy.node(first_node)} {copy.node(second_node)} {ohms:.6g}")
-        for number, (node, farads) in enumerate(net.caps.items(), 1):
-            lines.append(f"C{copy.label(net_name)}_{number} {copy.node(node)} 0 {farads:.6e}")
+        lines += net_lines(copy, net, case)
         for connection in net.receivers:
-            if connection.kind == "P":
-                load = case.outputs.get(connection.name.split("[")[0])
-                if load is None:
-                    raise DeckError(f"path {path}: output {connection.name} has no load")
-                lines.append(f"Cload_{copy.label(connection.name)} {copy.node(connection.name)} 0 {load:.6e}")
-            else:
+            if connection.kind != "P":
                 instances.add(connection.name.split(":")[0])
 
         # Every driver of a bus is in the deck, the one off the path as a load

@@ -120,16 +120,7 @@ def build_stage(index, stage, case, design, spef, header, corner, pin_caps, reco
     points = matched_waveform(header, stage["slew_ps"] * 1e-12, row["from_edge"], vdd, deck.LEAD)
     wave = " ".join(f"{time:.6e} {volt:.6g}" for time, volt in [(0.0, points[0][1])] + points)
     lines.append(f"Vin_{copy.label(row['from_pin'])} {copy.node(f'{instance}:{pin}')} 0 pwl({wave})")
-    for number, (first, second, ohms) in enumerate(net.resistors, 1):
-        lines.append(f"R{copy.label(net_name)}_{number} {copy.node(first)} {copy.node(second)} {ohms:.6g}")
-    for number, (node, farads) in enumerate(net.caps.items(), 1):
-        lines.append(f"C{copy.label(net_name)}_{number} {copy.node(node)} 0 {farads:.6e}")
-    for connection in net.receivers:
-        if connection.kind == "P":
-            load = case.outputs.get(connection.name.split("[")[0])
-            if load is None:
-                raise DeckError(f"stage {row['to_pin']}: output {connection.name} has no load")
-            lines.append(f"Cload_{copy.label(connection.name)} {copy.node(connection.name)} 0 {load:.6e}")
+    lines += deck.net_lines(copy, net, case)
 
     # A bus has no edge upstream of the stage to hand it over, so the other drivers stand at their
     # levels after it and the bus is held at the stage's start level through the characteriser's
