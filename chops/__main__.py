@@ -160,26 +160,18 @@ def main(argv=None):
     step = steps.add_parser("liberty", help="assemble build/lib/CORNER/chops_CORNER.lib")
     step.add_argument("cells", nargs="*")
     step.set_defaults(run=_liberty)
-    step = steps.add_parser("cases", help="write tests/cases and check their ties against build/cells")
-    step.add_argument("cases", nargs="*")
-    step.add_argument("--root", default="tests/cases")
-    step.set_defaults(run=_cases)
-    step = steps.add_parser("stages", help="OpenSTA stage tables of the cases into build/cases")
-    step.add_argument("cases", nargs="*")
-    step.add_argument("--root", default="tests/cases")
-    step.set_defaults(run=_stages)
-    step = steps.add_parser("simulate", help="path decks in ngspice into build/cases/CASE/spice_stages.csv")
-    step.add_argument("cases", nargs="*")
-    step.add_argument("--root", default="tests/cases")
-    step.set_defaults(run=_simulate)
-    step = steps.add_parser("compare", help="stage tables and misses in build/reports; fails past the kit median")
-    step.add_argument("cases", nargs="*")
-    step.add_argument("--root", default="tests/cases")
-    step.set_defaults(run=_compare)
-    step = steps.add_parser("rerun", help="every stage again on an ideal ramp, and the waveform tail report")
-    step.add_argument("cases", nargs="*")
-    step.add_argument("--root", default="tests/cases")
-    step.set_defaults(run=_rerun)
+    case_steps = (
+        ("cases",    _cases,    "write tests/cases and check their ties against build/cells"),
+        ("stages",   _stages,   "OpenSTA stage tables of the cases into build/cases"),
+        ("simulate", _simulate, "path decks in ngspice into build/cases/CASE/spice_stages.csv"),
+        ("compare",  _compare,  "stage tables and misses in build/reports; fails past the kit median"),
+        ("rerun",    _rerun,    "every stage again on an ideal ramp, and the waveform tail report"),
+    )
+    for name, run, help_text in case_steps:
+        step = steps.add_parser(name, help=help_text)
+        step.add_argument("cases", nargs="*")
+        step.add_argument("--root", default="tests/cases")
+        step.set_defaults(run=run)
     step = steps.add_parser("second", help="one chain_basic path on OpenSTA's write_path_spice deck")
     step.add_argument("--root", default="tests/cases")
     step.set_defaults(run=_second)

@@ -119,28 +119,25 @@ proc pin_cap {pin edge} {
     return $low
 }
 
-proc net_loads {net} {
-    set loads {}
-    foreach pin [sta::net_load_pins $net] {
-        lappend loads [list [pin_name $pin] $pin]
+# Pins sorted by name, so that every run lists them in one order
+proc by_name {pins} {
+    set named {}
+    foreach pin $pins {
+        lappend named [list [pin_name $pin] $pin]
     }
     set sorted {}
-    foreach pair [lsort -index 0 $loads] {
+    foreach pair [lsort -index 0 $named] {
         lappend sorted [lindex $pair 1]
     }
     return $sorted
 }
 
+proc net_loads {net} {
+    return [by_name [sta::net_load_pins $net]]
+}
+
 proc net_drivers {net} {
-    set drivers {}
-    foreach pin [sta::net_driver_pins $net] {
-        lappend drivers [list [pin_name $pin] $pin]
-    }
-    set sorted {}
-    foreach pair [lsort -index 0 $drivers] {
-        lappend sorted [lindex $pair 1]
-    }
-    return $sorted
+    return [by_name [sta::net_driver_pins $net]]
 }
 
 # Wire plus receiver capacitance for one edge, checked against OpenSTA's own

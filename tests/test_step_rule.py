@@ -11,13 +11,16 @@ from chops.spice import measure
 LIMIT_NS = 0.5e-3
 
 
-def test_inv_1_corners_at_a_tenth_of_the_step(tmp_path):
+def _inv_1():
     liberty = kit.kit_liberty("tt")
-    header = read_header(liberty)
     cell = kit.full_name("inv_1")
     info = read_cells(liberty, [cell])[cell]
-    setup = Setup(cell, "tt", header, ["A"], kit.subckt_ports(cell), info.tables)
-    slews, loads = info.index["A", "Y"]
+    setup = Setup(cell, "tt", read_header(liberty), ["A"], kit.subckt_ports(cell), info.tables)
+    return setup, info.index["A", "Y"]
+
+
+def test_inv_1_corners_at_a_tenth_of_the_step(tmp_path):
+    setup, (slews, loads) = _inv_1()
 
     # Fastest and slowest grid corners, both edges
     points = []
@@ -37,12 +40,7 @@ def test_inv_1_corners_at_a_tenth_of_the_step(tmp_path):
 def test_halted_transients_keep_every_figure(tmp_path):
     """A point's transient ends once its inputs rest at a rail and its output is 97 % of the way
     over; the figures must equal those of the run to its full stop time."""
-    liberty = kit.kit_liberty("tt")
-    header = read_header(liberty)
-    cell = kit.full_name("inv_1")
-    info = read_cells(liberty, [cell])[cell]
-    setup = Setup(cell, "tt", header, ["A"], kit.subckt_ports(cell), info.tables)
-    slews, loads = info.index["A", "Y"]
+    setup, (slews, loads) = _inv_1()
     points = []
     for slew, load in ((slews[0], loads[0]), (slews[-1], loads[0]), (slews[-1], loads[-1])):
         points.append(Point("A", "Y", (), "rise", "fall", slew, load))
