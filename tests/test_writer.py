@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import json
+import os
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -27,6 +30,17 @@ def _tables(offset):
     return tables
 
 
+RECEIVER_SLEWS = [0.01, 0.1, 1.5]
+
+
+def _pin_cap(rise, fall, capacitance=None, shift=0.0):
+    """Input pin capacitances with a receiver model whose four tables all differ."""
+    receiver = {"index_1": RECEIVER_SLEWS}
+    for number, name in enumerate(writer.RECEIVER):
+        receiver[name] = [0.0016 + shift + 0.0001 * number + 0.00002 * i for i in range(len(RECEIVER_SLEWS))]
+    return {"rise": rise, "fall": fall, "capacitance": capacitance or max(rise, fall), "receiver": receiver}
+
+
 def _record(cell, passed):
     worst = {"pin": "A", "output": "Y", "edge": "fall", "slew": 0.03, "load": 0.001,
              "excess": 0.4 if passed else 1.3, "delay_error_ps": -2.6, "slew_error_ps": 0.1}
@@ -36,7 +50,7 @@ def _record(cell, passed):
                  "Y": {"direction": "output", "function": "(!A)", "three_state": None}},
         "pg_pins": {"VGND": {"pg_type": "primary_ground", "voltage_name": "VGND"},
                     "VPWR": {"pg_type": "primary_power", "voltage_name": "VPWR"}},
-        "capacitance": {"A": {"rise": 0.00205, "fall": 0.00197, "capacitance": 0.00205}},
+        "capacitance": {"A": _pin_cap(0.00205, 0.00197)},
         "groups": [{"pin": "A", "output": "Y", "sense": "negative_unate", "index_1": SLEWS,
                     "index_2": LOADS, "states": ["-"], "tables": _tables(0.0)}],
         "unseen_worst": worst, "passed": passed,
@@ -95,7 +109,7 @@ def test_max_capacitance_is_the_smallest_of_the_largest_loads(tmp_path, reverse)
     record = _record("nand2_1", True)
     record["pins"]["B"] = {"direction": "input", "function": None, "three_state": None}
     record["pins"]["Y"]["function"] = "(!A) | (!B)"
-    record["capacitance"]["B"] = {"rise": 0.0023, "fall": 0.0022, "capacitance": 0.0023}
+    record["capacitance"]["B"] = _pin_cap(0.0023, 0.0022, shift=0.0003)
     other = dict(record["groups"][0], pin="B", index_2=[0.0005, 0.0015], tables=_tables(0.3))
     record["groups"].append(other)
     if reverse:
@@ -115,8 +129,8 @@ def _ebufn_record():
     record["pins"] = {"A": {"direction": "input", "function": None, "three_state": None},
                       "TE_B": {"direction": "input", "function": None, "three_state": None},
                       "Z": {"direction": "output", "function": "(A)", "three_state": "(TE_B)"}}
-    record["capacitance"] = {"A": {"rise": 0.0021, "fall": 0.0019, "capacitance": 0.0021},
-                             "TE_B": {"rise": 0.0041, "fall": 0.0037, "capacitance": 0.0043},
+    record["capacitance"] = {"A": _pin_cap(0.0021, 0.0019),
+                             "TE_B": _pin_cap(0.0041, 0.0037, 0.0043, shift=0.002),
                              "Z": {"rise": 0.0032, "fall": 0.0029, "capacitance": 0.0032}}
     tables = _tables(0.0)
     enable = {"rise": dict(tables["rise"], states=["A=1"]), "fall": dict(tables["fall"], states=["A=0"])}
@@ -152,7 +166,7 @@ def test_non_unate_pin_is_written_as_two_groups(tmp_path):
                       "A0": {"direction": "input", "function": None, "three_state": None},
                       "A1": {"direction": "input", "function": None, "three_state": None},
                       "Y": {"direction": "output", "function": "(!A0&!S) | (!A1&S)", "three_state": None}}
-    record["capacitance"] = {pin: {"rise": 0.004, "fall": 0.0038, "capacitance": 0.004} for pin in ("S", "A0", "A1")}
+    record["capacitance"] = {pin: _pin_cap(0.004, 0.0038, shift=0.0001 * n) for n, pin in enumerate(("S", "A0", "A1"))}
     base = {"pin": "S", "output": "Y", "index_1": SLEWS, "index_2": LOADS}
     record["groups"] = [base | {"sense": "negative_unate", "states": ["A0=0 A1=1"], "tables": _tables(0.0)},
                         base | {"sense": "positive_unate", "states": ["A0=1 A1=0"], "tables": _tables(0.5)}]
@@ -170,3 +184,46 @@ def test_three_state_pin_without_a_capacitance_fails(tmp_path):
     del record["capacitance"]["Z"]
     with pytest.raises(kit.KitError, match="three-state pin Z has no capacitance"):
         _write(tmp_path, [record])
+
+
+@pytest.mark.parametrize("name", writer.RECEIVER)
+def test_every_receiver_table_reads_back_under_its_own_name(tmp_path, name):
+    record = _record("inv_1", True)
+    path, _ = _write(tmp_path, [record])
+    text = path.read_text()
+    assert 'lu_table_template ("chops_receiver_3")' in text and 'variable_1 : "input_net_transition";' in text
+    cell = parse_cell(text, kit.full_name("inv_1"), str(path))
+    index, values = cell.pins["A"].receiver[name]
+    assert list(index) == RECEIVER_SLEWS
+    assert values == pytest.approx(record["capacitance"]["A"]["receiver"][name], abs=1e-9)
+    for other in writer.RECEIVER:
+        if other != name:
+            assert cell.pins["A"].receiver[other] != (index, values)
+
+
+def test_input_pin_without_a_receiver_model_fails(tmp_path):
+    record = _record("inv_1", True)
+    del record["capacitance"]["A"]["receiver"]
+    with pytest.raises(kit.KitError, match="input pin A has no receiver capacitance"):
+        _write(tmp_path, [record])
+
+
+def test_receiver_table_that_does_not_fit_its_index_fails(tmp_path):
+    record = _record("inv_1", True)
+    record["capacitance"]["A"]["receiver"]["receiver_capacitance2_fall"].pop()
+    with pytest.raises(kit.KitError, match="pin A has no receiver_capacitance2_fall table of 3 values"):
+        _write(tmp_path, [record])
+
+
+def test_opensta_and_yosys_read_the_receiver_model_without_a_warning(tmp_path):
+    path, _ = _write(tmp_path, [_record("inv_1", True)])
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs chops-read\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0 and "chops-read" in result.stdout
+    assert "Warning" not in result.stdout + result.stderr and "Error" not in result.stdout + result.stderr
+    assert shutil.which("yosys"), "yosys not found on PATH"
+    result = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {path}"], capture_output=True, text=True,
+                            timeout=120, env={**os.environ, "TMPDIR": "/tmp"})
+    assert result.returncode == 0 and "Warning" not in result.stdout + result.stderr

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# capacitance.py    Input pin capacitance as charge over swing
+# capacitance.py    Input pin capacitance as charge over swing, and receiver capacitance
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -81,10 +81,46 @@ def measure_points(folder, points, vdd):
     return values
 
 
-def run(title, corner, inputs, dut, points, vdd, folder, with_models=True):
+def receiver_points(folder, points, vdd, thresholds):
+    """Receiver capacitance of each point in farads, as (first, second): the charge drawn from the
+    pin's source from the start of its edge to the pin's own delay-threshold crossing over the
+    voltage change to it, and the charge after that crossing over the rest of the swing.
+    thresholds gives the delay threshold of each input edge as a share of the swing."""
+    values = []
+    for number, point in enumerate(points):
+        waveform = measure.read_wrdata(Path(folder) / f"cap_{number:04d}.dat")
+        current = waveform.get(f"i(v{point.pin.lower()})")
+        voltage = waveform.get(f"v({point.pin})")
+        if current is None or voltage is None:
+            raise measure.MeasureError(f"no source current or voltage for pin {point.pin} in point {point.label}")
+        share = thresholds.get(point.edge)
+        if share is None or not 0.0 < share < 1.0:
+            raise ValueError(f"no delay threshold between 0 and 1 for a {point.edge} edge of pin {point.pin}")
+        level = share * vdd
+        at = measure.crossing(waveform["time"], voltage, level, point.edge, name=f"pin {point.pin}")
+        before, after = measure.charge_split(waveform["time"], current, at)
+        first, rest = (level, vdd - level) if point.edge == "rise" else (vdd - level, level)
+        sign = 1.0 if point.edge == "rise" else -1.0
+        values.append((sign * before / first, sign * after / rest))
+    return values
+
+
+def slowest(candidates):
+    """Side state of the slowest arc from (delay, name, state) triples; equal delays go to the name that
+    sorts last."""
+    if not candidates:
+        raise ValueError("no side states to choose the slowest from")
+    return max(candidates, key=lambda item: (item[0], item[1]))[2]
+
+
+def run(title, corner, inputs, dut, points, vdd, folder, with_models=True, thresholds=None):
+    """Charge-over-swing capacitance of each point and, with thresholds, its receiver capacitances."""
     deck = render(title, corner, inputs, dut, points, vdd, with_models)
     runner.run(deck, folder, title)
-    return measure_points(folder, points, vdd)
+    values = measure_points(folder, points, vdd)
+    if thresholds is None:
+        return values
+    return values, receiver_points(folder, points, vdd, thresholds)
 
 
 # ----------------------------------------------------------------------------

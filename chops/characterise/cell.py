@@ -16,6 +16,7 @@ from chops.characterise.sweep import Point, Setup, dut_ports, run_points, timing
 from chops.liberty.function import Function
 from chops.liberty.lookup import bilinear
 from chops.liberty.reader import read_cells, read_header
+from chops.spice import measure
 
 EDGES = ("rise", "fall")
 REFINE_ROUNDS = 3
@@ -119,6 +120,19 @@ class Characteriser:
                 slew[i, j] = np.nan if value["slew"] is None else value["slew"]
         return delay, (None if np.isnan(slew).all() else slew)
 
+    def state_crossings(self, state, edge):
+        """Driver waveform of one state and output edge: the output's crossing times of each share of
+        the swing at every grid point, in library time units, or None for a release."""
+        slews, loads = self.axes[state.pin, state.output]
+        rows = [[self.results[_point(state, edge, s, l)].get("crossings") for l in loads] for s in slews]
+        found = [value is not None for row in rows for value in row]
+        if not any(found):
+            return None
+        if not all(found):
+            raise ValueError(f"{self.cell} {state.pin}->{state.output} [{state.label}] {edge}: "
+                             "some grid points have no driver crossings")
+        return rows
+
     def merged(self, key, edge):
         states = [state for state in self.groups[key] if edge in state.edges]
         tables = {state.label: self.state_tables(state, edge) for state in states}
@@ -205,6 +219,34 @@ class Characteriser:
         return rows
 
     # Pin capacitance
+    def cap_point(self, state, edge, slew, load):
+        """Charge-over-swing point of one input edge in one side state, sized like its arc."""
+        probe = Point(state.pin, state.output, state.side, edge, state.output_edge(edge), slew, load)
+        start, ramp, stop, step = timing(self.setup, probe)
+        return capacitance.CapPoint(state.pin, state.side, edge, ramp, stop + capacitance.SETTLE, step)
+
+    def slowest_state(self, pin, edge):
+        """Side state of pin whose arc is slowest for an input edge: the largest delay at the middle
+        node of the kit's index over every arc of the pin."""
+        candidates = []
+        for state in self.states:
+            if state.pin != pin:
+                continue
+            slews, loads = self.info.index[pin, state.output]
+            for output_edge in state.edges:
+                if state.input_edge(output_edge) != edge:
+                    continue
+                point = _point(state, output_edge, slews[len(slews) // 2], loads[len(loads) // 2])
+                candidates.append((self.results[point]["delay"], f"{state.output} {state.label}", state))
+        try:
+            return capacitance.slowest(candidates)
+        except ValueError:
+            raise kit.KitError(f"{self.cell}: pin {pin} has no arc for a {edge} input edge") from None
+
+    def receiver_slews(self, pin):
+        """The pin's own slew index: every slew of the final grids of its arcs."""
+        return sorted({float(s) for (name, output), (slews, _) in self.axes.items() if name == pin for s in slews})
+
     def capacitance(self):
         vdd = kit.corner(self.corner).vdd
         scale = self.header.capacitance_scale
@@ -217,18 +259,32 @@ class Characteriser:
             load = loads[len(loads) // 2]
             for state in states:
                 for edge in EDGES:
-                    probe = Point(pin, state.output, state.side, edge, state.output_edge(edge), slew, load)
-                    start, ramp, stop, step = timing(self.setup, probe)
-                    point = capacitance.CapPoint(pin, state.side, edge, ramp, stop + capacitance.SETTLE, step)
+                    point = self.cap_point(state, edge, slew, load)
                     if point not in points:
                         points.append(point)
             rows[pin] = {"slew": slew, "load": load}
+
+        # Receiver capacitance in the slowest side state of each edge, over the pin's slew index, in
+        # the same run and with the same load
+        receivers = {}
+        for pin in self.inputs:
+            for edge in EDGES:
+                state = self.slowest_state(pin, edge)
+                receivers[pin, edge] = (state, [self.cap_point(state, edge, s, rows[pin]["load"])
+                                                for s in self.receiver_slews(pin)])
+        every = points + [point for _, chosen in receivers.values() for point in chosen if point not in points]
+        thresholds = {edge: self.header.thresholds[f"input_threshold_pct_{edge}"] / 100.0 for edge in EDGES}
+
         load = max(row["load"] for row in rows.values()) * scale
         dut = f"Xdut {dut_ports(self.ports)} {self.cell}\n" + "\n".join(
             f"Cload_{output.name} {output.name} 0 {load:.6e}" for output in self.info.outputs)
         folder = self.build / "run" / self.corner / self.short / "capacitance"
-        values = capacitance.run(f"{self.short}_cap", self.corner, self.inputs, dut, points, vdd, folder)
-        self.simulated += len(points)
+        charges, splits = capacitance.run(f"{self.short}_cap", self.corner, self.inputs, dut, every, vdd, folder,
+                                          thresholds=thresholds)
+        self.simulated += len(every)
+        charge = dict(zip(every, charges))
+        split = dict(zip(every, splits))
+        values = [charge[point] for point in points]
         for pin in self.inputs:
             for edge in EDGES:
                 picked = [(value, point) for value, point in zip(values, points)
@@ -237,6 +293,14 @@ class Characteriser:
                 rows[pin][edge] = value / scale
                 rows[pin][f"{edge}_state"] = sidestates.state_label(point.side)
             rows[pin]["capacitance"] = max(rows[pin]["rise"], rows[pin]["fall"])
+            receiver = {"index_1": self.receiver_slews(pin), "load": load / scale, "states": {}}
+            for edge in EDGES:
+                state, chosen = receivers[pin, edge]
+                receiver["states"][edge] = f"{state.output} {state.label}"
+                receiver[f"receiver_capacitance1_{edge}"] = [split[point][0] / scale for point in chosen]
+                receiver[f"receiver_capacitance2_{edge}"] = [split[point][1] / scale for point in chosen]
+                receiver[f"charge_{edge}"] = [charge[point] / scale for point in chosen]
+            rows[pin]["receiver"] = receiver
         for output in self.info.outputs:
             if output.three_state:
                 self.driver_off(output, rows, points, values, folder.parent / "driver_off")
@@ -344,8 +408,13 @@ class Characteriser:
                 tables[edge] = {"delay": delay.tolist()}
                 if slew is not None:
                     tables[edge]["slew"] = slew.tolist()
+                crossings = self.state_crossings(state, edge)
+                if crossings is not None:
+                    tables[edge]["crossings"] = crossings
+            slews, loads = self.axes[state.pin, state.output]
             per_state.append({"pin": state.pin, "output": state.output, "sense": state.sense,
-                              "timing_type": state.timing_type, "state": state.label, "tables": tables})
+                              "timing_type": state.timing_type, "state": state.label,
+                              "index_1": slews, "index_2": loads, "tables": tables})
         worst = grid.worst(unseen)
         return {
             "cell": self.cell,
@@ -356,6 +425,7 @@ class Characteriser:
                             "three_state": pin.three_state} for name, pin in self.info.pins.items()},
             "pg_pins": self.info.pg_pins,
             "capacitance": pins,
+            "driver_shares": list(measure.SHARES),
             "groups": groups,
             "states": per_state,
             "refinement": refinement,

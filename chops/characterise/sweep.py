@@ -183,7 +183,12 @@ def _measure(setup, folder, number, point):
         return {"delay": delay / scale, "slew": None}
     values = measure.arc(waveform, point.pin, point.output, point.input_edge, point.output_edge,
                          setup.header, setup.vdd, start=start * 0.5)
-    return {"delay": values["delay"] / scale, "slew": values["slew"] / scale}
+    # The driver waveform: the output's crossings of each share of the swing, from the input's
+    # delay-threshold crossing, kept from the same run
+    crossings = measure.swing_crossings(waveform["time"], waveform[f"v({point.output})"], point.output_edge,
+                                        setup.vdd, values["input_time"], start * 0.5, name=f"output {point.output}")
+    return {"delay": values["delay"] / scale, "slew": values["slew"] / scale,
+            "crossings": [value / scale for value in crossings]}
 
 
 # Sessions of this worker process, by cell and output

@@ -30,3 +30,13 @@ def bilinear(index_1, index_2, values, x, y):
     v = (y - y0) / (y1 - y0)
     return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
                  + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def linear(index_1, values, x):
+    """Value of a one-axis Liberty table at x, with the end interval extended outside the axis."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(index_1),):
+        raise ValueError(f"table holds {values.size} values, its axis {len(index_1)} points")
+    i = _interval(index_1, x)
+    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    return float((1 - u) * values[i] + u * values[i + 1])

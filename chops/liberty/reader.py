@@ -74,6 +74,7 @@ class PinInfo:
     function: str = None
     three_state: str = None
     capacitance: float = None
+    receiver: dict = None
 
 
 @dataclass
@@ -312,6 +313,15 @@ def parse_cell(text, cell, source):
                        three_state=_text(pin.attributes_dict.get("three_state")))
         if "capacitance" in pin.attributes_dict:
             info.capacitance = float(_text(pin.attributes_dict["capacitance"]))
+        for receiver in pin.get_groups("receiver_capacitance"):
+            info.receiver = {}
+            for table in receiver.groups:
+                source_table = f"{where} pin {name} {table.group_name}"
+                axis = np.ravel(_array(table, "index_1", source_table))
+                values = np.ravel(_array(table, "values", source_table))
+                if values.shape != axis.shape:
+                    raise KitError(f"{source_table}: values do not fit index_1 ({axis.size} points)")
+                info.receiver[table.group_name] = (tuple(axis.tolist()), tuple(values.tolist()))
         pins[name] = info
         for timing in pin.get_groups("timing"):
             related = _string(timing, "related_pin", f"{where} pin {name} timing")

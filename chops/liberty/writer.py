@@ -114,6 +114,30 @@ def _table(text, name, index_1, index_2, values):
     text.close()
 
 
+RECEIVER = tuple(f"receiver_capacitance{part}_{edge}" for part in (1, 2) for edge in ("rise", "fall"))
+
+
+def _receiver_template(points):
+    return f"chops_receiver_{points}"
+
+
+def _receiver(text, cell, pin, receiver):
+    """Liberty's CCS receiver model of an input pin: four tables over the pin's input slew."""
+    if receiver is None:
+        raise kit.KitError(f"{cell}: input pin {pin} has no receiver capacitance")
+    index = receiver["index_1"]
+    text.open("receiver_capacitance ()")
+    for name in RECEIVER:
+        values = receiver.get(name)
+        if values is None or len(values) != len(index):
+            raise kit.KitError(f"{cell}: pin {pin} has no {name} table of {len(index)} values")
+        text.open(f'{name} ("{_receiver_template(len(index))}")')
+        text.line(f'index_1 ("{_row(index)}");')
+        text.line(f'values ("{_row(values)}");')
+        text.close()
+    text.close()
+
+
 def _cell(text, record):
     text.open(f'cell ("{record["cell"]}")')
     text.line(f"area : {record['area']:g};")
@@ -139,6 +163,7 @@ def _cell(text, record):
             text.line(f'related_power_pin : "{power}";')
         if ground:
             text.line(f'related_ground_pin : "{ground}";')
+        _receiver(text, record["cell"], name, cap.get("receiver"))
         text.close()
 
     for name, pin in sorted(record["pins"].items()):
@@ -199,6 +224,12 @@ def write(records, header, corner, path):
         text.line('variable_2 : "total_output_net_capacitance";')
         text.line(f'index_1 ("{_row(range(1, rows + 1))}");')
         text.line(f'index_2 ("{_row(range(1, columns + 1))}");')
+        text.close()
+    for points in sorted({len(cap["receiver"]["index_1"]) for r in records for cap in r["capacitance"].values()
+                          if "receiver" in cap}):
+        text.open(f'lu_table_template ("{_receiver_template(points)}")')
+        text.line('variable_1 : "input_net_transition";')
+        text.line(f'index_1 ("{_row(range(1, points + 1))}");')
         text.close()
     for record in records:
         _cell(text, record)

@@ -84,7 +84,40 @@ def arc(waveform, input_node, output_node, input_edge, output_edge, header, vdd,
         "delay": t_out - t_in,
         "slew": slew(time, vout, header, vdd, output_edge, start, f"output {output_node}"),
         "input_slew": slew(time, vin, header, vdd, input_edge, start, f"input {input_node}"),
+        "input_time": t_in,
     }
+
+
+# Shares of the swing at which a driver's output crossings are kept: 5 %, 10 %, ..., 95 %
+SHARES = tuple(round(0.05 * k, 2) for k in range(1, 20))
+
+
+def swing_crossings(time, voltage, edge, vdd, reference, start=0.0, shares=SHARES, name="output"):
+    """Times after reference at which a waveform has travelled each share of the swing from the rail it
+    leaves, by linear interpolation; each must come after the one before."""
+    times = []
+    for share in shares:
+        level = share * vdd if edge == "rise" else (1.0 - share) * vdd
+        times.append(crossing(time, voltage, level, edge, start, name) - reference)
+    for share, before, after in zip(shares[1:], times, times[1:]):
+        if not after > before:
+            raise MeasureError(f"{name} crosses {share:.0%} of the swing no later than the share before it")
+    return times
+
+
+def charge_split(time, current, at):
+    """Charge delivered by a source before and after the time at (trapezoidal, with the interval
+    that holds at split by linear interpolation of the current)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size < 2 or not time[0] <= at <= time[-1]:
+        raise MeasureError(f"split time {at:.4g} s lies outside the waveform")
+    delivered = -np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    position = min(int(np.searchsorted(time, at, side="right")) - 1, time.size - 2)
+    share = (at - time[position]) / (time[position + 1] - time[position])
+    i_at = current[position] + share * (current[position + 1] - current[position])
+    before = delivered[position] - 0.5 * (current[position] + i_at) * (at - time[position])
+    return float(before), float(delivered[-1] - before)
 
 
 def charge(time, current, start=None, end=None):

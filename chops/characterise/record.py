@@ -1,0 +1,153 @@
+# ----------------------------------------------------------------------------
+# record.py    Receiver models and driver waveforms read from build/cells/CELL.json
+# ----------------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from chops import kit
+from chops.liberty.lookup import bilinear, linear
+
+EDGES = ("rise", "fall")
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+class Receiver:
+    """receiver_capacitance1 and 2 of one input pin, in farads, by input edge and slew in seconds.
+    Between index points the tables are linear in slew; outside the index the end interval is
+    extended, as OpenSTA does with Liberty tables."""
+
+    def __init__(self, name, receiver, time_scale, capacitance_scale):
+        self.name = name
+        self.time_scale = time_scale
+        self.capacitance_scale = capacitance_scale
+        if not receiver or "index_1" not in receiver:
+            raise RecordError(f"{name} has no receiver capacitance")
+        self.index = [float(value) for value in receiver["index_1"]]
+        self.tables = {}
+        for part in (1, 2):
+            for edge in EDGES:
+                key = f"receiver_capacitance{part}_{edge}"
+                values = receiver.get(key)
+                if values is None or len(values) != len(self.index):
+                    raise RecordError(f"{name}: {key} is missing or does not fit its index")
+                self.tables[part, edge] = [float(value) for value in values]
+
+    def _value(self, part, edge, slew):
+        if edge not in EDGES:
+            raise ValueError(f"{self.name}: edge must be rise or fall, not {edge!r}")
+        if not np.isfinite(slew) or slew < 0:
+            raise RecordError(f"{self.name}: input slew {slew!r} s is not a slew")
+        value = linear(self.index, self.tables[part, edge], slew / self.time_scale)
+        return value * self.capacitance_scale
+
+    def first(self, edge, slew):
+        """Capacitance up to the pin's own delay-threshold crossing."""
+        return self._value(1, edge, slew)
+
+    def second(self, edge, slew):
+        """Capacitance over the rest of the swing."""
+        return self._value(2, edge, slew)
+
+
+class Driver:
+    """The cell's own output waveform on a lumped load for one side state and output edge: the
+    crossing times of each share of the swing after the input's delay-threshold crossing, at every
+    grid point, interpolated bilinearly in (input slew, load) like the tables."""
+
+    def __init__(self, name, shares, index_1, index_2, crossings, vdd, time_scale, capacitance_scale):
+        self.name = name
+        self.shares = np.asarray(shares, dtype=float)
+        self.index_1 = [float(value) for value in index_1]
+        self.index_2 = [float(value) for value in index_2]
+        self.vdd = vdd
+        self.time_scale = time_scale
+        self.capacitance_scale = capacitance_scale
+        if crossings is None:
+            raise RecordError(f"{name} has no driver waveform")
+        table = []
+        for i, slew in enumerate(self.index_1):
+            row = crossings[i] if i < len(crossings) else None
+            if row is None or len(row) != len(self.index_2):
+                raise RecordError(f"{name}: no driver crossings for every load at slew {slew:g}")
+            for j, load in enumerate(self.index_2):
+                times = row[j]
+                where = f"{name} at slew {slew:g} load {load:g}"
+                if times is None or len(times) != len(self.shares):
+                    raise RecordError(f"{where}: a crossing is missing ({0 if times is None else len(times)} "
+                                      f"of {len(self.shares)})")
+                times = np.asarray(times, dtype=float)
+                if not np.all(np.isfinite(times)):
+                    raise RecordError(f"{where}: a crossing is not a number")
+                if np.any(np.diff(times) <= 0):
+                    share = self.shares[1:][np.diff(times) <= 0][0]
+                    raise RecordError(f"{where}: the {share:.0%} crossing does not come after the one before")
+            table.append(row)
+        self.table = np.asarray(table, dtype=float)
+
+    def crossings(self, slew, load):
+        """Crossing times in seconds after the input's threshold crossing, at slew (s) and load (F)."""
+        x, y = slew / self.time_scale, load / self.capacitance_scale
+        times = np.array([bilinear(self.index_1, self.index_2, self.table[:, :, k], x, y)
+                          for k in range(len(self.shares))]) * self.time_scale
+        if np.any(np.diff(times) <= 0):
+            raise RecordError(f"{self.name}: crossings interpolated at slew {slew:.4g} s load {load:.4g} F "
+                              "do not increase")
+        return times
+
+    def current(self, slew, load):
+        """Crossing times, and the load current between each crossing and the next (amperes, along
+        the edge): the load times the voltage step over the time between them."""
+        times = self.crossings(slew, load)
+        steps = np.diff(self.shares) * self.vdd
+        return times, load * steps / np.diff(times)
+
+
+class CellRecord:
+    def __init__(self, data, source, header, vdd):
+        self.data = data
+        self.source = source
+        self.header = header
+        self.vdd = vdd
+        self.cell = data.get("cell", "?")
+
+    @classmethod
+    def load(cls, build, cell, header, vdd):
+        path = Path(build) / "cells" / f"{kit.short_name(cell)}.json"
+        try:
+            data = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise RecordError(f"no characterisation of {cell}: {path} is missing") from None
+        except json.JSONDecodeError as error:
+            raise RecordError(f"{path} is not a readable characterisation record ({error})") from None
+        return cls(data, str(path), header, vdd)
+
+    def receiver(self, pin):
+        entry = self.data.get("capacitance", {}).get(pin)
+        name = f"{kit.short_name(self.cell)} pin {pin}"
+        if entry is None:
+            raise RecordError(f"{name} has no capacitance record")
+        return Receiver(name, entry.get("receiver"), self.header.time_scale, self.header.capacitance_scale)
+
+    def state(self, pin, output, state):
+        for entry in self.data.get("states", []):
+            if entry["pin"] == pin and entry["output"] == output and entry["state"] == state:
+                return entry
+        raise RecordError(f"{kit.short_name(self.cell)} has no side state [{state}] of {pin} to {output}")
+
+    def driver(self, pin, output, state, edge):
+        entry = self.state(pin, output, state)
+        name = f"{kit.short_name(self.cell)} {pin}->{output} [{state}] {edge}"
+        table = entry["tables"].get(edge)
+        if table is None:
+            raise RecordError(f"{name}: the state gives no {edge} edge")
+        shares = self.data.get("driver_shares")
+        if not shares:
+            raise RecordError(f"{self.source} holds no driver shares")
+        return Driver(name, shares, entry.get("index_1", []), entry.get("index_2", []), table.get("crossings"),
+                      self.vdd, self.header.time_scale, self.header.capacitance_scale)
