@@ -331,10 +331,34 @@ class Characteriser:
         stop = 20e-12 + ramp + capacitance.SETTLE
         output_points = [capacitance.CapPoint(output.name, tuple(sorted(state.items())), edge, ramp, stop, step)
                          for state in states for edge in EDGES]
-        measured = capacitance.run(f"{self.short}_{output.name}_off", self.corner, pins, dut, output_points, vdd,
-                                   folder)
-        self.simulated += len(output_points)
-        row = {"state": sidestates.state_label(tuple(sorted(off[0].items()))), "charge": {}}
+
+        # The same pin as a load on a bus, in two parts like a receiver: up to its delay threshold
+        # and after it, in each data state, over the slews of the arcs into it
+        axis = sorted({float(s) for (_, out), (axis_slews, _) in self.axes.items() if out == output.name
+                       for s in axis_slews})
+        split_points = {}
+        for state in states:
+            for edge in EDGES:
+                chosen = []
+                for slew in axis:
+                    span = self.header.ramp_time(slew, edge) * self.header.time_scale
+                    chosen.append(capacitance.CapPoint(output.name, tuple(sorted(state.items())), edge, span,
+                                                       20e-12 + span + capacitance.SETTLE, min(span / 40, 10e-12)))
+                split_points[sidestates.state_label(tuple(sorted(state.items()))), edge] = chosen
+        every = output_points + [point for chosen in split_points.values() for point in chosen
+                                 if point not in output_points]
+        thresholds = {edge: self.header.thresholds[f"input_threshold_pct_{edge}"] / 100.0 for edge in EDGES}
+        charges, splits = capacitance.run(f"{self.short}_{output.name}_off", self.corner, pins, dut, every, vdd,
+                                          folder, thresholds=thresholds)
+        self.simulated += len(every)
+        by_point = {point: (charge, split) for point, charge, split in zip(every, charges, splits)}
+        measured = [by_point[point][0] for point in output_points]
+        row = {"state": sidestates.state_label(tuple(sorted(off[0].items()))), "charge": {}, "off": {}}
+        for (label, edge), chosen in sorted(split_points.items()):
+            entry = row["off"].setdefault(label, {"index_1": axis})
+            entry[f"receiver_capacitance1_{edge}"] = [by_point[point][1][0] / scale for point in chosen]
+            entry[f"receiver_capacitance2_{edge}"] = [by_point[point][1][1] / scale for point in chosen]
+            entry[f"charge_{edge}"] = [by_point[point][0] / scale for point in chosen]
         for edge in EDGES:
             picked = [(value, point) for value, point in zip(measured, output_points) if point.edge == edge]
             value, point = capacitance.largest(picked)

@@ -134,6 +134,12 @@ class CellRecord:
             raise RecordError(f"{name} has no capacitance record")
         return Receiver(name, entry.get("receiver"), self.header.time_scale, self.header.capacitance_scale)
 
+    def driver_off(self, pin, state):
+        """A three-state output as a load on a bus, with its driver off in the given state."""
+        entry = self.data.get("capacitance", {}).get(pin, {}).get("off", {}).get(state)
+        return Receiver(f"{kit.short_name(self.cell)} pin {pin} off [{state}]", entry, self.header.time_scale,
+                        self.header.capacitance_scale)
+
     def state(self, pin, output, state):
         for entry in self.data.get("states", []):
             if entry["pin"] == pin and entry["output"] == output and entry["state"] == state:

@@ -74,6 +74,8 @@ class PinInfo:
     function: str = None
     three_state: str = None
     capacitance: float = None
+    rise_capacitance: float = None
+    fall_capacitance: float = None
     receiver: dict = None
 
 
@@ -311,8 +313,9 @@ def parse_cell(text, cell, source):
         info = PinInfo(name, direction,
                        function=_text(pin.attributes_dict.get("function")),
                        three_state=_text(pin.attributes_dict.get("three_state")))
-        if "capacitance" in pin.attributes_dict:
-            info.capacitance = float(_text(pin.attributes_dict["capacitance"]))
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if key in pin.attributes_dict:
+                setattr(info, key, _number(pin, key, f"{where} pin {name}"))
         for receiver in pin.get_groups("receiver_capacitance"):
             info.receiver = {}
             for table in receiver.groups:
