@@ -13,9 +13,9 @@ JOBS    := $(if $(WORKERS),--workers $(WORKERS),)
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup test characterise liberty cell cases stages paths rerun compare signoff sample clean
+.PHONY: all setup test characterise liberty cell cases stages paths rerun reduce playback compare signoff sample clean
 
-all: liberty cases stages paths rerun compare signoff
+all: liberty cases stages paths rerun reduce playback compare signoff
 
 # Set-up
 $(VENV)/.installed: pyproject.toml
@@ -55,6 +55,13 @@ paths: setup
 
 rerun: setup
 	$(RUN) -m chops $(JOBS) --corner $(CORNER) rerun
+
+# Pi models, Ceff and own delays against the ramp reruns and chained runs, and pi playback
+reduce: setup
+	$(RUN) -m chops --corner $(CORNER) reduce
+
+playback: setup
+	$(RUN) -m chops $(JOBS) --corner $(CORNER) playback
 
 compare: setup
 	$(RUN) -m chops $(JOBS) --corner $(CORNER) second

@@ -14,6 +14,9 @@ from chops.paths.deck import DeckError
 from chops.paths.second import SecondError
 from chops.sta.runner import StaError
 from chops.pending import PendingError
+from chops.characterise.record import RecordError
+from chops.reduce.gates import GateError
+from chops.reduce.tree import ReduceError
 from chops.spice.measure import MeasureError
 from chops.spice.runner import SimulationError
 
@@ -138,6 +141,82 @@ def _second(arguments):
         print(f"listed miss: {label} differs from the chops deck by {difference:+.2f} ps")
 
 
+def _reduce(arguments):
+    from pathlib import Path
+    from chops.cases.definitions import CASES
+    from chops.reduce import consistency, gates, own, report
+
+    names = arguments.cases or list(CASES)
+    cells, nets, paths, checks = [], [], [], []
+    for name in names:
+        checked = consistency.check_case(name, arguments.root, arguments.build, arguments.corner)
+        stage_rows, net_rows, path_rows = own.own_case(name, arguments.root, arguments.build, arguments.corner)
+        report.annotate(stage_rows, path_rows)
+        folder = Path(arguments.build) / "cases" / name
+        report.write_csv(folder / "own_stages.csv", report.STAGE_COLUMNS, stage_rows)
+        report.write_csv(folder / "own_paths.csv", report.PATH_COLUMNS, path_rows)
+        print(f"{name:12s} {len(stage_rows):3d} stages, {len(path_rows):3d} paths, {len(checked):3d} pi models")
+        cells += stage_rows
+        nets += net_rows
+        paths += path_rows
+        checks += checked
+    for line in report.write(cells, nets, paths, checks, Path(arguments.build) / "reports"):
+        print(line)
+
+    failed = 0
+    for row in consistency.misses(checks):
+        print(f"chops: error: pi of net {row['net']} from {row['driver']} ({row['case']}, {row['edge']}) differs "
+              f"from report_dcalc by {row['worst']:.2%} in {row['element']}", file=sys.stderr)
+        failed = 1
+    _, missed = gates.stage_gate(cells)
+    for row in missed:
+        print(f"chops: error: own cell delay of {gates.name(row)} is {row['own_delay_ps']:.2f} ps against the "
+              f"ramp rerun's {row['ramp_delay_ps']:.2f} ps, {row['own_excess']:.2f} of the bound", file=sys.stderr)
+        failed = 1
+    for row in gates.path_gate(paths)[2]:
+        print(f"chops: error: own path delay of {row['case']} {row['path']} is {row['own_path_ps']:.2f} ps "
+              f"against SPICE {row['spice_path_ps']:.2f} ps ({row['error']:+.2%}), past "
+              f"{gates.PATH_SHARE:.0%}", file=sys.stderr)
+        failed = 1
+    return failed
+
+
+def _playback(arguments):
+    from pathlib import Path
+    from chops.cases.definitions import CASES
+    from chops.reduce import playback
+
+    names = arguments.cases or list(CASES)
+    rows = []
+    for name, found in zip(names, playback.playback(names, arguments.root, arguments.build, arguments.corner,
+                                                     arguments.workers)):
+        worst = max(found, key=lambda row: (row["pi_excess"], row["stage"]))
+        print(f"{name:12s} {len(found):3d} stages, worst pi {worst['pi_error_ps']:+.2f} ps "
+              f"({worst['pi_excess']:.2f} of the bound) at {worst['from_pin']} {worst['to_edge']}")
+        rows += found
+    folder = Path(arguments.build) / "reports"
+    folder.mkdir(parents=True, exist_ok=True)
+    missed = playback.misses(rows)
+    lines = [f"{key} pi {row['pi_delay_ps']:.2f} ps against the full tree's {row['ramp_delay_ps']:.2f} ps "
+             f"({row['pi_error_ps']:+.2f} ps, {row['pi_excess']:.2f} of the bound) at {row['from_pin']} "
+             f"{row['to_edge']}" for key, row in sorted(missed.items())]
+    (folder / "playback_misses.txt").write_text("".join(line + "\n" for line in lines))
+
+    # Every net whose pi misses stands on the pending list by name, and no other playback row does
+    listed = {key for key, _ in pending.read(arguments.pending) if key.startswith("playback/")}
+    failed = 0
+    for key in sorted(set(missed) - listed):
+        print(f"chops: error: {key} misses the bound and is not on {arguments.pending}: "
+              f"{lines[sorted(missed).index(key)]}", file=sys.stderr)
+        failed = 1
+    for key in sorted(listed - set(missed)):
+        print(f"chops: error: {arguments.pending} lists {key}, which no longer misses", file=sys.stderr)
+        failed = 1
+    for line in lines:
+        print(f"listed miss: {line}")
+    return failed
+
+
 def _pending(arguments):
     rows = pending.read(arguments.path)
     for key, reason in rows:
@@ -166,12 +245,18 @@ def main(argv=None):
         ("simulate", _simulate, "path decks in ngspice into build/cases/CASE/spice_stages.csv"),
         ("compare",  _compare,  "stage tables and misses in build/reports; fails past the kit median"),
         ("rerun",    _rerun,    "every stage again on an ideal ramp, and the waveform tail report"),
+        ("reduce",   _reduce,   "pi models, Ceff and own delays of every stage and path; fails past a gate"),
     )
     for name, run, help_text in case_steps:
         step = steps.add_parser(name, help=help_text)
         step.add_argument("cases", nargs="*")
         step.add_argument("--root", default="tests/cases")
         step.set_defaults(run=run)
+    step = steps.add_parser("playback", help="each stage's pi and Ceff in ngspice against the full tree")
+    step.add_argument("cases", nargs="*")
+    step.add_argument("--root", default="tests/cases")
+    step.add_argument("--pending", default="signoff/pending")
+    step.set_defaults(run=_playback)
     step = steps.add_parser("second", help="one chain_basic path on OpenSTA's write_path_spice deck")
     step.add_argument("--root", default="tests/cases")
     step.set_defaults(run=_second)
@@ -182,6 +267,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments) or 0
     except (kit.KitError, SimulationError, MeasureError, PendingError, NetlistError, TieError, StaError,
+            RecordError, ReduceError, GateError,
             DeckError, SecondError, CompareError, ValueError) as error:
         print(f"chops: error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,191 @@
+# ----------------------------------------------------------------------------
+# playback.py    Each stage's pi model and Ceff played back in ngspice
+# ----------------------------------------------------------------------------
+
+import csv
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from chops import jobs, kit
+from chops.characterise.sweep import HOLD_OHMS, MAX_STEP, MIN_STEP, STEPS_PER_EDGE, dut_ports
+from chops.paths.deck import LEAD, SETTLE, VECTORS_PER_FILE, parse_state
+from chops.paths.ramp import matched_waveform
+from chops.paths.simulate import read_table
+from chops.reduce import consistency, gates
+from chops.reduce.own import PS, Calculator, check_digest
+from chops.reduce.tree import ReduceError
+from chops.spice import measure, runner
+
+COLUMNS = ("case", "stage", "net", "instance", "from_pin", "to_pin", "from_edge", "to_edge", "input_slew_ps",
+           "ramp_delay_ps", "pi_c1_ff", "pi_r_ohm", "pi_c2_ff", "pi_delay_ps", "pi_error_ps", "pi_excess",
+           "ceff_ff", "ceff_delay_ps", "ceff_error_ps", "own_delay_ps")
+SUPPLIES = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
+
+
+@dataclass
+class Copy:
+    label: str
+    lines: list = field(default_factory=list)
+
+
+def stage_copy(number, variant, calculator, row, figures, other_loads):
+    """Deck lines of one stage: the matched ramp at the cell input, the cell in its side state, and
+    either the pi model or the lumped Ceff at its output."""
+    header, vdd = calculator.header, calculator.vdd
+    instance, pin = row["from_pin"].split("/")
+    output = row["to_pin"].split("/")[1]
+    net = calculator.spef.nets[calculator._net_of(f"{instance}:{output}")]
+    cell = calculator.cell_of(net, f"{instance}:{output}")
+    record = calculator.record(cell)
+    side = parse_state(row["side_state"])
+    prefix = f"s{number}{variant}"
+    copy = Copy(f"stage {number} {row['from_pin']} -> {row['to_pin']} {row['to_edge']}, {variant}")
+    points = matched_waveform(header, float(row["input_slew_ps"]) * PS, row["from_edge"], vdd, LEAD)
+    wave = " ".join(f"{time:.6e} {volt:.6g}" for time, volt in [(0.0, points[0][1])] + points)
+    copy.lines.append(f"Vin_{prefix} {prefix}_in 0 pwl({wave})")
+
+    nodes = {}
+    for port in kit.subckt_ports(cell):
+        if port in SUPPLIES:
+            nodes[port] = SUPPLIES[port]
+        elif port == pin:
+            nodes[port] = f"{prefix}_in"
+        elif port == output:
+            nodes[port] = f"{prefix}_out"
+        elif port in side:
+            nodes[port] = "vdd" if side[port] else "0"
+        elif record.data["pins"].get(port, {}).get("direction") in ("output", "inout"):
+            nodes[port] = f"{prefix}_{port.lower()}_open"
+            load = other_loads.get(f"{instance}:{port}", 0.0)
+            if load > 0.0:
+                copy.lines.append(f"Cown_{prefix}_{port.lower()} {nodes[port]} 0 {load:.6e}")
+        else:
+            raise ReduceError(f"stage {number} {row['from_pin']}: pin {instance}/{port} has no level in the "
+                              "playback deck")
+    copy.lines.append(f"X{prefix} {dut_ports([nodes[port] for port in kit.subckt_ports(cell)])} {cell}")
+    if record.data["pins"][output].get("three_state"):
+        start = "vdd" if row["to_edge"] == "fall" else "0"
+        copy.lines.append(f"Rhold_{prefix} {prefix}_out {start} {HOLD_OHMS:g}")
+
+    if variant == "pi":
+        c1, r, c2 = figures.pi
+        copy.lines.append(f"C1_{prefix} {prefix}_out 0 {c1:.6e}")
+        if r > 0.0:
+            copy.lines.append(f"R_{prefix} {prefix}_out {prefix}_far {r:.6g}")
+            copy.lines.append(f"C2_{prefix} {prefix}_far 0 {c2:.6e}")
+    else:
+        copy.lines.append(f"Ceff_{prefix} {prefix}_out 0 {figures.ceff:.6e}")
+    return copy, (f"v({prefix}_in)", f"v({prefix}_out)")
+
+
+def other_output_loads(calculator, pins):
+    """Capacitance on every cell output's net (wire, kit pin capacitance of its receivers and port
+    loads), as the ramp rerun loads a driver's other outputs."""
+    loads = {}
+    for net in calculator.spef.nets.values():
+        drivers = [c for c in net.connections if c.kind == "I" and c.direction == "O"]
+        total = sum(net.caps.values())
+        for connection in net.connections:
+            if connection in drivers:
+                continue
+            if connection.kind == "P":
+                total += calculator.case.outputs.get(connection.name.split("[")[0], 0.0)
+            else:
+                port = connection.name.split(":")[1]
+                total += pins.get((connection.cell, port, "rise"), 0.0)
+        for driver in drivers:
+            loads[driver.name] = total
+    return loads
+
+
+def playback_case(job):
+    name, root, build, corner = job["case"], job["root"], job["build"], job["corner"]
+    calculator = Calculator(name, root, build, corner)
+    folder = Path(build) / "cases" / name
+    ramp = read_table(folder / "ramp_stages.csv")
+    check_digest(calculator, ramp, "ramp_stages.csv")
+    pins = consistency.kit_pins(calculator.spef, corner)
+    others = other_output_loads(calculator, pins)
+
+    stages = {}
+    for row in ramp:
+        if row["kind"] == "cell":
+            stages.setdefault(row["stage"], row)
+    copies, probes, measured = [], [], []
+    longest, fastest = 0.0, None
+    for number, row in sorted(stages.items(), key=lambda item: int(item[0])):
+        instance, pin = row["from_pin"].split("/")
+        output = row["to_pin"].split("/")[1]
+        slew = float(row["input_slew_ps"]) * PS
+        figures = calculator.stage(instance, pin, output, row["to_edge"], row["side_state"], slew)
+        for variant in ("pi", "ceff"):
+            copy, vectors = stage_copy(number, variant, calculator, row, figures, others)
+            copies.append(copy)
+            probes.append(vectors)
+        measured.append((number, row, figures))
+        ramp_time = calculator.header.ramp_time(slew / calculator.header.time_scale, row["from_edge"]) \
+            * calculator.header.time_scale
+        longest = max(longest, ramp_time + 3.0 * max(abs(figures.delay), figures.out_slew))
+        fastest = ramp_time if fastest is None else min(fastest, ramp_time)
+
+    step = min(max(fastest / STEPS_PER_EDGE, MIN_STEP), MAX_STEP)
+    stop = LEAD + longest + SETTLE
+    work = folder / "playback"
+    work.mkdir(parents=True, exist_ok=True)
+    for stale in work.glob("wave_*.dat"):
+        stale.unlink()
+    vectors = [vector for pair in probes for vector in pair]
+    outputs = [(str(work.resolve() / f"wave_{number // VECTORS_PER_FILE:03d}.dat"),
+                vectors[number:number + VECTORS_PER_FILE]) for number in range(0, len(vectors), VECTORS_PER_FILE)]
+    data = kit.corner(corner)
+    text = runner.render("playback.sp.j2", case=name, corner=corner, models=kit.model_library(),
+                         section=data.process, netlist=kit.cell_netlist(), temp=data.temp, options=runner.OPTIONS,
+                         vdd=data.vdd, copies=copies, step=f"{step:.4e}", stop=f"{stop:.4e}", outputs=outputs)
+    runner.run(text, work, f"{name}_playback")
+    waves = {}
+    for file, _ in outputs:
+        waves |= measure.read_wrdata(file)
+
+    header, vdd = calculator.header, calculator.vdd
+    rows = []
+    for (number, row, figures), pi_probe, ceff_probe in zip(measured, probes[0::2], probes[1::2]):
+        delays = {}
+        for variant, (vin, vout) in (("pi", pi_probe), ("ceff", ceff_probe)):
+            where = f"{name} stage {number} {row['from_pin']} ({variant})"
+            in_level = header.thresholds[f"input_threshold_pct_{row['from_edge']}"] / 100.0 * vdd
+            out_level = header.thresholds[f"output_threshold_pct_{row['to_edge']}"] / 100.0 * vdd
+            t_in = measure.crossing(waves["time"], waves[vin], in_level, row["from_edge"], name=f"{where} input")
+            t_out = measure.crossing(waves["time"], waves[vout], out_level, row["to_edge"], name=f"{where} output")
+            delays[variant] = (t_out - t_in) / PS
+        spice = float(row["delay_ps"])
+        rows.append({"case": name, "stage": number, "net": row["net"], "instance": row["instance"],
+                     "from_pin": row["from_pin"], "to_pin": row["to_pin"], "from_edge": row["from_edge"],
+                     "to_edge": row["to_edge"], "input_slew_ps": float(row["input_slew_ps"]), "ramp_delay_ps": spice,
+                     "pi_c1_ff": figures.pi[0] * 1e15, "pi_r_ohm": figures.pi[1], "pi_c2_ff": figures.pi[2] * 1e15,
+                     "pi_delay_ps": delays["pi"], "pi_error_ps": delays["pi"] - spice,
+                     "pi_excess": gates.stage_excess(delays["pi"], spice), "ceff_ff": figures.ceff * 1e15,
+                     "ceff_delay_ps": delays["ceff"], "ceff_error_ps": delays["ceff"] - spice,
+                     "own_delay_ps": figures.delay / PS})
+    target = folder / "playback.csv"
+    with open(target, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
+        writer.writeheader()
+        writer.writerows({key: f"{value:.4f}" if isinstance(value, float) else value for key, value in row.items()}
+                         for row in rows)
+    return rows
+
+
+def playback(names, root="tests/cases", build="build", corner="tt", workers=None):
+    work = [{"case": name, "root": str(root), "build": str(build), "corner": corner} for name in names]
+    return jobs.run_all(playback_case, work, workers, label="pi playback")
+
+
+def misses(rows):
+    """Worst playback of every net whose pi misses 5 % or 2 ps against the full tree, by net."""
+    found = {}
+    for row in rows:
+        if row["pi_excess"] > 1.0:
+            key = f"playback/{row['case']}:{row['net']}"
+            if key not in found or row["pi_excess"] > found[key]["pi_excess"]:
+                found[key] = row
+    return found

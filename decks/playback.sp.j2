@@ -1,0 +1,24 @@
+* chops pi playback  {{ case }}  corner {{ corner }}
+.lib "{{ models }}" {{ section }}
+.include "{{ netlist }}"
+.temp {{ temp }}
+.options {{ options }}
+
+* Supply
+Vsupply vdd 0 {{ vdd }}
+{% for copy in copies %}
+* {{ copy.label }}
+{% for line in copy.lines -%}
+{{ line }}
+{% endfor -%}
+{% endfor %}
+.control
+set wr_singlescale
+set wr_vecnames
+tran {{ step }} {{ stop }} 0 {{ step }}
+{% for file, vectors in outputs -%}
+wrdata {{ file }} {{ vectors | join(" ") }}
+{% endfor -%}
+echo chops-done
+.endc
+.end
