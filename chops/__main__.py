@@ -147,27 +147,29 @@ def _reduce(arguments):
     from chops.reduce import consistency, gates, own, report
 
     names = arguments.cases or list(CASES)
-    cells, nets, paths, checks = [], [], [], []
+    failed = 0
+    checks = []
     for name in names:
-        checked = consistency.check_case(name, arguments.root, arguments.build, arguments.corner)
+        checks += consistency.check_case(name, arguments.root, arguments.build, arguments.corner)
+    for row in consistency.misses(checks):
+        print(f"chops: error: pi of net {row['net']} from {row['driver']} ({row['case']}, {row['edge']}) differs "
+              f"from report_dcalc by {row['worst']:.2%} in {row['element']}", file=sys.stderr)
+        failed = 1
+
+    cells, nets, paths = [], [], []
+    for name in names:
         stage_rows, net_rows, path_rows = own.own_case(name, arguments.root, arguments.build, arguments.corner)
         report.annotate(stage_rows, path_rows)
         folder = Path(arguments.build) / "cases" / name
         report.write_csv(folder / "own_stages.csv", report.STAGE_COLUMNS, stage_rows)
         report.write_csv(folder / "own_paths.csv", report.PATH_COLUMNS, path_rows)
-        print(f"{name:12s} {len(stage_rows):3d} stages, {len(path_rows):3d} paths, {len(checked):3d} pi models")
+        print(f"{name:12s} {len(stage_rows):3d} stages, {len(path_rows):3d} paths")
         cells += stage_rows
         nets += net_rows
         paths += path_rows
-        checks += checked
     for line in report.write(cells, nets, paths, checks, Path(arguments.build) / "reports"):
         print(line)
 
-    failed = 0
-    for row in consistency.misses(checks):
-        print(f"chops: error: pi of net {row['net']} from {row['driver']} ({row['case']}, {row['edge']}) differs "
-              f"from report_dcalc by {row['worst']:.2%} in {row['element']}", file=sys.stderr)
-        failed = 1
     _, missed = gates.stage_gate(cells)
     for row in missed:
         print(f"chops: error: own cell delay of {gates.name(row)} is {row['own_delay_ps']:.2f} ps against the "

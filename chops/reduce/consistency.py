@@ -10,8 +10,6 @@ from chops.cases.definitions import CASES
 from chops.liberty.reader import read_cells, read_header
 from chops.paths.simulate import read_table
 from chops.reduce.tree import Load, ReduceError, build, pi_model
-from chops.sta.raw import parse_pi_line
-from chops.sta.runner import StaError
 
 TOLERANCE = 0.01
 FF = 1e-15
@@ -85,14 +83,13 @@ def check_case(name, root="tests/cases", build_dir="build", corner="tt"):
             continue
         seen.add((row["to_pin"], row["to_edge"]))
         where = f"{name} net {row['net']} from {row['to_pin']} {row['to_edge']}"
-        line = row.get("dcalc_pi_line", "")
-        if not line:
-            raise ReduceError(f"{where}: the stage table holds no report_dcalc pi line")
-        try:
-            sta = parse_pi_line(line, 1e-12, 1e3)
-        except StaError as error:
-            raise ReduceError(f"{where}: {error}") from None
-        sta = {"near": sta["near_ff"] * FF, "r": sta["r_ohm"], "far": sta["far_ff"] * FF}
+        sta = {}
+        for key, column, unit in (("near", "pi_c1_ff", FF), ("r", "pi_r_ohm", 1.0), ("far", "pi_c2_ff", FF)):
+            try:
+                sta[key] = float(row[column]) * unit
+            except (KeyError, ValueError):
+                raise ReduceError(f"{where}: report_dcalc's pi gives {column} {row.get(column)!r}, not a number") \
+                    from None
         own = opensta_pi(case, spef, row["net"], row["to_pin"].replace("/", ":"), row["to_edge"], pins)
         differences = compare(own, sta)
         found.append({"case": name, "net": row["net"], "driver": row["to_pin"], "edge": row["to_edge"],

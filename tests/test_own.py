@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------------
+# test_own.py    Own calculator on committed records, pi consistency and gates
+# ----------------------------------------------------------------------------
+
+import csv
+import shutil
+from pathlib import Path
+
+import pytest
+
+from chops.reduce import consistency, gates
+from chops.reduce.own import Calculator, unseen
+from chops.reduce.tree import ReduceError
+
+RECORDS = Path(__file__).parent / "cases" / "records"
+FIXTURE = Path(__file__).parent / "fixtures" / "sta" / "resistive_pi.csv"
+PS = 1e-12
+FF = 1e-15
+
+
+@pytest.fixture(scope="module")
+def resistive():
+    return Calculator("resistive", root=Path(__file__).parent / "cases", build=RECORDS)
+
+
+# ----------------------------------------------------------------------------
+# The net of design review R9 and R12: nor3_4 C into 5 kOhm and 60 fF with two inv_1
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge", ["fall", "rise"])
+def test_both_receivers_on_the_r9_net_charge_past_the_upper_slew_threshold(resistive, edge):
+    figures = resistive.stage("u1", "C", "Y", edge, "A=0 B=0", 50.0 * PS)
+    assert set(figures.net_slews) == {"u2/A", "u3/A"}
+    assert 0 < figures.net_delays["u2/A"] < figures.net_delays["u3/A"]
+    assert 0 < figures.net_slews["u2/A"] < figures.net_slews["u3/A"]
+    assert figures.ceff < 0.9 * figures.total_c
+
+
+# The ramp rerun of this stage measured 38.16 ps at a 50.01 ps input (datasheet run H), and
+# total capacitance puts the same table at about 78 ps, many times the bound
+def test_r9_stage_against_its_ramp_rerun_and_total_c(resistive):
+    figures = resistive.stage("u1", "C", "Y", "fall", "A=0 B=0", 50.0143 * PS)
+    assert gates.stage_excess(figures.delay / PS, 38.1554) <= 1.0
+    assert gates.stage_excess(figures.total_c_delay / PS, 38.1554) > 10.0
+    near, r, far = figures.pi
+    assert far > 3 * near and r > 1000.0
+
+
+def test_a_disabled_driver_on_a_bus_loads_by_its_data_level():
+    root = Path(__file__).parent / "cases"
+    loads = {}
+    for level in (0, 1):
+        calculator = Calculator(f"tristate_a{level}", root=root, build=RECORDS)
+        net = calculator.spef.nets["bus_data"]
+        slews = {c.name.replace(":", "/"): 100 * PS for c in net.connections if c.name != "u8:Z"}
+        found = {load.pin: load for load in calculator.loads(net, "u8:Z", "rise", slews)}
+        loads[level] = found["u9/Z"]
+    # Measured with the driver off: a rising Z draws about 3.4 fF before its threshold with A at 0
+    # and 1.1 fF with A at 1
+    assert loads[0].first > 2.5 * FF and loads[1].first < 1.5 * FF
+    assert loads[1].second > loads[1].first
+
+
+def test_unseen_only_off_the_simulated_points(resistive):
+    figures = resistive.stage("u1", "C", "Y", "fall", "A=0 B=0", 50.0 * PS)
+    table = figures.table
+    assert unseen(table, 50.0 * PS, figures.ceff)
+    assert not unseen(table, table.index_1[2] * 1e-9, table.index_2[3] * 1e-12)
+    assert unseen(table, table.index_1[2] * 1e-9, table.index_2[3] * 1.01e-12)
+
+
+# ----------------------------------------------------------------------------
+# Own pi on OpenSTA's inputs against report_dcalc (design review R2 and R13)
+# ----------------------------------------------------------------------------
+
+def _build(tmp_path, change=None):
+    folder = tmp_path / "cases" / "resistive"
+    folder.mkdir(parents=True)
+    if change is None:
+        shutil.copy(FIXTURE, folder / "sta_stages.csv")
+    else:
+        rows = list(csv.DictReader(open(FIXTURE)))
+        change(rows)
+        with open(folder / "sta_stages.csv", "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+            writer.writeheader()
+            writer.writerows(rows)
+    return tmp_path
+
+
+def test_own_pi_matches_report_dcalc_on_the_r9_and_r2_nets(tmp_path):
+    rows = consistency.check_case("resistive", Path(__file__).parent / "cases", _build(tmp_path))
+    assert {(row["net"], row["edge"]) for row in rows} == {("r9", "fall"), ("r9", "rise"), ("r2", "fall"),
+                                                             ("r2", "rise")}
+    assert consistency.misses(rows) == []
+    r2 = next(row for row in rows if row["net"] == "r2" and row["edge"] == "fall")
+    assert r2["own_c1_ff"] == pytest.approx(4.6331, abs=0.01) and r2["own_c2_ff"] == pytest.approx(19.8349, abs=0.01)
+
+
+def test_swapped_pi_fails_the_consistency_check(tmp_path, monkeypatch):
+    original = consistency.pi_model
+
+    def swapped(y1, y2, y3):
+        near, r, far = original(y1, y2, y3)
+        return far, r, near
+    monkeypatch.setattr(consistency, "pi_model", swapped)
+    rows = consistency.check_case("resistive", Path(__file__).parent / "cases", _build(tmp_path))
+    assert len(consistency.misses(rows)) == 4
+    assert {row["element"] for row in rows} == {"near"}
+
+
+def test_pi_just_past_one_percent_fails():
+    sta = {"near": 10 * FF, "r": 1000.0, "far": 20 * FF}
+    assert max(consistency.compare((10.099 * FF, 1000.0, 20 * FF), sta).values()) <= consistency.TOLERANCE
+    assert max(consistency.compare((10 * FF, 1010.2, 20 * FF), sta).values()) > consistency.TOLERANCE
+
+
+def test_garbled_report_dcalc_figure_fails_by_name(tmp_path):
+    def garble(rows):
+        rows[2]["pi_c2_ff"] = "19.83x"
+    with pytest.raises(ReduceError, match=r"resistive net r2 from u6/Y fall: report_dcalc's pi gives pi_c2_ff"):
+        consistency.check_case("resistive", Path(__file__).parent / "cases", _build(tmp_path, garble))
+
+
+# ----------------------------------------------------------------------------
+# Gates
+# ----------------------------------------------------------------------------
+
+def test_stage_bound_just_past_five_percent_and_just_past_two_ps():
+    assert gates.stage_excess(104.99, 100.0) <= 1.0 < gates.stage_excess(105.01, 100.0)
+    assert gates.stage_excess(21.99, 20.0) <= 1.0 < gates.stage_excess(22.01, 20.0)
+    assert gates.stage_excess(-13.49, -11.5) <= 1.0 < gates.stage_excess(-13.51, -11.5)
+
+
+def test_path_bound_just_past_ten_percent():
+    assert abs(gates.path_error(109.99, 100.0)) <= gates.PATH_SHARE < abs(gates.path_error(110.01, 100.0))
+    assert abs(gates.path_error(89.99, 100.0)) > gates.PATH_SHARE
+
+
+def _stage(name, own, spice, unseen_flag=1, edge="rise", kind="combinational"):
+    return {"case": "resistive", "from_pin": f"{name}/A", "to_pin": f"{name}/Y", "from_edge": "fall",
+            "to_edge": edge, "timing_type": kind, "unseen": unseen_flag, "own_delay_ps": own,
+            "ramp_delay_ps": spice}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_stage_and_path_in_either_order(reverse):
+    rows = [_stage("u1", 104.0, 100.0), _stage("u2", 96.5, 100.0), _stage("u3", 140.0, 100.0, unseen_flag=0)]
+    if reverse:
+        rows.reverse()
+    summary, missed = gates.stage_gate(rows)
+    top, excess, count = summary["cell rise"]
+    assert top["from_pin"] == "u1/A" and count == 2 and missed == []
+    paths = [{"case": "resistive", "path": "a", "own_path_ps": 108.0, "spice_path_ps": 100.0},
+             {"case": "resistive", "path": "b", "own_path_ps": 91.0, "spice_path_ps": 100.0}]
+    if reverse:
+        paths.reverse()
+    found, size, past = gates.path_gate(paths)
+    assert found["path"] == "b" and size == pytest.approx(0.09, abs=1e-9) and past == []
+
+
+def test_a_stage_past_the_bound_is_missed_by_class():
+    rows = [_stage("u1", 100.0, 100.0), _stage("u2", 103.0, 100.0, edge="fall"),
+            _stage("u3", 105.5, 100.0, kind="three_state_enable")]
+    summary, missed = gates.stage_gate(rows)
+    assert sorted(summary) == ["cell fall", "cell rise", "three-state"]
+    assert [row["from_pin"] for row in missed] == ["u3/A"]
+
+
+def test_missing_or_garbled_gate_inputs_fail():
+    with pytest.raises(gates.GateError, match="not both numbers"):
+        gates.stage_excess(float("nan"), 10.0)
+    with pytest.raises(gates.GateError, match="not a positive delay"):
+        gates.path_error(10.0, 0.0)
+    with pytest.raises(gates.GateError, match="no unseen stages"):
+        gates.stage_gate([_stage("u1", 1.0, 1.0, unseen_flag=0)])
+    with pytest.raises(ValueError):
+        gates.stage_gate([_stage("u1", "12.x", 10.0)])
