@@ -46,6 +46,17 @@ place and never copied. Each figure below names the run that made it.
      - The same command on a clean clone of the commit that adds this row, on
        all eight cores, 2026-12-20. It counts each rerun stage once in the
        tail report, and the figures of section 3.4 come from it.
+   * - H
+     - ``make liberty cases stages paths rerun compare`` on a clean clone of
+       commit 043bebe, all eight cores, 2026-12-20, the first with receiver
+       models and driver crossings. ebufn_2 was then characterised again
+       alone with the driver-off split of section 1.6. The studies behind
+       findings H1 to H4 of the design review were made on its build.
+   * - I
+     - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of
+       commit a3ade96, two cores, 2026-12-20, with the reducer, the own
+       calculator and the pi playback. The figures of sections 1.6 and 4
+       come from it.
 
 
 1.1  Method
@@ -391,6 +402,150 @@ it. The largest of these is written. The figures are listed below.
 The figures are those of run F. The small-signal figure of Z is a second
 method that signoff does not apply, and its larger value lies within 6 % of
 the written charge figure.
+
+1.6  Receiver models and driver waveforms
+-----------------------------------------
+
+Every input pin carries Liberty's CCS receiver model, a
+``receiver_capacitance ()`` group with four tables over input slew on a
+template of its own. receiver_capacitance1 is the charge drawn from the pin's
+source from the start of the edge to the pin's own delay threshold, over the
+voltage change to it, and receiver_capacitance2 the charge after that over
+the rest of the swing. Each pin is run in the side state whose arc is slowest
+for each edge (the largest delay at the middle node of the kit's index), with
+every output at the middle load, over every slew of the final grids of its
+arcs. The runs share the capacitance deck, so the pin capacitance of section
+1.3 is unchanged. A disabled ebufn_2's Z pin is measured the same way in each
+data state, for the own calculator's buses, and is not written to the
+library.
+
+The table below gives receiver_capacitance1 beside the full-swing pin
+capacitance at two index slews (run I). Before its threshold a falling input
+draws 71 to 95 % of its full-swing charge and a rising one 85 to 116 %.
+
+.. list-table:: receiver_capacitance1 in fF at 53.1 ps and 650.7 ps (run I)
+   :header-rows: 1
+   :widths: 12 18 8 20 21 21
+
+   * - Cell
+     - Pin
+     - Edge
+     - Pin capacitance
+     - At 53.1 ps
+     - At 650.7 ps
+   * - nor3_4
+     - A, B, C
+     - rise
+     - 8.08, 8.09, 8.23
+     - 7.49, 7.23, 7.01
+     - 8.04, 8.11, 8.25
+   * - nor3_4
+     - A, B, C
+     - fall
+     - 8.14, 8.15, 8.23
+     - 6.42, 6.33, 6.35
+     - 6.56, 6.52, 6.52
+   * - a221oi_1
+     - A1, A2, B1, B2, C1
+     - rise
+     - 2.02, 1.98, 2.02, 1.99, 2.06
+     - 1.87, 1.87, 1.81, 1.82, 1.80
+     - 1.95, 2.04, 1.97, 2.05, 2.02
+   * - a221oi_1
+     - A1, A2, B1, B2, C1
+     - fall
+     - 2.04, 1.98, 2.04, 1.98, 2.06
+     - 1.60, 1.62, 1.58, 1.59, 1.60
+     - 1.64, 1.64, 1.63, 1.63, 1.63
+   * - inv_1
+     - A
+     - rise
+     - 2.06
+     - 1.89
+     - 2.00
+   * - inv_1
+     - A
+     - fall
+     - 2.06
+     - 1.63
+     - 1.65
+   * - nand2_1
+     - A, B
+     - rise
+     - 2.06, 2.02
+     - 1.87, 1.88
+     - 1.97, 2.06
+   * - nand2_1
+     - A, B
+     - fall
+     - 2.06, 2.00
+     - 1.61, 1.63
+     - 1.65, 1.65
+   * - mux2i_2
+     - A0, A1, S
+     - rise
+     - 4.11, 4.11, 6.03
+     - 3.62, 3.62, 5.45
+     - 3.97, 3.97, 5.94
+   * - mux2i_2
+     - A0, A1, S
+     - fall
+     - 4.11, 4.11, 6.02
+     - 3.16, 3.16, 4.83
+     - 3.27, 3.27, 4.93
+   * - fa_1
+     - A, B, CIN
+     - rise
+     - 3.92, 3.71, 2.82
+     - 3.70, 3.53, 2.42
+     - 3.95, 3.84, 2.57
+   * - fa_1
+     - A, B, CIN
+     - fall
+     - 3.91, 3.72, 2.82
+     - 3.63, 3.18, 2.33
+     - 3.69, 3.30, 2.40
+   * - o2bb2ai_1
+     - A1_N, A2_N, B1, B2
+     - rise
+     - 2.02, 2.06, 1.99, 2.02
+     - 1.84, 1.83, 1.87, 1.84
+     - 2.09, 2.04, 2.05, 2.05
+   * - o2bb2ai_1
+     - A1_N, A2_N, B1, B2
+     - fall
+     - 2.00, 2.06, 1.98, 2.00
+     - 1.62, 1.59, 1.61, 1.60
+     - 1.65, 1.65, 1.64, 1.63
+   * - ebufn_2
+     - A, TE_B
+     - rise
+     - 1.33, 3.22
+     - 1.21, 3.45
+     - 1.31, 3.73
+   * - ebufn_2
+     - A, TE_B
+     - fall
+     - 1.33, 3.26
+     - 1.05, 2.31
+     - 1.07, 2.34
+
+The measurement is held to a plain 5 fF capacitor, where both parts read
+5 fF within 0.05 fF on both edges, and on inv_1 A at 150 ps to a second run
+that integrates the source current up to the pin's crossing with ngspice's
+own measure statements. The deck gives 1.9242 fF rising and 1.6374 fF falling
+against the second run's 1.9242 and 1.6373 fF. OpenSTA 3.1.0 and Yosys read
+the groups with no warning.
+
+Every transient that fills a table also keeps the output's crossings of 5 %,
+10 %, ..., 95 % of the swing, from the input's delay-threshold crossing, in
+the per-state record of build/cells/CELL.json. This is the cell's own driver
+waveform on a lumped load, interpolated in slew and load like the tables, and
+the own calculator drives its nets with it. The crossings of a ramp into an
+RC agree with the analytic response within 0.1 ps. The receiver runs and the
+driver-off split added 408 transient points, 1.4 % more than run F
+(29,361 in all).
+
 
 2  Cases and OpenSTA stage tables
 =================================
@@ -797,3 +952,205 @@ stage of chain_basic, whose input comes from the SDC's own ramp through a
 50 Ohm line, gives its chained delay again within 0.25 ps on both edges
 (-11.48 against -11.55 ps and 429.68 against 429.94 ps), and every ramp
 rerun's input slew equals its chained slew within 0.1 ps.
+
+
+4  Own delay calculator
+=======================
+
+The own calculator times every stage from the own records in build/cells and
+the case's SPEF. It is held to the ramp rerun of each stage (section 3.4),
+which is the direct transistor-level run with real receivers, and to the
+chained run of each timed path.
+
+
+4.1  Method
+-----------
+
+Each net is read from the SPEF as an RC tree rooted at the driver pin. A
+receiver is its receiver_capacitance1 for the edge and its input slew up to
+its own threshold and its receiver_capacitance2 after it, a disabled
+three-state driver on a bus is its own driver-off split in the state of its
+data pins, and an output port is its SDC load. The pi model follows O'Brien
+and Savarino from the first three moments of the driving-point admittance.
+
+Ceff starts at the total capacitance. For a trial load the driver is the
+cell's own load current at that load and the stage's input slew, from the
+driver waveform of the tied side state, and it drives the exact tree. The next
+trial is the charge delivered when the driver pin crosses the output
+threshold, over the voltage change to it. Secant steps are limited to half of
+the load and stop below 0.01 %; after 30 updates the stage fails by name. The
+cell delay and slew are the tied state's own tables at the input slew and
+Ceff. No stage took more than 5 updates in run I.
+
+The net is then solved once more with the driver's current against time up to
+the driver pin's threshold and against the pin's voltage after it, so that
+every node reaches the rail. Net delays and receiver slews are taken at the
+header's thresholds, and the receivers' slews are fed back into their
+receiver capacitances until they move by less than 0.1 %. A timed path hands
+each stage the slew of a ramp through its input's delay threshold with the
+edge's own slope up to the upper slew threshold (design review H3). A path
+runs from its first cell input's threshold crossing to the endpoint's.
+
+The tree solution is held to closed forms (a constant current into a
+capacitor and into a two-node line, a resistance to the rail, a current that
+falls with voltage, and a capacitance that changes at a level), the moments
+and the pi to hand calculations on one and two segments, and Ceff on a lumped
+capacitor to the capacitor within 0.1 %.
+
+
+4.2  Stages and paths
+---------------------
+
+The table below gives, per arc class, the worst and median error over the
+bound (5 % or 2 ps, whichever is larger) of each calculator against the ramp
+rerun, over the 111 stages of run I. Every stage is unseen, since no input
+slew and Ceff pair lies on a simulated point. The own calculator is gated;
+total capacitance, the same iteration on the pi and OpenSTA with the kit's
+tables are reported beside it. OpenSTA times each stage at its own input
+slew, so its column also holds the slew that OpenSTA carries along the path.
+
+.. list-table:: Cell delay against the ramp rerun, as a share of the bound (run I)
+   :header-rows: 1
+   :widths: 14 8 18 12 12 36
+
+   * - Arc class
+     - Stages
+     - Calculator
+     - Worst
+     - Median
+     - Worst stage
+   * - cell rise
+     - 54
+     - own
+     - 0.36
+     - 0.09
+     - adder_rtl u34 B1, 314.09 against 319.80 ps
+   * - cell rise
+     - 54
+     - total C
+     - 5.87
+     - 0.36
+     - resistive u1 C, 428.58 against 331.30 ps
+   * - cell rise
+     - 54
+     - own on the pi
+     - 0.36
+     - 0.09
+     - adder_rtl u34 B1, 314.09 against 319.80 ps
+   * - cell rise
+     - 54
+     - OpenSTA
+     - 9.80
+     - 1.57
+     - chain_complex u1 S, 347.69 against 233.36 ps
+   * - cell fall
+     - 55
+     - own
+     - 0.45
+     - 0.12
+     - chain_basic u1 C, -12.38 against -11.48 ps
+   * - cell fall
+     - 55
+     - total C
+     - 20.21
+     - 1.07
+     - resistive u1 C, 78.57 against 38.16 ps
+   * - cell fall
+     - 55
+     - own on the pi
+     - 0.86
+     - 0.12
+     - resistive u1 C, 39.88 against 38.16 ps
+   * - cell fall
+     - 55
+     - OpenSTA
+     - 8.93
+     - 2.45
+     - chain_complex u10 A to COUT, 535.89 against 370.47 ps
+   * - three-state
+     - 2
+     - own
+     - 0.12
+     - 0.10
+     - tristate_a1 u1 TE_B, 257.98 against 259.58 ps
+   * - three-state
+     - 2
+     - total C
+     - 1.11
+     - 0.83
+     - tristate_a0 u1 TE_B, 154.75 against 146.61 ps
+   * - three-state
+     - 2
+     - own on the pi
+     - 0.12
+     - 0.10
+     - tristate_a1 u1 TE_B, 257.98 against 259.58 ps
+   * - three-state
+     - 2
+     - OpenSTA
+     - 4.30
+     - 3.88
+     - tristate_a0 u1 TE_B, 178.10 against 146.61 ps
+
+Over the 36 timed paths the own path delay lies within 3.63 % of the chained
+run (resistive y_near rising, 283.94 against 273.98 ps), with a median of
+1.58 %. Net delays are reported beside the ramp rerun and Elmore, not gated.
+Over 322 net arcs the median difference is 0.11 ps and the largest +4.93 ps,
+at the far receiver of the R9 net on its fast edge (141.59 against
+136.66 ps, Elmore 160.24 ps), where the driver pin lags late in its edge
+(design review H2).
+
+
+4.3  Effective capacitance
+--------------------------
+
+The own Ceff is a delay-matching load, so it is compared with the lumped load
+at which the own table gives the ramp rerun's delay. The SPICE charge Ceff of
+section 3.1 is a different quantity and is given beside it. The table below
+shows the R9 net (run I).
+
+.. list-table:: Loads of the R9 stage in fF (run I)
+   :header-rows: 1
+   :widths: 16 14 18 16 14 22
+
+   * - Output edge
+     - Own Ceff
+     - Delay-matching load
+     - SPICE charge Ceff
+     - Total
+     - Own on the pi
+   * - fall
+     - 15.23
+     - 14.82
+     - 14.13
+     - 64.11
+     - 16.70
+   * - rise
+     - 47.94
+     - 47.45
+     - 47.17
+     - 64.11
+     - 47.94
+
+
+4.4  Pi playback and consistency
+--------------------------------
+
+Every stage's pi model is played back in ngspice: the cell, driven by the
+matched ramp in its side state, into C1, R and C2, and once more into the
+lumped own Ceff. Both are compared with the cell into the full tree. No pi
+misses the bound in run I. The largest difference is the R9 stage's fast
+edge, 39.53 against 38.16 ps (0.69 of the bound). The lumped Ceff played back
+lies a median 0.21 ps and at most 3.46 ps from the own table at the same load,
+which is the tables' interpolation. A net whose pi misses would stand on the
+pending list by name, and the playback step fails when such a net is missing
+from it.
+
+The own pi is also computed with the inputs that OpenSTA uses, the pin
+capacitances of the kit's Liberty for each edge, the SDC port loads, and a
+three-state driver's own pin capacitance at the root. Over the 110 pi models
+of the six cases it matches report_dcalc within 0.006 %, the rounding of the
+stage table, against a limit of 1 % per element. Both planted faults of the
+reducer are caught in run I: the pi with near and far swapped fails this
+check on the resistive nets, and total capacitance in place of Ceff fails the
+own calculator gate on the R9 stage at 19.87 of the bound.

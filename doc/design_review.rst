@@ -61,8 +61,8 @@ case keeps the figures that showed it on the kit's cells.
        tree, not by name (the chops architecture, sections 6 and 8.4).
      - tests/test_sta.py reads the report_dcalc text of a nor3_4 net built
        to these figures (C2=0.0014, C1=0.0230) and maps it to 1.4 fF near
-       and 23.0 fF far. The consistency check against the own pi follows
-       with the reducer.
+       and 23.0 fF far. The consistency check of the own pi against
+       report_dcalc reads the same positions on every net (R13).
    * - R3
      - adder_rtl mapped on the kit Liberty uses and2_0, clkinv_1, maj3_1,
        xnor2_1 and six other cells that have no own tables, so the own
@@ -73,8 +73,8 @@ case keeps the figures that showed it on the kit's cells.
        Liberty sample (the chops architecture, section 5).
      - The case step maps adder_rtl in every CI run and fails when Yosys
        picks a cell outside the own sample, and tests/test_cases.py holds
-       the same rule. The own calculator gate on adder_rtl follows with the
-       own delay calculator and stands on the pending list until then.
+       the same rule. The own calculator gates run on adder_rtl's 61 stages
+       and 14 timed paths in every CI run.
    * - R4
      - After chain_basic is simulated, a far segment is changed from 1 kOhm
        to 5 kOhm and annotate is run alone. The SDF carries the new SPEF's
@@ -151,9 +151,9 @@ case keeps the figures that showed it on the kit's cells.
        second Ceff is matched for the slew, and the exact response of the RC
        tree gives the net delays (the chops architecture, sections 8.2 and
        8.3).
-     - The own calculator gate on that net in the resistive case, in the
-       part that builds the reducer and the own delay calculator. On the
-       pending list until then.
+     - The own calculator gate on that net in the resistive case, in every
+       CI run, and the total-C [[fault]], which that gate catches there.
+       The Thevenin ramp was replaced by the cell's own current (R12, H2).
    * - R10
      - A SPICE load taken as total charge over swing is about the total
        capacitance (64.6 fF on the net of R9). The own Ceff of 16.1 fF then
@@ -220,9 +220,8 @@ The cases are listed in the table below, numbered as they were raised.
      - The path decks choose, for every cell on a timed path of adder_rtl,
        the state that build/cells records as slowest for its pin and output
        edge, tie it at the cell, and record it in side_states.csv and the
-       side_state column of spice_stages.csv. The own calculator's reading
-       of it comes with the reducer and stands on the pending list until
-       then.
+       side_state column of spice_stages.csv. The own calculator reads that
+       column for every stage of every case.
    * - D3
      - The plan allows a class of arcs a bound of up to twice the listed one
        when a reason is measured. An own calculator that misses by 8 ps on
@@ -244,9 +243,7 @@ The cases are listed in the table below, numbered as they were raised.
      - The timed-path error will be divided by the SPICE path delay, taken
        from the first input's threshold crossing to the endpoint's crossing
        with the input delay left out.
-     - The timed-path gate, in the part that builds the own delay calculator
-       (the chops architecture, section 11). Not built yet, and on the
-       pending list until then.
+     - The timed-path gate in every CI run, over the span of H4.
    * - D5
      - Refinement tests each interval centre and splits the interval when it
        misses. An interval whose centre is 4% off is kept, and the final
@@ -399,3 +396,159 @@ the plan. They are given in the table below with their measured cases.
      - Every output of the cell carries the point's load in the sweep deck,
        as it does in the capacitance deck.
      - signoff's arcs check on fa_1 in every CI run.
+
+
+1.6  Findings of the redesigned reducer
+---------------------------------------
+
+A held-out study of 18 single stages of the four first cells showed that the
+first reducer could not meet the own-calculator bound, and the reducer was
+redesigned around the receivers' threshold capacitance, the cell's own current
+waveform and the exact tree (the chops architecture, section 8). A reviewer
+who had no part in the redesign read it against the specification and the
+study. The findings are given in the table below, each with what now stands
+in place of the plan's figure.
+
+.. list-table:: Findings of the redesigned reducer
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - nor3_4 into 5 kOhm and 60 fF (the net of R9). The lumped-load current
+       at Ceff, about 10 fF, delivers at most 17.9 fC into 63 fF, so the far
+       inv_1 never passes 0.28 V and the next stage has no input slew. Every
+       far receiver fails the same way where Ceff is below 0.8 of the total.
+       The receiver part of the redesign rests on the same study, in which a
+       receiver drew 74 to 84 % of its full-swing charge up to its 50 % point
+       on a falling input and 77 to 109 % on a rising one.
+     - high
+     - After the driver pin's threshold crossing the driver is the cell's
+       own current against the pin's voltage, which falls to zero only at
+       the rail, so every node charges to the rail (H2 below replaces the
+       plan's single resistance). Every receiver is its
+       receiver_capacitance1 up to its own threshold and its
+       receiver_capacitance2 after it.
+     - tests/test_own.py: on the R9 net both inv_1 receivers pass the upper
+       slew threshold on both edges, far later and slower than near. Run I
+       puts the near receiver's net delay at 39.50 ps against the ramp
+       rerun's 35.57 ps on the fast edge and 74.72 against 74.15 ps on the
+       slow one.
+   * - R13
+     - With the pi out of the gated delay, a swapped pi changes only figures
+       that nothing gates, so the planted fault fails no check. Gating the
+       pi playback instead fails the correct pi on the same net (+2.2 ps
+       against 2 ps).
+     - high
+     - The own pi, computed with the Liberty pin capacitances that OpenSTA
+       uses, must equal report_dcalc's pi within 1 % per element, with
+       names mapped by position. The check fails CI and catches the swap.
+       Playback misses are listed by net.
+     - The pi-swap [[fault]] (caught on the resistive case's nets) and
+       tests/test_own.py on the r9 and r2 nets. Run I: 110 pi models, the
+       worst 0.006 % apart, which is the stage table's rounding. The pi
+       playback of the R9 stage gives +1.37 ps, 0.69 of the bound.
+   * - R14
+     - The disabled ebufn_2 Z pin on the tristate line has no receiver
+       model. Dropping it moves A to Z by about 24 ps against a bound of
+       about 10 ps.
+     - medium
+     - The plan's constant pin capacitance missed in its turn (H1 below).
+       A disabled driver's Z pin is measured like a receiver.
+     - The tristate cases through the own calculator gate in every CI run.
+   * - R15
+     - SPICE Ceff by charge (12.1 fF on the R9 net) and the own
+       delay-matching Ceff (10.3 fF when the delay is right) are different
+       quantities, so gating Ceff at 5 % fails correct code.
+     - medium
+     - Only the cell delay is gated. The own Ceff is reported beside the
+       lumped load at which the own table gives the ramp rerun's delay, and
+       the SPICE charge Ceff stands in its own column.
+     - build/reports/own_stages.csv. Run I, R9 net, fast edge: own Ceff
+       15.23 fF, delay-matching load 14.82 fF, charge Ceff 14.13 fF, total
+       64.11 fF.
+   * - R16
+     - The weighted sum of receiver_capacitance1 and 2 equals the full-swing
+       charge by construction, so swapping the rise and fall tables passes
+       it, while on the slow nor3_4 stage the swap moves the delay 5 to 6 ps
+       against 2 ps.
+     - low
+     - receiver_capacitance1 is held to a second run that integrates the
+       source current with ngspice's own measure, and the rising and
+       falling values must differ in the measured direction.
+     - tests/test_receiver.py on inv_1 A at 150 ps: 1.9242 fF rising and
+       1.6374 fF falling, each within 0.003 % of the second run.
+
+
+1.7  Findings of the own calculator
+-----------------------------------
+
+Building the own calculator on the six cases showed four more faults of the
+plan. They are given in the table below with their measured cases, from the
+ramp reruns and chained runs of run H.
+
+.. list-table:: Findings of the own calculator
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A disabled ebufn_2 on a bus loads the line by its charge over the
+       full swing (3.18 fF). tristate_a1 u8 A rising then reads 218.30 ps
+       against the ramp rerun's 203.82 ps, 1.42 of the bound. With A at 1
+       a rising Z draws only 1.07 to 1.12 fF up to its threshold and
+       5.23 to 5.28 fF after it, and with A at 0 the split is the other
+       way round.
+     - high
+     - The Z pin of a disabled driver is measured like a receiver, in two
+       parts, for every data state over the slews of its arcs. The own
+       calculator holds its enable pins at the off level and its data pins
+       at their ties.
+     - tests/test_own.py on both tristate cases. Run I: u8 at 0.30 of the
+       bound.
+   * - H2
+     - After the threshold the plan drives the tree through one resistance
+       fitted between the record's 50 % and 90 % crossings. On the R9
+       stage's fast edge the driver pin then reaches 80 % at 72.2 ps
+       against SPICE's 57.3 ps, and on the slow edge the near receiver
+       crosses 15.5 ps early, because the cell's current does not fall as a
+       resistor's does.
+     - medium
+     - The driver follows the record's own current against the pin's
+       voltage, linear between the record's segments and falling to zero
+       at the rail past the last one.
+     - tests/test_reduce.py on a current that falls with voltage. Run I:
+       the slow edge's near receiver 0.6 ps late. The fast edge's pin still
+       lags at 90 % (139 ps against 97 ps), which is listed as a weakness:
+       the record's current is the load's share, and the cell's own output
+       capacitance takes a larger share at a lumped load's faster edge.
+   * - H3
+     - Handing the next stage the 20 to 80 % slew of the own net solution
+       ignores the waveform's tail. resistive y_near rising reads -12.3 %
+       against the chained run, past the 10 % gate, at the near receiver
+       that section 3.4 of the datasheet finds 45.7 ps slower than a ramp.
+       Over all 143 chained stages the own table at the chained 20 to 80 %
+       slew misses the chained delay by a median 0.51 and at worst 4.58 of
+       the bound.
+     - high
+     - The next stage is given the slew of a ramp through the pin's delay
+       threshold with the edge's own slope up to the upper slew threshold.
+       Over the same 143 stages that gives a median 0.36 and a worst 1.63.
+     - The timed-path gate in every CI run. Run I: worst path +3.63 %.
+   * - H4
+     - The timed-path gate needs a start. The input port's net is driven by
+       an ideal source, not a cell, so the own calculator has no driver
+       record for it.
+     - low
+     - The path runs from the first cell input's threshold crossing to the
+       endpoint's, in the own calculator and in the chained run alike. The
+       SDC input delay is left out (D4).
+     - The timed-path gate in every CI run, which reads both spans.

@@ -229,9 +229,11 @@ def stage_rows(calculator, ramp_rows, sta_rows):
             "sta_delay_ps": other["delay_ps"] if other else "", "sta_ceff_ff": other["ceff_ff"] if other else "",
             "unseen": int(unseen(table, slew, figures.ceff)),
         })
+        done = set()
         for row in rows:
-            if row["kind"] != "net":
+            if row["kind"] != "net" or row["to_pin"] in done:
                 continue
+            done.add(row["to_pin"])
             receiver = row["to_pin"]
             if receiver not in figures.net_delays:
                 raise ReduceError(f"{where}: the own net solution has no pin {receiver}")

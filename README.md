@@ -9,13 +9,16 @@ ebufn_2, and signs that library off.
 It writes small designs with their SPEF and SDC into `tests/cases`, and times every path of them in
 OpenSTA with the kit's tt Liberty, which gives one stage table per case. Every timed path is then
 simulated in ngspice stage by stage, and OpenSTA's stages are compared with SPICE in
-`build/reports`.
+`build/reports`. An own delay calculator reduces every net to a pi model, iterates an effective
+capacitance against the cells' own tables and driver waveforms, and is held to SPICE on every stage
+and timed path.
 
 ## 1  Set-up and use
 
 Two commands do all set-up on a fresh machine, from the repository's root. The first runs the main
 job on the shipped sample: it characterises the eight cells, assembles `build/lib/tt/chops_tt.lib`,
-writes the cases, times and simulates them, compares OpenSTA with SPICE and runs
+writes the cases, times and simulates them, runs the own calculator, compares OpenSTA with SPICE and
+runs
 `signoff run signoff/chops.toml`. The second runs the tests.
 
 ```
@@ -51,12 +54,14 @@ library.
 
 | Step | Command | Writes |
 |---|---|---|
-| Characterise | `python -m chops characterise CELL...` | `build/cells/CELL.json` with every side state's tables |
+| Characterise | `python -m chops characterise CELL...` | `build/cells/CELL.json` with every side state's tables and driver crossings, and every pin's capacitance and receiver model |
 | Assemble | `python -m chops liberty CELL...` | `build/lib/tt/chops_tt.lib` and `left_out.txt` |
 | Cases | `python -m chops cases [CASE...]` | `tests/cases/CASE/{design.v, netlist.v, CASE.spef, CASE.sdc}` |
 | Stage tables | `python -m chops stages [CASE...]` | `build/cases/CASE/sta_stages.csv` |
 | Path decks | `python -m chops simulate [CASE...]` | `build/cases/CASE/spice_stages.csv` and `side_states.csv` |
 | Ramp rerun | `python -m chops rerun [CASE...]` | `build/cases/CASE/ramp_stages.csv`, `build/reports/tail.md` |
+| Own calculator | `python -m chops reduce [CASE...]` | `build/reports/own.md` and `own_*.csv`; fails on a pi that differs from report_dcalc by over 1% or a gate miss |
+| Pi playback | `python -m chops playback [CASE...]` | `build/cases/CASE/playback.csv`; fails when a missed net is not on the pending list |
 | Comparison | `python -m chops compare [CASE...]` | `build/reports/`; fails when the kit median is past 25% |
 | Sign off | `signoff run signoff/chops.toml` | `build/signoff/chops/report.json` |
 | Pending list | `python -m chops pending` | prints `signoff/pending`, fails when an accuracy gate stands on it |
