@@ -401,7 +401,7 @@ the plan. They are given in the table below with their measured cases.
 1.6  Findings of the redesigned reducer
 ---------------------------------------
 
-A held-out study of 18 single stages of the four first cells showed that the
+A study of 18 single stages of the four first cells showed that the
 first reducer could not meet the own-calculator bound, and the reducer was
 redesigned around the receivers' threshold capacitance, the cell's own current
 waveform and the exact tree (the chops architecture, section 8). A reviewer

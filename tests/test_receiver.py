@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_receiver.py    Receiver capacitance against a plain capacitor and a second run
+# test_receiver.py    Receiver capacitance against a capacitor and a second run
 # ----------------------------------------------------------------------------
 
 import re

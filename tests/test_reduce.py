@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_reduce.py    Moments, pi model, Elmore delay, tree solution and Ceff by hand
+# test_reduce.py    Reducer and tree solution against closed forms
 # ----------------------------------------------------------------------------
 
 import math
@@ -34,7 +34,7 @@ R1, R2, C0, C1, C2 = 100.0, 300.0, 1 * FF, 2 * FF, 5 * FF
 
 def test_moments_and_pi_of_a_two_segment_line():
     y1, y2, y3 = moments([-1, 0, 1], [0.0, R1, R2], [C0, C1, C2])
-    # By hand: the far segment seen through R2 is (C2, -R2 C2^2, R2^2 C2^3); node 1 adds C1; R1 then
+    # Worked out: the far segment seen through R2 is (C2, -R2 C2^2, R2^2 C2^3); node 1 adds C1; R1 then
     # gives y2 - R1 y1^2 and y3 - 2 R1 y1 y2 + R1^2 y1^3; node 0 adds C0
     a1, a2, a3 = C1 + C2, -R2 * C2 ** 2, R2 ** 2 * C2 ** 3
     expected = (C0 + a1, a2 - R1 * a1 ** 2, a3 - 2 * R1 * a1 * a2 + R1 ** 2 * a1 ** 3)
@@ -184,3 +184,8 @@ def test_slew_or_ceff_past_the_table_fails_by_name():
         table.inside("u1 C", 0.5e-9, 0.5 * FF)
     with pytest.raises(ceff.CeffError, match=r"u1 C: input slew 1.6 ns lies past the table"):
         table.inside("u1 C", 1.6e-9, 10 * FF)
+
+    # A measured slew may pass the last index point by 0.1 %, no more
+    table.inside("u1 C", slew=1.5014e-9)
+    with pytest.raises(ceff.CeffError, match=r"input slew 1.5016 ns lies past the table"):
+        table.inside("u1 C", slew=1.5016e-9)

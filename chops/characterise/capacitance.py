@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# capacitance.py    Input pin capacitance as charge over swing, and receiver capacitance
+# capacitance.py    Pin and receiver capacitance as charge over swing
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass

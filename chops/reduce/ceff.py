@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
-# ceff.py    Effective capacitance, cell delay and net delay of one stage
+# ceff.py    Effective capacitance and stage delays
 # ----------------------------------------------------------------------------
 
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
+from scipy.optimize import brentq
 
 from chops.liberty.lookup import bilinear
 from chops.reduce import solve
@@ -35,10 +36,16 @@ class Table:
     time_scale: float
     capacitance_scale: float
 
-    def inside(self, name, slew, load):
-        """Fail by name where (slew, load) lies past the table: the own calculator reads only inside it."""
-        x, y = slew / self.time_scale, load / self.capacitance_scale
-        for what, value, axis, unit in (("input slew", x, self.index_1, "ns"), ("Ceff", y, self.index_2, "pF")):
+    def inside(self, name, slew=None, load=None):
+        """Fail by name where a slew or load lies past the table: the own calculator reads only inside
+        it, and past its last point by at most 0.1 %, which a measured slew at the last index point
+        can reach."""
+        checks = []
+        if slew is not None:
+            checks.append(("input slew", slew / self.time_scale, self.index_1, "ns"))
+        if load is not None:
+            checks.append(("Ceff", load / self.capacitance_scale, self.index_2, "pF"))
+        for what, value, axis, unit in checks:
             if not axis[0] * (1 - 1e-9) <= value <= axis[-1] * (1 + 1e-3):
                 raise CeffError(f"{name}: {what} {value:.6g} {unit} lies past the table "
                                 f"({axis[0]:g} to {axis[-1]:g})")
@@ -57,7 +64,6 @@ class Table:
             if fa == 0.0:
                 return float(a)
             if fa * fb < 0.0 or fb == 0.0:
-                from scipy.optimize import brentq
                 return float(brentq(lambda c: self.at(slew, c)[0] - delay, a, b, xtol=1e-21))
         return None
 

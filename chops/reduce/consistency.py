@@ -17,14 +17,16 @@ ELEMENTS = (("near", "C1", FF), ("r", "R", 1.0), ("far", "C2", FF))
 
 
 def kit_pins(spef, corner):
-    """Pin capacitance of every cell pin on the case's nets, by edge, from the Liberty that OpenSTA
-    reads, in farads."""
+    """Pin capacitance of every cell pin on the case's nets, by edge and (under None) as the pin's
+    capacitance attribute, from the Liberty that OpenSTA reads, in farads."""
     cells = sorted({c.cell for net in spef.nets.values() for c in net.connections if c.kind == "I" and c.cell})
     liberty = kit.kit_liberty(corner)
     scale = read_header(liberty).capacitance_scale
     found = {}
     for name, cell in read_cells(liberty, cells).items():
         for pin in cell.pins.values():
+            if pin.capacitance is not None:
+                found[name, pin.name, None] = pin.capacitance * scale
             for edge in ("rise", "fall"):
                 value = getattr(pin, f"{edge}_capacitance")
                 value = pin.capacitance if value is None else value

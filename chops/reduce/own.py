@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# own.py    The own delay calculator on every stage and timed path of a case
+# own.py    Own delay calculator on a case's stages and paths
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -132,7 +132,7 @@ class Calculator:
         at input slew slew (seconds)."""
         root = f"{instance}:{output}"
         name = f"{self.name} {instance} {pin}->{output} {to_edge}"
-        net_name = self._net_of(root)
+        net_name = self.net_of(root)
         net = self.spef.nets[net_name]
         record = self.record(self.cell_of(net, root))
         entry = record.state(pin, output, state)
@@ -141,7 +141,7 @@ class Calculator:
             raise ReduceError(f"{name}: state [{state}] has no {to_edge} delay and slew tables")
         table = calc.Table(entry["index_1"], entry["index_2"], tables["delay"], tables["slew"],
                            self.header.time_scale, self.header.capacitance_scale)
-        table.inside(name, slew, table.index_2[0] * table.capacitance_scale)
+        table.inside(name, slew=slew)
         driver = record.driver(pin, output, state, to_edge)
         levels = calc.Levels.of(self.header, to_edge, self.vdd)
 
@@ -152,7 +152,7 @@ class Calculator:
             tree = build(net_name, net, root, self.loads(net, root, to_edge, slews))
             caps = tree.caps()
             found, updates = calc.effective((tree.parent, tree.ohms), caps, driver, slew, levels, self.vdd, name)
-            table.inside(name, slew, found)
+            table.inside(name, load=found)
             solution = calc.net_solution(tree, driver, slew, found, levels, self.vdd, name)
             moved = max(abs(solution.slews[pin_name] - slews[pin_name]) / max(slews[pin_name], PS)
                         for pin_name in slews)
@@ -176,7 +176,7 @@ class Calculator:
             net_delays=solution.delays, net_slews=solution.slews, equivalent=solution.equivalent,
             elmore={pin_name: tree.elmore(pin_name, caps) for pin_name in solution.delays})
 
-    def _net_of(self, root):
+    def net_of(self, root):
         found = [name for name, net in self.spef.nets.items() if any(c.name == root for c in net.connections)]
         if len(found) != 1:
             raise ReduceError(f"{self.name}: pin {root} is on {len(found)} nets of the SPEF")

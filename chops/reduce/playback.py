@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# playback.py    Each stage's pi model and Ceff played back in ngspice
+# playback.py    Pi model and Ceff of each stage in ngspice
 # ----------------------------------------------------------------------------
 
 import csv
@@ -34,7 +34,7 @@ def stage_copy(number, variant, calculator, row, figures, other_loads):
     header, vdd = calculator.header, calculator.vdd
     instance, pin = row["from_pin"].split("/")
     output = row["to_pin"].split("/")[1]
-    net = calculator.spef.nets[calculator._net_of(f"{instance}:{output}")]
+    net = calculator.spef.nets[calculator.net_of(f"{instance}:{output}")]
     cell = calculator.cell_of(net, f"{instance}:{output}")
     record = calculator.record(cell)
     side = parse_state(row["side_state"])
@@ -92,7 +92,7 @@ def other_output_loads(calculator, pins):
                 total += calculator.case.outputs.get(connection.name.split("[")[0], 0.0)
             else:
                 port = connection.name.split(":")[1]
-                total += pins.get((connection.cell, port, "rise"), 0.0)
+                total += pins.get((connection.cell, port, None), 0.0)
         for driver in drivers:
             loads[driver.name] = total
     return loads

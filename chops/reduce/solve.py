@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# solve.py    An RC tree driven by a cell's own current waveform
+# solve.py    RC tree driven by a cell's own current
 # ----------------------------------------------------------------------------
 #
 # Voltages are the share of the swing that a node has moved, in volts (0 at the rail it leaves,
@@ -57,7 +57,6 @@ class Drive:
 @dataclass
 class Result:
     crossings: dict = field(default_factory=dict)
-    switch_time: float = None
     charge_at: dict = field(default_factory=dict)
 
 
@@ -199,7 +198,6 @@ def simulate(parent, ohms, caps_of, drive, watches, switching=(), name="net"):
                     waiting.remove(entry)
                 elif kind == "driver":
                     band = drive.band(state[0])
-                    result.switch_time = now
                 elif kind == "band":
                     band += 1
             stretches = 0

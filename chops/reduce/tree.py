@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# tree.py    A net's RC tree with its load pins, moments, pi model and Elmore delay
+# tree.py    RC tree, moments, pi model and Elmore delay
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
