@@ -55,8 +55,9 @@ place and never copied. Each figure below names the run that made it.
    * - I
      - ``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on a clean clone of
        commit a3ade96, two cores, 2026-12-20, with the reducer, the own
-       calculator and the pi playback. The figures of sections 1.6 and 4
-       come from it.
+       calculator and the pi playback. It took 1,120 s, about 700 s of them
+       in characterisation, and ended SIGNOFF PASS with all four planted
+       faults caught. The figures of sections 1.6 and 4 come from it.
 
 
 1.1  Method
@@ -1095,7 +1096,7 @@ slew, so its column also holds the slew that OpenSTA carries along the path.
 Over the 36 timed paths the own path delay lies within 3.63 % of the chained
 run (resistive y_near rising, 283.94 against 273.98 ps), with a median of
 1.58 %. Net delays are reported beside the ramp rerun and Elmore, not gated.
-Over 322 net arcs the median difference is 0.11 ps and the largest +4.93 ps,
+Over 241 net arcs the median difference is 0.11 ps and the largest +4.93 ps,
 at the far receiver of the R9 net on its fast edge (141.59 against
 136.66 ps, Elmore 160.24 ps), where the driver pin lags late in its edge
 (design review H2).
