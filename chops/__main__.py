@@ -206,17 +206,12 @@ def _playback(arguments):
 
     # Every net whose pi misses stands on the pending list by name, and no other playback row does
     listed = {key for key, _ in pending.read(arguments.pending) if key.startswith("playback/")}
-    failed = 0
-    for key in sorted(set(missed) - listed):
-        print(f"chops: error: {key} misses the bound and is not on {arguments.pending}: "
-              f"{lines[sorted(missed).index(key)]}", file=sys.stderr)
-        failed = 1
-    for key in sorted(listed - set(missed)):
-        print(f"chops: error: {arguments.pending} lists {key}, which no longer misses", file=sys.stderr)
-        failed = 1
     for line in lines:
         print(f"listed miss: {line}")
-    return failed
+    errors = playback.unlisted(missed, listed)
+    for error in errors:
+        print(f"chops: error: {error} ({arguments.pending})", file=sys.stderr)
+    return 1 if errors else 0
 
 
 def _pending(arguments):

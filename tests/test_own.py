@@ -176,3 +176,52 @@ def test_missing_or_garbled_gate_inputs_fail():
         gates.stage_gate([_stage("u1", 1.0, 1.0, unseen_flag=0)])
     with pytest.raises(ValueError):
         gates.stage_gate([_stage("u1", "12.x", 10.0)])
+
+
+# ----------------------------------------------------------------------------
+# Pi playback misses and the pending list
+# ----------------------------------------------------------------------------
+
+def _played(net, pi, spice, stage="0"):
+    return {"case": "resistive", "net": net, "stage": stage, "pi_delay_ps": pi, "ramp_delay_ps": spice,
+            "pi_excess": gates.stage_excess(pi, spice)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_playback_misses_just_past_the_bound_keep_the_worst_per_net(reverse):
+    from chops.reduce import playback
+    rows = [_played("r9", 40.0 + 2.01, 40.0), _played("r9", 200.0 + 10.5, 200.0, "1"),
+            _played("r2", 40.0 + 1.99, 40.0), _played("m", 100.0 - 5.01, 100.0)]
+    if reverse:
+        rows.reverse()
+    missed = playback.misses(rows)
+    assert sorted(missed) == ["playback/resistive:m", "playback/resistive:r9"]
+    assert missed["playback/resistive:r9"]["stage"] == "1"
+
+
+def test_playback_misses_must_match_the_pending_list():
+    from chops.reduce import playback
+    missed = {"playback/resistive:r9": {}}
+    assert playback.unlisted(missed, {"playback/resistive:r9"}) == []
+    assert playback.unlisted(missed, set()) == ["playback/resistive:r9 misses the bound and is not on the "
+                                                "pending list"]
+    assert playback.unlisted({}, {"playback/resistive:r2"}) == ["the pending list holds playback/resistive:r2, "
+                                                                "which no longer misses"]
+
+
+def test_playback_of_a_case_without_its_ramp_rerun_fails(tmp_path):
+    from chops.reduce import playback
+    from chops.spice.runner import SimulationError
+    with pytest.raises(SimulationError, match="ramp_stages.csv cannot be read"):
+        playback.playback_case({"case": "resistive", "root": str(Path(__file__).parent / "cases"),
+                                "build": str(tmp_path), "corner": "tt"})
+
+
+def test_garbled_stage_figure_and_missing_record_fail_by_name(tmp_path):
+    from chops.characterise.record import RecordError
+    from chops.reduce import own
+    with pytest.raises(ReduceError, match=r"resistive stage 0: delay_ps '38\.1x' is not a number"):
+        own._number({"delay_ps": "38.1x"}, "delay_ps", "resistive stage 0")
+    calculator = Calculator("resistive", root=Path(__file__).parent / "cases", build=tmp_path)
+    with pytest.raises(RecordError, match="no characterisation of sky130_fd_sc_hd__nor3_4"):
+        calculator.stage("u1", "C", "Y", "fall", "A=0 B=0", 50.0 * PS)

@@ -189,3 +189,11 @@ def misses(rows):
             if key not in found or row["pi_excess"] > found[key]["pi_excess"]:
                 found[key] = row
     return found
+
+
+def unlisted(missed, listed):
+    """Messages for every missed net that the pending list lacks, and every playback row of the
+    pending list whose net no longer misses."""
+    found = [f"{key} misses the bound and is not on the pending list" for key in sorted(set(missed) - set(listed))]
+    found += [f"the pending list holds {key}, which no longer misses" for key in sorted(set(listed) - set(missed))]
+    return found
