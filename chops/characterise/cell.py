@@ -243,6 +243,10 @@ class Characteriser:
         except ValueError:
             raise kit.KitError(f"{self.cell}: pin {pin} has no arc for a {edge} input edge") from None
 
+    def delay_shares(self):
+        """Delay threshold of each input edge as a share of the swing, from the header."""
+        return {edge: self.header.thresholds[f"input_threshold_pct_{edge}"] / 100.0 for edge in EDGES}
+
     def receiver_slews(self, pin):
         """The pin's own slew index: every slew of the final grids of its arcs."""
         return sorted({float(s) for (name, output), (slews, _) in self.axes.items() if name == pin for s in slews})
@@ -273,14 +277,13 @@ class Characteriser:
                 receivers[pin, edge] = (state, [self.cap_point(state, edge, s, rows[pin]["load"])
                                                 for s in self.receiver_slews(pin)])
         every = points + [point for _, chosen in receivers.values() for point in chosen if point not in points]
-        thresholds = {edge: self.header.thresholds[f"input_threshold_pct_{edge}"] / 100.0 for edge in EDGES}
 
         load = max(row["load"] for row in rows.values()) * scale
         dut = f"Xdut {dut_ports(self.ports)} {self.cell}\n" + "\n".join(
             f"Cload_{output.name} {output.name} 0 {load:.6e}" for output in self.info.outputs)
         folder = self.build / "run" / self.corner / self.short / "capacitance"
         charges, splits = capacitance.run(f"{self.short}_cap", self.corner, self.inputs, dut, every, vdd, folder,
-                                          thresholds=thresholds)
+                                          thresholds=self.delay_shares())
         self.simulated += len(every)
         charge = dict(zip(every, charges))
         split = dict(zip(every, splits))
@@ -347,9 +350,8 @@ class Characteriser:
                 split_points[sidestates.state_label(tuple(sorted(state.items()))), edge] = chosen
         every = output_points + [point for chosen in split_points.values() for point in chosen
                                  if point not in output_points]
-        thresholds = {edge: self.header.thresholds[f"input_threshold_pct_{edge}"] / 100.0 for edge in EDGES}
         charges, splits = capacitance.run(f"{self.short}_{output.name}_off", self.corner, pins, dut, every, vdd,
-                                          folder, thresholds=thresholds)
+                                          folder, thresholds=self.delay_shares())
         self.simulated += len(every)
         by_point = {point: (charge, split) for point, charge, split in zip(every, charges, splits)}
         measured = [by_point[point][0] for point in output_points]

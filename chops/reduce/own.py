@@ -72,9 +72,8 @@ class Calculator:
 
     def loads(self, net, root, edge, slews):
         """Every pin of a net but its driver: a receiver at its receiver capacitances for the edge and
-        its input slew, a further driver of a bus at its own driver-off capacitance, and an output
+        its input slew, a further driver of a bus at its own driver-off split, and an output
         port at its SDC load."""
-        scale = self.header.capacitance_scale
         found = []
         for connection in net.connections:
             if connection.name == root:
