@@ -84,6 +84,11 @@ def _hint(setup, point, kind):
     return max(bilinear(index_1, index_2, values, point.slew, point.load) for index_1, index_2, values in tables)
 
 
+def step_for(edge):
+    """Transient step for the fastest edge of a run (seconds)."""
+    return min(max(edge / STEPS_PER_EDGE, MIN_STEP), MAX_STEP)
+
+
 def timing(setup, point, span=1.0):
     """Start, full ramp time, stop time and maximum step of one point, in seconds."""
     header = setup.header
@@ -91,7 +96,7 @@ def timing(setup, point, span=1.0):
     ramp = header.ramp_time(point.slew, point.input_edge) * scale
     out_slew = header.ramp_time(_hint(setup, point, "slew"), point.output_edge) * scale
     delay = abs(_hint(setup, point, "delay")) * scale
-    step = min(max(min(ramp, out_slew) / STEPS_PER_EDGE, MIN_STEP), MAX_STEP)
+    step = step_for(min(ramp, out_slew))
     stop = LEAD + ramp + span * (2.0 * delay + 3.0 * out_slew + 20e-12)
     return LEAD, ramp, stop, step
 

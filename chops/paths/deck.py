@@ -11,7 +11,7 @@ import numpy as np
 
 from chops import kit
 from chops.characterise.sidestates import POSITIVE, state_label
-from chops.characterise.sweep import MAX_STEP, MIN_STEP, STEPS_PER_EDGE, dut_ports
+from chops.characterise.sweep import dut_ports, step_for
 from chops.spice import runner
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
@@ -45,6 +45,11 @@ def driver_waveform(header, slew, edge, vdd, start):
     row = row - row[0]
     volts = levels * vdd if edge == "rise" else (1.0 - levels) * vdd
     return [(start + time * header.time_scale, volt) for time, volt in zip(row, volts)]
+
+
+def pwl(points):
+    """PWL source text of (seconds, volts) points, held at the first level from time 0."""
+    return "pwl(" + " ".join(f"{time:.6e} {volt:.6g}" for time, volt in [(0.0, points[0][1])] + points) + ")"
 
 
 # ----------------------------------------------------------------------------
@@ -217,8 +222,7 @@ def build_copy(index, path, rows, case, design, spef, header, corner, states, pi
     if slew is None:
         raise DeckError(f"path {path}: input {first['from_pin']} has no transition")
     points = driver_waveform(header, slew / header.time_scale, first["from_edge"], vdd, LEAD)
-    wave = " ".join(f"{time:.6e} {volt:.6g}" for time, volt in [(0.0, points[0][1])] + points)
-    lines.append(f"Vin_{copy.label(first['from_pin'])} {copy.node(first['from_pin'])} 0 pwl({wave})")
+    lines.append(f"Vin_{copy.label(first['from_pin'])} {copy.node(first['from_pin'])} 0 {pwl(points)}")
 
     # Cells and receivers
     for instance in sorted(instances):
@@ -327,7 +331,7 @@ def timing(rows_by_path, header):
     arrivals = [float(rows[-1]["arrival_ps"]) for rows in rows_by_path.values()]
     ramps = [float(rows[0]["input_slew_ps"]) for rows in rows_by_path.values()]
     shortest = min(slews) * scale * header.slew_derate / min(header.slew_span(edge) for edge in ("rise", "fall"))
-    step = min(max(shortest / STEPS_PER_EDGE, MIN_STEP), MAX_STEP)
+    step = step_for(shortest)
     ramp = max(ramps) * scale * header.slew_derate / min(header.slew_span(edge) for edge in ("rise", "fall"))
     stop = LEAD + ramp + 2.0 * max(arrivals) * scale + SETTLE
     return step, stop

@@ -12,7 +12,7 @@ from chops import jobs, kit
 from chops.cases import spef as spef_reader
 from chops.cases.definitions import CASES
 from chops.cases.netlist import load_design
-from chops.characterise.sweep import HOLD_OHMS, dut_ports
+from chops.characterise.sweep import HOLD_OHMS, dut_ports, step_for
 from chops.liberty.function import Function
 from chops.liberty.reader import read_cells, read_header
 from chops.paths import deck
@@ -118,8 +118,7 @@ def build_stage(index, stage, case, design, spef, header, corner, pin_caps, reco
 
     # Ramp and output net
     points = matched_waveform(header, stage["slew_ps"] * 1e-12, row["from_edge"], vdd, deck.LEAD)
-    wave = " ".join(f"{time:.6e} {volt:.6g}" for time, volt in [(0.0, points[0][1])] + points)
-    lines.append(f"Vin_{copy.label(row['from_pin'])} {copy.node(f'{instance}:{pin}')} 0 pwl({wave})")
+    lines.append(f"Vin_{copy.label(row['from_pin'])} {copy.node(f'{instance}:{pin}')} 0 {deck.pwl(points)}")
     lines += deck.net_lines(copy, net, case)
 
     # A bus has no edge upstream of the stage to hand it over, so the other drivers stand at their
@@ -279,8 +278,7 @@ def rerun_case(job):
     slews = [stage["slew_ps"] for stage in unique] + [float(net["chained"]["slew_ps"])
                                                      for stage in unique for net in stage["nets"]]
     span = max(header.slew_span(edge) for edge in ("rise", "fall"))
-    step = min(max(min(slews) * 1e-12 * header.slew_derate / span / deck.STEPS_PER_EDGE, deck.MIN_STEP),
-               deck.MAX_STEP)
+    step = step_for(min(slews) * 1e-12 * header.slew_derate / span)
     longest = max(stage["slew_ps"] * header.slew_derate / min(header.slew_span(edge) for edge in ("rise", "fall"))
                   + 3.0 * max(abs(float(stage["chained"]["delay_ps"])), float(stage["chained"]["slew_ps"]))
                   for stage in unique)

@@ -7,8 +7,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from chops import jobs, kit
-from chops.characterise.sweep import HOLD_OHMS, MAX_STEP, MIN_STEP, STEPS_PER_EDGE, dut_ports
-from chops.paths.deck import LEAD, SETTLE, VECTORS_PER_FILE, parse_state
+from chops.characterise.sweep import HOLD_OHMS, dut_ports, step_for
+from chops.paths.deck import LEAD, SETTLE, VECTORS_PER_FILE, parse_state, pwl
 from chops.paths.ramp import matched_waveform
 from chops.paths.simulate import read_table
 from chops.reduce import consistency, gates
@@ -41,8 +41,7 @@ def stage_copy(number, variant, calculator, row, figures, other_loads):
     prefix = f"s{number}{variant}"
     copy = Copy(f"stage {number} {row['from_pin']} -> {row['to_pin']} {row['to_edge']}, {variant}")
     points = matched_waveform(header, float(row["input_slew_ps"]) * PS, row["from_edge"], vdd, LEAD)
-    wave = " ".join(f"{time:.6e} {volt:.6g}" for time, volt in [(0.0, points[0][1])] + points)
-    copy.lines.append(f"Vin_{prefix} {prefix}_in 0 pwl({wave})")
+    copy.lines.append(f"Vin_{prefix} {prefix}_in 0 {pwl(points)}")
 
     nodes = {}
     for port in kit.subckt_ports(cell):
@@ -128,7 +127,7 @@ def playback_case(job):
         longest = max(longest, ramp_time + 3.0 * max(abs(figures.delay), figures.out_slew))
         fastest = ramp_time if fastest is None else min(fastest, ramp_time)
 
-    step = min(max(fastest / STEPS_PER_EDGE, MIN_STEP), MAX_STEP)
+    step = step_for(fastest)
     stop = LEAD + longest + SETTLE
     work = folder / "playback"
     work.mkdir(parents=True, exist_ok=True)
