@@ -5,6 +5,7 @@
 import math
 import os
 import shutil
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -63,6 +64,17 @@ def test_y_rise_on_openstas_deck(tmp_path):
     assert holds["input"]["linear"]
     assert holds["input"]["slew_s"] == pytest.approx(holds["input"]["sta_slew_s"], abs=1e-12)
     assert holds["endpoint_load"]["deck_node_cap_f"] < holds["endpoint_load"]["sdc_load_f"]
+
+
+def test_nothing_is_written_to_the_system_temporary_folder(tmp_path, monkeypatch):
+    system = tmp_path / "system"
+    system.mkdir()
+    monkeypatch.setenv("TMPDIR", str(system))
+    monkeypatch.setattr(tempfile, "tempdir", str(system))
+    build = (tmp_path / "build").resolve()
+    written = second.write_path_deck(CHAIN, build, "tt", "y", "rise")
+    assert written["deck"].is_file() and written["deck"].is_relative_to(build / "cases" / "chain_basic" / "second")
+    assert list(system.iterdir()) == []
 
 
 # ============================================================================

@@ -2,11 +2,9 @@
 # second.py    Second path simulation on OpenSTA's own deck
 # ----------------------------------------------------------------------------
 
-import hashlib
 import os
 import re
 import shutil
-import tempfile
 import time
 from pathlib import Path
 
@@ -21,6 +19,7 @@ from chops.sta.runner import StaError, case_inputs, run_script, sta
 
 SCRIPT    = Path(__file__).resolve().parents[2] / "tcl" / "write_path_spice.tcl"
 JOB       = "second"
+OPENSTA   = "opensta"
 WAVEFORM  = "second.dat"
 CELLS     = "kit_cells.spice"
 MODELS    = "models.spice"
@@ -112,17 +111,12 @@ def write_path_deck(case_dir, build_dir, corner, endpoint, edge):
     sta()
     data = kit.corner(corner)
     folder = Path(build_dir).resolve() / "cases" / case / "second"
-
-    # The rewritten kit netlist and OpenSTA's deck, which copies the kit's subcircuits, are kept
-    # in a scratch folder outside the repository
-    build_key = hashlib.sha256(str(folder).encode()).hexdigest()[:12]
-    scratch = Path(tempfile.gettempdir()) / f"chops_second_{build_key}"
+    scratch = folder / OPENSTA
 
     # Files of an earlier run must not survive a failed one
-    for place in (folder, scratch):
-        if place.exists():
-            shutil.rmtree(place)
-        place.mkdir(parents=True)
+    if folder.exists():
+        shutil.rmtree(folder)
+    scratch.mkdir(parents=True)
     cells = kit_cells(kit.cell_netlist(), scratch / CELLS)
     models = folder / MODELS
     models.write_text(f'.lib "{kit.model_library()}" {data.process}\n')
