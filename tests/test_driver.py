@@ -109,7 +109,7 @@ def test_driver_current_is_the_load_over_the_time_between_crossings():
     expected = [load * 1e-12 * (b - a) * VDD / ((_time(slew, load, k + 1) - _time(slew, load, k)) * 1e-9)
                 for k, (a, b) in enumerate(zip(SHARES, SHARES[1:]))]
     assert current == pytest.approx(expected, rel=1e-9, abs=1e-12)
-    assert current[0] != pytest.approx(current[1], rel=0.01)
+    assert current[0] != pytest.approx(current[1], rel=0.01, abs=1e-12)
 
 
 def test_missing_crossing_fails_by_name():

@@ -235,6 +235,11 @@ def test_playback_worst_in_either_order_and_never_of_a_nan(reverse):
         playback.misses([_played("0", float("nan"))])
 
 
+def test_playback_at_exactly_the_bound_is_no_miss():
+    found = playback.misses([_played("0", 1.0), dict(_played("1", 1.0001), net="r3")])
+    assert list(found) == ["playback/resistive:r3"]
+
+
 # ----------------------------------------------------------------------------
 # Loads that must exist
 # ----------------------------------------------------------------------------
@@ -349,6 +354,14 @@ def test_a_measured_ceff_of_zero_prints_as_a_number():
     lines = report._markdown(_joined(0.0), [stage]).splitlines()
     cell, net = (next(line for line in lines if line.startswith(f"| {arc}")) for arc in ("u1/A", "u1/Y"))
     assert "| 3.50 / 0.00 |" in cell and "| 3.50 / - |" in net
+
+
+def test_a_net_row_off_the_path_is_marked_in_the_markdown():
+    stage = {"path": "y/rise", "to_pin": "u1/Y", "error": 0.01, "error_ps": 0.4}
+    off = dict(_joined(0.5)[1], on_path="0", to_pin="u2/A")
+    lines = report._markdown(_joined(0.5) + [off], [stage]).splitlines()
+    arcs = [line.split(" | ")[0] for line in lines if line.startswith("| u1/")]
+    assert arcs == ["| u1/A -> u1/Y", "| u1/Y -> y", "| u1/Y -> u2/A (off path)"]
 
 
 def _tail(stage, tail_ps, chained_ps, share):

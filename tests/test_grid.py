@@ -38,8 +38,8 @@ def test_unseen_inside_cells():
         j = max(k for k, l in enumerate(LOADS) if l < load)
         assert SLEWS[i] < slew < SLEWS[i + 1]
         assert LOADS[j] < load < LOADS[j + 1]
-        assert slew == pytest.approx(SLEWS[i] + 0.3 * (SLEWS[i + 1] - SLEWS[i]))
-        assert load == pytest.approx(LOADS[j] + 0.7 * (LOADS[j + 1] - LOADS[j]))
+        assert slew == pytest.approx(SLEWS[i] + 0.3 * (SLEWS[i + 1] - SLEWS[i]), abs=1e-9)
+        assert load == pytest.approx(LOADS[j] + 0.7 * (LOADS[j + 1] - LOADS[j]), abs=1e-9)
         for _, _, s, l, _ in checks:
             assert not (math.isclose(s, slew) and math.isclose(l, load))
 
@@ -47,10 +47,10 @@ def test_unseen_inside_cells():
 def test_refine():
     assert grid.refine(SLEWS, []) == SLEWS
     refined = grid.refine(SLEWS, [0, 2])
-    assert refined == pytest.approx(sorted(SLEWS + [0.03, 0.85]))
+    assert refined == pytest.approx(sorted(SLEWS + [0.03, 0.85]), abs=1e-9)
     refined = grid.refine(LOADS, range(len(LOADS) - 1))
     middles = [0.5 * (a + b) for a, b in zip(LOADS, LOADS[1:])]
-    assert refined == pytest.approx(sorted(LOADS + middles))
+    assert refined == pytest.approx(sorted(LOADS + middles), abs=1e-9)
 
 
 def _row(excess, pin="A", slew=0.1):

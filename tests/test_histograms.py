@@ -79,6 +79,12 @@ def test_scale_edges_are_exact_bin_bounds():
     assert found[21] == 1 and sum(found) == 6
 
 
+def test_a_net_tail_of_zero_falls_in_the_middle_bin():
+    # The net tail scale runs from -0.5 ps in 20 bins of 0.05 ps, so 0.0 opens bin 11 after the under bin
+    body, _ = histograms.text("tail", "net far", "chain_basic", [Item("c", "net far", 0.0, "u1/Y -> y")])
+    assert _counts(body) == [0] * 11 + [1] + [0] * 10
+
+
 @pytest.mark.parametrize("values", [(0.3, -0.1), (-0.1, 0.3)])
 def test_two_unequal_values_give_the_same_histogram_in_either_order(values):
     items = [Item("c", "cell rise", value, f"arc {value}") for value in values]

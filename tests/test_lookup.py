@@ -28,7 +28,7 @@ def expected(i, j, x, y):
 def test_on_grid():
     for i, x in enumerate(INDEX_1):
         for j, y in enumerate(INDEX_2):
-            assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(VALUES[i][j], rel=1e-12)
+            assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(VALUES[i][j], abs=1e-9)
 
 
 @pytest.mark.parametrize("i, j, x, y", [
@@ -40,8 +40,8 @@ def test_on_grid():
 ])
 def test_off_grid(i, j, x, y):
     value = bilinear(INDEX_1, INDEX_2, VALUES, x, y)
-    assert value == pytest.approx(expected(i, j, x, y), rel=1e-12)
-    assert value != pytest.approx(surface(x, y), rel=1e-6)
+    assert value == pytest.approx(expected(i, j, x, y), abs=1e-9)
+    assert value != pytest.approx(surface(x, y), abs=1e-6)
 
 
 @pytest.mark.parametrize("i, j, x, y", [
@@ -51,7 +51,7 @@ def test_off_grid(i, j, x, y):
     (0, 0, 0.0, 0.2),
 ])
 def test_extrapolation(i, j, x, y):
-    assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected(i, j, x, y), rel=1e-12)
+    assert bilinear(INDEX_1, INDEX_2, VALUES, x, y) == pytest.approx(expected(i, j, x, y), abs=1e-9)
 
 
 @pytest.mark.parametrize("index_1, index_2, values", [

@@ -13,23 +13,30 @@ WAVE = [0.0, 0.5, 1.5, 1.8, 1.0, 0.2, 0.0]
 
 
 def test_crossing_interpolated():
-    assert measure.crossing(TIME, WAVE, 0.9, "rise") == pytest.approx(1.4)
-    assert measure.crossing(TIME, WAVE, 0.9, "fall") == pytest.approx(4.125)
-    assert measure.crossing(TIME, WAVE, 1.65, "rise") == pytest.approx(2.5)
+    assert measure.crossing(TIME, WAVE, 0.9, "rise") == pytest.approx(1.4, abs=1e-9)
+    assert measure.crossing(TIME, WAVE, 0.9, "fall") == pytest.approx(4.125, abs=1e-9)
+    assert measure.crossing(TIME, WAVE, 1.65, "rise") == pytest.approx(2.5, abs=1e-9)
 
 
 def test_crossing_after():
     time = np.arange(10.0)
     pulses = [0, 1, 0, 0, 1, 1, 0, 0, 0, 0]
-    assert measure.crossing(time, pulses, 0.5, "rise") == pytest.approx(0.5)
-    assert measure.crossing(time, pulses, 0.5, "rise", after=2.0) == pytest.approx(3.5)
-    assert measure.crossing(time, pulses, 0.5, "fall", after=2.0) == pytest.approx(5.5)
+    assert measure.crossing(time, pulses, 0.5, "rise") == pytest.approx(0.5, abs=1e-9)
+    assert measure.crossing(time, pulses, 0.5, "rise", after=2.0) == pytest.approx(3.5, abs=1e-9)
+    assert measure.crossing(time, pulses, 0.5, "fall", after=2.0) == pytest.approx(5.5, abs=1e-9)
 
 
 def test_crossing_after_same_interval():
     # Crossing at 1.4 lies before after=1.5, inside one sample interval
     with pytest.raises(MeasureError):
         measure.crossing(TIME[:4], WAVE[:4], 0.9, "rise", after=1.5)
+
+
+# A sample exactly on the level ends an edge but does not start one
+@pytest.mark.parametrize("edge, wave", [("rise", [0.9, 1.8]), ("fall", [0.9, 0.0])])
+def test_a_start_on_the_level_is_no_crossing(edge, wave):
+    with pytest.raises(MeasureError, match=f"never crosses 0.9 V \\({edge}\\)"):
+        measure.crossing([0.0, 1.0], wave, 0.9, edge)
 
 
 def test_never_crosses():

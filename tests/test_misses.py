@@ -90,7 +90,7 @@ def test_a_path_of_no_spice_delay_fails():
         misses.own_paths([_path(10.0, 0.0)])
 
 
-@pytest.mark.parametrize("pi, listed", [(32.01, True), (31.99, False), (27.99, True)])
+@pytest.mark.parametrize("pi, listed", [(32.01, True), (32.0, False), (31.99, False), (28.0, False), (27.99, True)])
 def test_a_pi_playback_just_past_5_percent_or_2_ps_is_listed(pi, listed):
     found = misses.playback([_playback(pi, 30.0)])
     assert bool(found) == listed

@@ -73,6 +73,12 @@ def test_check_output_names_the_job_and_quotes_the_first_line():
     runner.check_output(lines[:1] + lines[3:], "job rc_7")
 
 
+def test_check_output_of_one_problem_line_counts_no_others():
+    with pytest.raises(SimulationError) as raised:
+        runner.check_output(["Error: no such device or model name cload_y"], "job rc_7")
+    assert str(raised.value) == 'job rc_7: ngspice printed "Error: no such device or model name cload_y" on line 1'
+
+
 # ----------------------------------------------------------------------------
 # Real ngspice runs
 # ----------------------------------------------------------------------------

@@ -53,6 +53,17 @@ def test_driver_waveform_outside_its_table_fails(make_header, slew):
         deck.driver_waveform(make_header(), slew, "rise", VDD, 0.0)
 
 
+# Test header: slew derate 0.5 over the narrower slew span of 40 %, so a 100 ps slew ramps in 125 ps.
+# The stop is the lead of 100 ps, the longest ramp, twice the latest arrival and the 1 ns settle.
+def test_deck_stops_after_its_slowest_ramp(make_header):
+    def row(path, input_slew, arrival):
+        return {"path": path, "row": "1", "input_slew_ps": input_slew, "slew_ps": "60.0", "arrival_ps": arrival}
+
+    rows = {"y/rise": [row("y/rise", "100.0", "200.0")], "z/fall": [row("z/fall", "20.0", "150.0")]}
+    _, stop = deck.timing(rows, make_header())
+    assert stop == pytest.approx(1625 * PS, abs=0.001 * PS)
+
+
 # ----------------------------------------------------------------------------
 # Measurement of one path copy
 # ----------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chops.paths import ramp
+from chops.paths import deck, ramp
 from chops.paths.deck import Copy, DeckError
 from chops.paths.ramp import matched_waveform, rerun_case, stages, tail
 from chops.paths.simulate import simulate_case
@@ -101,11 +101,35 @@ def test_a_garbled_ramp_run_fails_by_name(make_header):
 
 # Second simulation: the first stage of chain_basic sits behind a short input net that the
 # SDC's ramp drives in the chained run too, so the ramp rerun must give its delay again
-def test_first_stage_agrees_with_the_chained_run(tmp_path):
+def test_first_stage_agrees_with_the_chained_run(tmp_path, monkeypatch):
     stage_table(CASES / "chain_basic", tmp_path, "tt")
     simulate_case({"case": "chain_basic", "root": str(CASES), "build": str(tmp_path), "corner": "tt",
                    "cells": str(tmp_path / "cells")})
+
+    rendered = []
+    plain = deck.render
+
+    def recorded(case, copies, header, corner, step, stop, folder):
+        rendered.append((header, stop))
+        return plain(case, copies, header, corner, step, stop, folder)
+
+    monkeypatch.setattr(deck, "render", recorded)
     rerun_case({"case": "chain_basic", "root": str(CASES), "build": str(tmp_path), "corner": "tt"})
+
+    # Stop after the lead, the settle and the slowest stage: its ramp time at the narrower slew span
+    # and three times the larger of its chained delay and slew
+    folder = tmp_path / "cases" / "chain_basic"
+    with open(folder / "sta_stages.csv") as sta, open(folder / "spice_stages.csv") as spice:
+        unique, _ = stages(list(csv.DictReader(sta)), list(csv.DictReader(spice)))
+    [(header, stop)] = rendered
+    span = min(header.slew_span("rise"), header.slew_span("fall"))
+    figures = []
+    for stage in unique:
+        delay, slew = abs(float(stage["chained"]["delay_ps"])), float(stage["chained"]["slew_ps"])
+        figures.append(stage["slew_ps"] * header.slew_derate / span + 3.0 * (delay if delay > slew else slew))
+    assert len(set(figures)) > 1
+    assert stop == pytest.approx(deck.LEAD + deck.SETTLE + sorted(figures)[-1] * PS, abs=0.001 * PS)
+
     with open(tmp_path / "cases" / "chain_basic" / "ramp_stages.csv") as handle:
         rows = list(csv.DictReader(handle))
     first = [row for row in rows if row["kind"] == "cell" and row["instance"] == "u1"]

@@ -9,23 +9,24 @@ import pytest
 
 from chops.characterise.record import Driver
 from chops.reduce import ceff, solve
-from chops.reduce.tree import ReduceError, moments, pi_model
+from chops.reduce.tree import ReduceError, downstream, moments, pi_model
 
 FF = 1e-15
 PS = 1e-12
 VDD = 1.8
 
 
+# y2 is in F s and y3 in F s^2, so they are held to a millionth of fF ps and fF ps^2
 def test_moments_and_pi_of_one_resistance_and_capacitance():
     r, c = 1200.0, 7 * FF
     y1, y2, y3 = moments([-1, 0], [0.0, r], [0.0, c])
     assert y1 == pytest.approx(c, abs=1e-6 * FF)
-    assert y2 == pytest.approx(-r * c * c, rel=1e-12)
-    assert y3 == pytest.approx(r * r * c ** 3, rel=1e-12)
+    assert y2 == pytest.approx(-r * c * c, abs=1e-6 * FF * PS)
+    assert y3 == pytest.approx(r * r * c ** 3, abs=1e-6 * FF * PS ** 2)
     c1, r_pi, c2 = pi_model(y1, y2, y3)
     assert c1 == pytest.approx(0.0, abs=1e-6 * FF)
     assert c2 == pytest.approx(c, abs=1e-6 * FF)
-    assert r_pi == pytest.approx(r, rel=1e-9)
+    assert r_pi == pytest.approx(r, abs=1e-6)
 
 
 # Driver node 0 with 1 fF, R1 = 100 Ohm to node 1 with 2 fF, R2 = 300 Ohm to node 2 with 5 fF
@@ -38,11 +39,13 @@ def test_moments_and_pi_of_a_two_segment_line():
     # gives y2 - R1 y1^2 and y3 - 2 R1 y1 y2 + R1^2 y1^3; node 0 adds C0
     a1, a2, a3 = C1 + C2, -R2 * C2 ** 2, R2 ** 2 * C2 ** 3
     expected = (C0 + a1, a2 - R1 * a1 ** 2, a3 - 2 * R1 * a1 * a2 + R1 ** 2 * a1 ** 3)
-    assert (y1, y2, y3) == pytest.approx(expected, rel=1e-12)
+    assert y1 == pytest.approx(expected[0], abs=1e-6 * FF)
+    assert y2 == pytest.approx(expected[1], abs=1e-6 * FF * PS)
+    assert y3 == pytest.approx(expected[2], abs=1e-6 * FF * PS ** 2)
     near, r_pi, far = pi_model(y1, y2, y3)
-    assert far == pytest.approx(expected[1] ** 2 / expected[2], rel=1e-12)
-    assert near == pytest.approx(expected[0] - far, rel=1e-12)
-    assert r_pi == pytest.approx(-expected[2] ** 2 / expected[1] ** 3, rel=1e-12)
+    assert far == pytest.approx(expected[1] ** 2 / expected[2], abs=1e-6 * FF)
+    assert near == pytest.approx(expected[0] - far, abs=1e-6 * FF)
+    assert r_pi == pytest.approx(-expected[2] ** 2 / expected[1] ** 3, abs=1e-6)
     # Near and far differ here, so a swap shows: 1 fF plus what R hides, against most of the line
     assert near + far == pytest.approx(8 * FF, abs=1e-6 * FF) and far > 2 * near
 
@@ -58,11 +61,15 @@ def test_moments_of_a_tree_given_out_of_order_fail():
         moments([-1, 2, 0], [0.0, 10.0, 10.0], [FF, FF, FF])
 
 
+def test_downstream_capacitance_holds_every_subtree():
+    assert downstream([-1, 0, 1], [1, 2, 3]).tolist() == [6, 5, 3]
+    assert downstream([-1, 0, 0, 1], [1, 2, 4, 8]).tolist() == [15, 10, 4, 8]
+
+
 def test_elmore_of_a_two_segment_line():
-    from chops.reduce.tree import downstream
     below = downstream([-1, 0, 1], [C0, C1, C2])
     elmore = R1 * below[1] + R2 * below[2]
-    assert elmore == pytest.approx(R1 * (C1 + C2) + R2 * C2, rel=1e-12)
+    assert elmore == pytest.approx(R1 * (C1 + C2) + R2 * C2, abs=1e-6 * PS)
 
 
 # ----------------------------------------------------------------------------
@@ -116,6 +123,25 @@ def test_current_against_the_pin_voltage_band_by_band():
     assert result.crossings[(0, 1.2)] == pytest.approx(expected, abs=0.001 * PS)
 
 
+def test_a_stiff_net_is_stepped_by_its_slowest_time_constant():
+    # 1 fF at the pin behind 1 kOhm to the rail, 1 MOhm on to 1 pF: the time constants part by six
+    # decades. Node 1 follows the two-pole step 1 - (s2 exp(s1 t) - s1 exp(s2 t)) / (s2 - s1) from 1 ps.
+    g_drive, g_wire, c_pin, c_far = 1e-3, 1e-6, 1 * FF, 1000 * FF
+    drive = solve.Drive(np.array([0.0, 1 * PS]), np.array([0.0]), _resistor(1e3), VDD)
+    result = solve.simulate([-1, 0], [0.0, 1.0 / g_wire], lambda _: np.array([c_pin, c_far]), drive, [(1, 0.9)])
+
+    b, c = c_pin * g_wire + c_far * (g_drive + g_wire), g_drive * g_wire
+    root = math.sqrt(b * b - 4 * c_pin * c_far * c)
+    s1, s2 = (-b + root) / (2 * c_pin * c_far), (-b - root) / (2 * c_pin * c_far)
+
+    def far(t):
+        return VDD * (1 - (s2 * math.exp(s1 * t) - s1 * math.exp(s2 * t)) / (s2 - s1))
+    from scipy.optimize import brentq
+    expected = 1 * PS + brentq(lambda t: far(t) - 0.9, 0.0, 1e-5, xtol=1e-18)
+    assert expected == pytest.approx(693.8e-9, abs=0.1e-9)
+    assert result.crossings[(1, 0.9)] == pytest.approx(expected, abs=0.001 * PS)
+
+
 def test_a_level_never_reached_fails_by_name():
     drive = solve.Drive(np.array([0.0, 10 * PS]), np.array([1e-6]), _resistor(1e3), VDD)
     with pytest.raises(ReduceError, match="r9: node 0 never reaches 2 V"):
@@ -156,7 +182,7 @@ def _levels():
 def test_ceff_of_a_lumped_capacitor_is_the_capacitor():
     found, updates = ceff.effective(([-1], np.array([0.0])), np.array([13 * FF]), _lumped_driver(), 100 * PS,
                                     _levels(), VDD, "lumped")
-    assert found == pytest.approx(13 * FF, rel=0.001)
+    assert found == pytest.approx(13 * FF, abs=0.001 * FF)
 
 
 def test_ceff_of_a_shielded_load_lies_below_the_total():
@@ -166,15 +192,21 @@ def test_ceff_of_a_shielded_load_lies_below_the_total():
     assert 5 * FF < found < 0.9 * 45 * FF and updates <= 30
     # At the fixed point the lumped load crosses the threshold when the tree's driver pin does
     assert ceff.next_load(network, caps, _lumped_driver(ohms=2e3), 100 * PS, found, _levels(), VDD,
-                          "line") == pytest.approx(found, rel=2e-4)
+                          "line") == pytest.approx(found, abs=0.001 * FF)
 
 
 def test_ceff_that_does_not_converge_fails_by_name(monkeypatch):
-    monkeypatch.setattr(ceff, "next_load", lambda network, caps, driver, slew, load, levels, vdd, name:
-                        1.5 * load + 1 * FF)
+    loads = []
+
+    def diverging(network, caps, driver, slew, load, levels, vdd, name):
+        loads.append(load)
+        return 1.5 * load + 1 * FF
+
+    monkeypatch.setattr(ceff, "next_load", diverging)
     with pytest.raises(ceff.CeffError, match="r9 u1 C: Ceff does not converge after 30 updates"):
         ceff.effective(([-1], np.array([0.0])), np.array([13 * FF]), _lumped_driver(), 100 * PS, _levels(),
                        VDD, "r9 u1 C")
+    assert len(loads) == ceff.MAX_UPDATES == 30
 
 
 def test_slew_or_ceff_past_the_table_fails_by_name():

@@ -47,6 +47,11 @@ def test_units_are_read_from_the_header():
     assert net.resistors[0][2] == pytest.approx(120e3, abs=1e-3)
 
 
+def test_capacitance_of_zero_is_read_as_zero():
+    net = spef.parse(_text().replace("\n2 n:1 1.5\n", "\n2 n:1 0\n")).nets["n"]
+    assert net.caps["n:1"] == 0.0 and net.caps["u2:A"] == pytest.approx(0.75 * FF, abs=1e-6 * FF)
+
+
 @pytest.mark.parametrize("old, new", [
     ("2 n:1 1.5", "2 n:1 abc"),
     ("2 n:1 1.5", "2 n:1 -1.5"),

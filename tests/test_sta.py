@@ -193,6 +193,13 @@ def test_receiver_off_the_path_must_not_continue_it(tmp_path):
         stages.build(raw.read_raw(_write_raw(tmp_path / "sta", tables)), "tiny")
 
 
+def test_path_that_ends_on_a_driver_fails(tmp_path):
+    tables = {key: [list(row) for row in rows] for key, rows in RAW.items()}
+    tables["points.tsv"] = tables["points.tsv"][:-1]
+    with pytest.raises(StageError, match="path y/fall does not run from a driver to a receiver"):
+        stages.build(raw.read_raw(_write_raw(tmp_path / "sta", tables)), "tiny")
+
+
 @pytest.mark.parametrize("net_ff, fails", [("6.428200", True), ("6.427800", True), ("6.428050", False)])
 def test_pi_model_holds_the_net_capacitance(tmp_path, net_ff, fails):
     tables = _edited("points.tsv", 3, "net_cap_ff", net_ff)
