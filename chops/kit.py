@@ -4,6 +4,7 @@
 
 import os
 from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 PDK = "sky130A"
@@ -92,4 +93,25 @@ def subckt_ports(cell, netlist=None):
                 ports = fields[2:]
     if ports is not None:
         return ports
+    raise KitError(f"cell {name} not found in {path}")
+
+
+@lru_cache(maxsize=None)
+def transistors(cell, netlist=None):
+    """Device instances of a cell's subcircuit in the kit netlist."""
+    name = full_name(cell)
+    path = netlist or cell_netlist()
+    count, inside = 0, False
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0].lower() == ".subckt":
+                inside = len(fields) > 1 and fields[1] == name
+            elif fields[0].lower() == ".ends":
+                if inside:
+                    return count
+            elif inside and fields[0][0] in "XxMm":
+                count += 1
     raise KitError(f"cell {name} not found in {path}")

@@ -1,18 +1,23 @@
-* point {{ point.index }}: {{ point.label }}
-{% for pin, wave in point.sources -%}
+* group {{ group.index }}: {{ group.label }}
+{% for pin, wave in group.sources -%}
 alter @v{{ pin | lower }}[pwl] = [ {{ wave }} ]
 {% endfor -%}
+{% for load in group.loads -%}
+{% set copy = loop.index0 -%}
 {% for name in outputs -%}
-alter cload_{{ name | lower }} {{ point.load }}
+alter cload_{{ name | lower }}_{{ copy }} {{ load }}
 {% endfor -%}
-{% if point.pull -%}
-alter rpull = {{ point.pull[0] }}
-alter @vpull[dc] = {{ point.pull[1] }}
+{% if group.pull -%}
+alter rpull_{{ copy }} = {{ group.pull[0] }}
 {% endif -%}
-{% if point.halt -%}
-stop when v({{ point.halt }}) > 0.5
+{% endfor -%}
+{% if group.pull -%}
+alter @vpull[dc] = {{ group.pull[1] }}
 {% endif -%}
-tran {{ point.step }} {{ point.stop }} 0 {{ point.step }}
-wrdata {{ point.file }} v({{ point.pin }}) v({{ output }}){% if point.halt %} v({{ point.halt }}){% endif %}
+{% if group.halt -%}
+stop when v({{ group.halt }}) > 0.5
+{% endif -%}
+tran {{ group.step }} {{ group.stop }} 0 {{ group.step }}
+wrdata {{ group.file }} v({{ group.pin }}){% for name in group.nodes %} v({{ name }}){% endfor %}{% if group.halt %} v({{ group.halt }}){% endif %}
 destroy all
 delete all

@@ -1,6 +1,6 @@
 * chops small-signal pin capacitance  {{ title }}  corner {{ corner }}
 {% if models -%}
-.lib "{{ models }}" {{ section }}
+.include "{{ models }}"
 .include "{{ netlist }}"
 {% endif -%}
 .temp {{ temp }}

@@ -1,6 +1,6 @@
 * chops pin capacitance  {{ title }}  corner {{ corner }}
 {% if models -%}
-.lib "{{ models }}" {{ section }}
+.include "{{ models }}"
 .include "{{ netlist }}"
 {% endif -%}
 .temp {{ temp }}

@@ -1,5 +1,5 @@
 * chops pi playback  {{ case }}  corner {{ corner }}
-.lib "{{ models }}" {{ section }}
+.include "{{ models }}"
 .include "{{ netlist }}"
 .temp {{ temp }}
 .options {{ options }}

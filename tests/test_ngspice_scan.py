@@ -107,7 +107,7 @@ def test_sweep_point_whose_alter_misses_fails_the_job(tmp_path, monkeypatch):
     monkeypatch.setattr(sweep, "_sessions", {})
     try:
         with pytest.raises(SimulationError, match=r'job probe: session inv_1_Y: ngspice printed "Error: no such '
-                                                  r'device or model name cload_nokit"'):
+                                                  r'device or model name cload_nokit_0"'):
             sweep.simulate({"setup": setup, "points": [point], "folder": str(tmp_path / "run"), "name": "probe"})
         assert not any(session.alive() for session in sweep._sessions.values())
     finally:
@@ -117,7 +117,7 @@ def test_sweep_point_whose_alter_misses_fails_the_job(tmp_path, monkeypatch):
 
 def test_session_that_loads_with_an_error_fails(tmp_path):
     deck = RC.replace(".end", "Xbad a 0 no_such_subckt\n.end")
-    with pytest.raises(SimulationError, match=r'session rc_bad: the circuit did not load: ngspice printed '
+    with pytest.raises(SimulationError, match=r'session rc_bad: the circuit rc_bad did not load: ngspice printed '
                                               r'"Error: unknown subckt'):
         runner.Session(deck, tmp_path, "rc_bad")
     assert "unknown subckt" in (tmp_path / "rc_bad.log").read_text()
@@ -221,8 +221,8 @@ def _point_file(folder, setup, point, stretch=1.0, end=None, flag=1.0):
     halt = np.zeros_like(time)
     halt[-1] = flag
     Path(folder).mkdir(parents=True, exist_ok=True)
-    with open(Path(folder) / "point_0000.dat", "w") as handle:
-        handle.write("time v(A) v(Y) v(halt_fall)\n")
+    with open(Path(folder) / "group_0000.dat", "w") as handle:
+        handle.write("time v(A) v(Y_0) v(halt_fall)\n")
         for row in zip(time, vin, vout, halt):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
@@ -231,7 +231,8 @@ def test_point_that_ends_at_its_halt_flag_passes(tmp_path):
     setup, point = _setup(), sweep.Point("A", "Y", (), "rise", "fall", 0.05, 0.002)
     _, _, stop, _ = sweep.timing(setup, point)
     _point_file(tmp_path, setup, point, end=0.5 * stop)
-    sweep._measure(setup, tmp_path, 0, point)
+    (value,) = sweep._measure(setup, tmp_path, 0, (point,))
+    assert value["delay"] > 0.0
 
 
 def test_point_cut_before_its_halt_flag_fails(tmp_path):
@@ -239,7 +240,7 @@ def test_point_cut_before_its_halt_flag_fails(tmp_path):
     _, _, stop, _ = sweep.timing(setup, point)
     _point_file(tmp_path, setup, point, end=0.5 * stop, flag=0.0)
     with pytest.raises(SimulationError, match=r"point A->Y rise/fall .* the waveform ends at .* before the stop"):
-        sweep._measure(setup, tmp_path, 0, point)
+        sweep._measure(setup, tmp_path, 0, (point,))
 
 
 def test_point_without_its_halt_flag_fails(tmp_path):
@@ -288,11 +289,12 @@ def test_sweep_point_input_slew(tmp_path, stretch, passes):
     setup, point = _setup(), sweep.Point("A", "Y", (), "rise", "fall", 0.05, 0.002)
     _point_file(tmp_path, setup, point, stretch=stretch)
     if passes:
-        sweep._measure(setup, tmp_path, 0, point)
+        (value,) = sweep._measure(setup, tmp_path, 0, (point,))
+        assert value["delay"] > 0.0
     else:
         with pytest.raises(SimulationError, match=r"point A->Y rise/fall .* input A: measured slew .* off the "
                                                   r"requested 50.0000 ps"):
-            sweep._measure(setup, tmp_path, 0, point)
+            sweep._measure(setup, tmp_path, 0, (point,))
 
 
 def _stage(slew_ps):

@@ -18,6 +18,7 @@ from chops.paths import deck
 from chops.paths.deck import Copy, DeckError
 from chops.paths.simulate import charges, measure_copy, simulate_case
 from chops.spice import measure, runner
+from chops.spice.models import models_file
 from chops.sta.stages import stage_table
 
 CASES = Path(__file__).parent / "cases"
@@ -142,7 +143,7 @@ def test_a_row_that_cannot_be_measured_fails_by_name(make_header):
 def test_spice_ceff_of_a_lumped_capacitor(tmp_path):
     text = f"""\
 * inv_1 into 10 fF
-.lib "{kit.model_library()}" tt
+.include "{models_file("tt", ["inv_1"])}"
 .include "{kit.cell_netlist()}"
 .temp 25
 .options {runner.OPTIONS}

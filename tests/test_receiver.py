@@ -16,6 +16,7 @@ from chops.characterise.record import Receiver
 from chops.characterise.sweep import dut_ports
 from chops.liberty.reader import read_cells, read_header
 from chops.spice import measure, runner
+from chops.spice.models import models_file
 
 VDD = 1.8
 START = 20e-12
@@ -28,7 +29,7 @@ RECORDS = Path(__file__).parent / "cases" / "records" / "cells"
 def test_plain_capacitor_draws_its_capacitance_in_every_segment(tmp_path):
     points = [CapPoint("A", (), edge, ramp=100e-12, stop=400e-12, step=0.5e-12) for edge in ("rise", "fall")]
     charges, splits = capacitance.run("plain_receiver", "tt", ["A"], "Cdut A 0 5f", points, VDD, tmp_path,
-                                      with_models=False, thresholds={"rise": 0.40, "fall": 0.55})
+                                      thresholds={"rise": 0.40, "fall": 0.55})
     for charge, split in zip(charges, splits):
         assert charge == pytest.approx(5e-15, abs=0.01e-15)
         assert split.first == pytest.approx(5e-15, abs=0.05e-15)
@@ -40,7 +41,7 @@ def test_missing_threshold_fails(tmp_path):
     points = [CapPoint("A", (), "fall", ramp=100e-12, stop=400e-12, step=1e-12)]
     with pytest.raises(ValueError, match="no delay threshold between 0 and 1 for a fall edge of pin A"):
         capacitance.run("plain_receiver", "tt", ["A"], "Cdut A 0 5f", points, VDD, tmp_path,
-                        with_models=False, thresholds={"rise": 0.5})
+                        thresholds={"rise": 0.5})
 
 
 def test_missing_waveform_fails(tmp_path):
@@ -107,7 +108,7 @@ def test_pin_that_never_reaches_its_rail_fails(tmp_path, edge):
 
 SECOND = """\
 * receiver capacitance, second run  {cell} {pin}
-.lib "{models}" {section}
+.include "{models}"
 .include "{netlist}"
 .temp {temp}
 .options {options}
@@ -145,7 +146,7 @@ def _second_run(folder, cell, pin, side, output, load, points, shares):
                                     end=START + point.ramp, step=point.step, stop=point.stop,
                                     level=shares[point.edge] * VDD))
     sides = "\n".join(f"V{name} {name} 0 {VDD * value:g}" for name, value in side)
-    deck = SECOND.format(cell=cell, pin=pin, models=kit.model_library(), section=data.process,
+    deck = SECOND.format(cell=cell, pin=pin, models=models_file("tt", [cell]),
                          netlist=kit.cell_netlist(), temp=data.temp, options=runner.OPTIONS, vdd=VDD, sides=sides,
                          ports=dut_ports(kit.subckt_ports(cell)), full=kit.full_name(cell), output=output,
                          load=load, runs="\n".join(runs))
@@ -177,7 +178,7 @@ def test_inv_1_receiver_capacitance_against_a_second_run(tmp_path):
     second = {edge: parts[0] for edge, parts in
               _second_run(tmp_path / "second", "inv_1", "A", (), "Y", LOAD, points, shares).items()}
     charges, splits = capacitance.run("inv_1_receiver", "tt", ["A"], dut, points, VDD, tmp_path / "receiver",
-                                      thresholds=shares)
+                                      models=models_file("tt", ["inv_1"]), thresholds=shares)
     first = {point.edge: split.first for point, split in zip(points, splits)}
     for edge in ("rise", "fall"):
         assert first[edge] == pytest.approx(second[edge], rel=0.01, abs=0.001e-15)
@@ -233,7 +234,7 @@ def test_receiver_capacitance2_against_a_second_run(tmp_path, cell, pin, slew):
 
     dut = f"Xdut {dut_ports(kit.subckt_ports(cell))} {kit.full_name(cell)}\nCload_{output} {output} 0 {load:.6e}"
     _, splits = capacitance.run(f"{cell}_receiver2", "tt", inputs, dut, points, VDD, tmp_path / "receiver",
-                                thresholds=shares)
+                                models=models_file("tt", [cell]), thresholds=shares)
     for point, split in zip(points, splits):
         first, segment, settled = second[point.edge]
         assert split.first == pytest.approx(first, rel=0.01, abs=0.001e-15)

@@ -46,13 +46,15 @@ def test_halted_transients_keep_every_figure(tmp_path):
         points.append(Point("A", "Y", (), "rise", "fall", slew, load))
         points.append(Point("A", "Y", (), "fall", "rise", slew, load))
 
-    halted = simulate({"setup": setup, "points": points, "folder": str(tmp_path / "halted"), "name": "halted"})
-    full = simulate({"setup": setup, "points": points, "folder": str(tmp_path / "full"), "name": "full",
-                     "halting": False})
+    alone = [(point,) for point in points]
+    halted = simulate({"setup": setup, "points": points, "groups": alone, "folder": str(tmp_path / "halted"),
+                       "name": "halted"})
+    full = simulate({"setup": setup, "points": points, "groups": alone, "folder": str(tmp_path / "full"),
+                     "name": "full", "halting": False})
     for point, short, reference in zip(points, halted, full):
         assert abs(short["delay"] - reference["delay"]) <= 1e-6, point.label
         assert abs(short["slew"] - reference["slew"]) <= 1e-6, point.label
-        waveform = measure.read_wrdata(tmp_path / "halted" / f"point_{points.index(point):04d}.dat")
+        waveform = measure.read_wrdata(tmp_path / "halted" / f"group_{points.index(point):04d}.dat")
         assert waveform["time"][-1] < timing(setup, point)[2], point.label
 
 

@@ -13,6 +13,7 @@ from chops.characterise.sidestates import DISABLE, ENABLE
 from chops.characterise.sweep import PULL_OHMS, Point, Setup, simulate
 from chops.liberty.reader import read_cells, read_header
 from chops.spice import measure, runner
+from chops.spice.models import models_file
 
 CELL = kit.full_name("ebufn_2")
 PS = 1e-12
@@ -30,10 +31,11 @@ def _setup():
 def test_enable_run_starts_at_the_other_rail(tmp_path):
     points = [Point("TE_B", "Z", (("A", 1),), "fall", "rise", 0.1, 0.01, ENABLE),
               Point("TE_B", "Z", (("A", 0),), "fall", "fall", 0.1, 0.01, ENABLE)]
-    results = simulate({"setup": _setup(), "points": points, "folder": str(tmp_path / "run"), "name": "enable"})
+    results = simulate({"setup": _setup(), "points": points, "groups": [(point,) for point in points],
+                        "folder": str(tmp_path / "run"), "name": "enable"})
     for number, (point, result) in enumerate(zip(points, results)):
-        waveform = measure.read_wrdata(tmp_path / "run" / f"point_{number:04d}.dat")
-        start, end = waveform["v(Z)"][0], waveform["v(Z)"][-1]
+        waveform = measure.read_wrdata(tmp_path / "run" / f"group_{number:04d}.dat")
+        start, end = waveform["v(Z_0)"][0], waveform["v(Z_0)"][-1]
         if point.output_edge == "rise":
             assert start < 0.01 and end > 0.9 * VDD
         else:
@@ -44,7 +46,7 @@ def test_enable_run_starts_at_the_other_rail(tmp_path):
 # Second simulation of a release: a deck of its own, timed by ngspice's measure statements
 RELEASE = """\
 * ebufn_2 release, 0 to Z, with ngspice's measures
-.lib "{models}" tt
+.include "{models}"
 .include "{netlist}"
 .temp 25
 .options {options}
@@ -74,7 +76,7 @@ def test_release_against_ngspice_measures(tmp_path):
     point = Point("TE_B", "Z", (("A", 0),), "rise", "rise", slew, load, DISABLE)
     (result,) = simulate({"setup": setup, "points": [point], "folder": str(tmp_path / "run"), "name": "release"})
     ramp = setup.header.ramp_time(slew, "rise") * setup.header.time_scale
-    deck = RELEASE.format(models=kit.model_library(), netlist=kit.cell_netlist(), options=runner.OPTIONS,
+    deck = RELEASE.format(models=models_file("tt", [CELL]), netlist=kit.cell_netlist(), options=runner.OPTIONS,
                           end=20e-12 + ramp, cell=CELL, load=load * 1e-12, pull=PULL_OHMS)
     text = runner.run(deck, tmp_path / "second", "release")
     second = [float(line.split()[1]) for line in text.splitlines() if line.startswith("chops-release")]
@@ -89,10 +91,11 @@ def test_driver_off_capacitance_of_z_by_two_methods(tmp_path):
     pins = ["A", "TE_B", "Z"]
     side = (("A", 1), ("TE_B", 1))
     points = [CapPoint("Z", side, edge, 100 * PS, 700 * PS, 1 * PS) for edge in ("rise", "fall")]
-    swing = capacitance.run("z_charge", "tt", pins, dut, points, VDD, tmp_path / "charge")
+    models = models_file("tt", [CELL])
+    swing = capacitance.run("z_charge", "tt", pins, dut, points, VDD, tmp_path / "charge", models)
     (small,) = capacitance.small_signal("z_ac", "tt", pins, dut, "Z", [("A=1 TE_B=1", {"A": VDD, "TE_B": VDD,
                                                                                        "Z": VDD / 2})],
-                                        tmp_path / "ac")
+                                        tmp_path / "ac", models)
     assert 1 * FF < small < 10 * FF
     for value in swing:
         assert value == pytest.approx(small, abs=0.25 * small)
@@ -100,11 +103,11 @@ def test_driver_off_capacitance_of_z_by_two_methods(tmp_path):
 
 def test_small_signal_of_a_plain_capacitor(tmp_path):
     values = capacitance.small_signal("plain_ac", "tt", ["P"], "Cdut P 0 5f", "P",
-                                      [("mid", {"P": 0.9}), ("low", {"P": 0.0})], tmp_path, with_models=False)
+                                      [("mid", {"P": 0.9}), ("low", {"P": 0.0})], tmp_path)
     assert values == [pytest.approx(5 * FF, abs=0.01 * FF)] * 2
 
 
 def test_small_signal_point_without_a_level_fails(tmp_path):
     with pytest.raises(ValueError, match="no level for pin Q"):
         capacitance.small_signal("bad_ac", "tt", ["P", "Q"], "Cdut P 0 5f", "P", [("mid", {"P": 0.9})],
-                                 tmp_path, with_models=False)
+                                 tmp_path)

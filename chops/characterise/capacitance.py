@@ -46,7 +46,7 @@ def _sources(inputs, point, vdd, start):
     return rows
 
 
-def render(title, corner, inputs, dut, points, vdd, with_models=True, start=20e-12):
+def render(title, corner, inputs, dut, points, vdd, models=None, start=20e-12):
     corner_data = kit.corner(corner)
     rows = []
     for number, point in enumerate(points):
@@ -60,9 +60,8 @@ def render(title, corner, inputs, dut, points, vdd, with_models=True, start=20e-
             "file": f"cap_{number:04d}.dat",
         })
     return runner.render("pin_cap.sp.j2", title=title, corner=corner,
-                         models=str(kit.model_library()) if with_models else None,
-                         section=corner_data.process,
-                         netlist=str(kit.cell_netlist()) if with_models else None,
+                         models=str(models) if models else None,
+                         netlist=str(kit.cell_netlist()) if models else None,
                          temp=corner_data.temp, options=runner.OPTIONS, vdd=vdd, inputs=inputs,
                          dut=dut, points=rows)
 
@@ -147,9 +146,9 @@ def slowest(candidates):
     return max(candidates, key=lambda item: (item[0], item[1]))[2]
 
 
-def run(title, corner, inputs, dut, points, vdd, folder, with_models=True, thresholds=None):
+def run(title, corner, inputs, dut, points, vdd, folder, models=None, thresholds=None):
     """Charge-over-swing capacitance of each point and, with thresholds, its receiver capacitances."""
-    deck = render(title, corner, inputs, dut, points, vdd, with_models)
+    deck = render(title, corner, inputs, dut, points, vdd, models)
     runner.run(deck, folder, title)
     try:
         values = measure_points(folder, points, vdd)
@@ -167,7 +166,7 @@ def run(title, corner, inputs, dut, points, vdd, folder, with_models=True, thres
 FREQUENCY = 1e6
 
 
-def small_signal(title, corner, pins, dut, probe, points, folder, with_models=True):
+def small_signal(title, corner, pins, dut, probe, points, folder, models=None):
     """Capacitance at one pin from the imaginary part of its admittance at 1 MHz, for each point
     given as (label, {pin: volts}) with every pin's DC level."""
     corner_data = kit.corner(corner)
@@ -178,8 +177,8 @@ def small_signal(title, corner, pins, dut, probe, points, folder, with_models=Tr
             raise ValueError(f"point {label} gives no level for pin {missing[0]}")
         rows.append({"index": number, "label": label, "levels": [(pin, f"{levels[pin]:g}") for pin in pins]})
     deck = runner.render("pin_ac.sp.j2", title=title, corner=corner,
-                         models=str(kit.model_library()) if with_models else None, section=corner_data.process,
-                         netlist=str(kit.cell_netlist()) if with_models else None, temp=corner_data.temp,
+                         models=str(models) if models else None,
+                         netlist=str(kit.cell_netlist()) if models else None, temp=corner_data.temp,
                          options=runner.OPTIONS, vdd=corner_data.vdd, pins=pins, probe=probe, dut=dut,
                          points=rows, frequency=f"{FREQUENCY:g}")
     text = runner.run(deck, folder, title)

@@ -17,6 +17,7 @@ from chops.liberty.function import Function
 from chops.liberty.lookup import bilinear
 from chops.liberty.reader import read_cells, read_header
 from chops.spice import measure
+from chops.spice.models import models_file
 
 EDGES = ("rise", "fall")
 REFINE_ROUNDS = 3
@@ -61,8 +62,9 @@ class Characteriser:
             if pin not in self.ports:
                 raise kit.KitError(f"pin {pin} of {self.cell} is not a port of its subcircuit")
         pulled = tuple(output.name for output in self.info.outputs if output.three_state)
+        self.models = models_file(corner, [self.cell], build)
         self.setup = Setup(self.cell, corner, self.header, self.inputs, self.ports, self.info.tables, pulled,
-                           tuple(output.name for output in self.info.outputs))
+                           tuple(output.name for output in self.info.outputs), str(self.models))
         self.states = []
         for output in self.info.outputs:
             if output.three_state:
@@ -283,7 +285,7 @@ class Characteriser:
             f"Cload_{output.name} {output.name} 0 {load:.6e}" for output in self.info.outputs)
         folder = self.build / "run" / self.corner / self.short / "capacitance"
         charges, splits = capacitance.run(f"{self.short}_cap", self.corner, self.inputs, dut, every, vdd, folder,
-                                          thresholds=self.delay_shares())
+                                          models=self.models, thresholds=self.delay_shares())
         self.simulated += len(every)
         charge = dict(zip(every, charges))
         split = dict(zip(every, splits))
@@ -352,7 +354,7 @@ class Characteriser:
         every = output_points + [point for chosen in split_points.values() for point in chosen
                                  if point not in output_points]
         charges, splits = capacitance.run(f"{self.short}_{output.name}_off", self.corner, pins, dut, every, vdd,
-                                          folder, thresholds=self.delay_shares())
+                                          folder, models=self.models, thresholds=self.delay_shares())
         self.simulated += len(every)
         by_point = {point: (charge, split) for point, charge, split in zip(every, charges, splits)}
         measured = [by_point[point][0] for point in output_points]
@@ -377,7 +379,7 @@ class Characteriser:
         ac_points = [(label, {pin: vdd * level if pin != output.name else level for pin, level in levels.items()})
                      for label, levels in ac_points]
         figures = capacitance.small_signal(f"{self.short}_{output.name}_ac", self.corner, pins, dut, output.name,
-                                           ac_points, folder)
+                                           ac_points, folder, self.models)
         row["small_signal"] = max(figures) / scale
         row["small_signal_by_state"] = {label: value / scale for (label, _), value in zip(ac_points, figures)}
         row["capacitance"] = max(row["rise"], row["fall"])
@@ -391,7 +393,7 @@ class Characteriser:
                           {name: vdd * state.get(name, 0) for name in self.inputs})
                          for state in states]
             figures = capacitance.small_signal(f"{self.short}_{pin}_ac", self.corner, self.inputs, loaded, pin,
-                                               ac_points, folder)
+                                               ac_points, folder, self.models)
             entry = rows[pin]
             entry["small_signal"] = max(figures) / scale
             entry["small_signal_by_state"] = {label: value / scale for (label, _), value in zip(ac_points, figures)}

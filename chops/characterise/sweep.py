@@ -9,7 +9,7 @@ from pathlib import Path
 from chops import jobs, kit
 from chops.characterise.sidestates import COMBINATIONAL, DISABLE, ENABLE, state_label
 from chops.liberty.lookup import bilinear
-from chops.spice import measure, runner
+from chops.spice import measure, models, runner
 
 MIN_POINTS_PER_JOB = 20
 MAX_POINTS_PER_JOB = 200
@@ -18,6 +18,15 @@ MIN_STEP = 0.05e-12
 MAX_STEP = 10e-12
 LEAD = 20e-12
 RETRY_SPAN = 4.0
+
+# Copies of a cell in one sweep circuit, within a deck's budget of transistors
+MAX_COPIES = 8
+MAX_TRANSISTORS = 250
+
+# Copies share the least step and the largest stop time. Within a slew of the kit's grids the stop
+# time grows up to 40 times over the loads, and a copy run past its own stop costs more than a
+# transient of its own (inv_1 and nand2_1 at tt, ngspice CPU time), so only near stops are joined
+STOP_SPREAD = 1.25
 
 # A three-state output is held at the other rail through HOLD_OHMS before it is enabled, light
 # enough to move the enable delay by under 0.3 % (ebufn_2 at 5 fF), and released through
@@ -64,6 +73,7 @@ class Setup:
     hints: dict
     pulled: tuple = ()
     outputs: tuple = ()
+    models: str = None
 
     def loaded(self, output):
         """Outputs that carry the point's load; a cell with two outputs loads both alike."""
@@ -119,23 +129,33 @@ def _sources(setup, point, start, ramp):
     return sources
 
 
-def dut_ports(ports):
+def dut_ports(ports, renamed=None):
     """Subcircuit ports as deck nodes, with the supplies and bodies tied to vdd and ground."""
-    nodes = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
+    nodes = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"} | (renamed or {})
     return " ".join(nodes.get(port, port) for port in ports)
 
 
-def render_circuit(setup, output):
-    ports = dut_ports(setup.ports)
+def node(output, copy):
+    return f"{output}_{copy}"
+
+
+def render_circuit(setup, output, copies=1):
+    renamed = [{name: node(name, copy) for name in setup.loaded(output)} for copy in range(copies)]
     data = kit.corner(setup.corner)
+    passed = " && ".join(f"(v({node(output, copy)}) > {HALT_SHARE * setup.vdd:.6g})" for copy in range(copies))
+    dropped = " && ".join(f"(v({node(output, copy)}) < {(1 - HALT_SHARE) * setup.vdd:.6g})"
+                          for copy in range(copies))
     return runner.render("arc_sweep.sp.j2", cell=kit.full_name(setup.cell), corner=setup.corner,
-                         models=kit.model_library(), section=data.process, netlist=kit.cell_netlist(),
+                         models=setup.models or models.models_file(setup.corner, [setup.cell]),
+                         netlist=kit.cell_netlist(),
                          temp=data.temp, options=runner.OPTIONS, vdd=setup.vdd, inputs=setup.inputs,
-                         ports=ports, output=output, outputs=setup.loaded(output), pulled=output in setup.pulled,
+                         copies=[{"ports": dut_ports(setup.ports, names), "outputs": list(names.values())}
+                                 for names in renamed],
+                         output=output, pulled=output in setup.pulled,
                          settled=" && ".join(f"((v({pin}) < {SETTLED_SHARE * setup.vdd:.6g}) || "
                                              f"(v({pin}) > {(1 - SETTLED_SHARE) * setup.vdd:.6g}))"
                                              for pin in setup.inputs),
-                         halt_high=f"{HALT_SHARE * setup.vdd:.6g}", halt_low=f"{(1 - HALT_SHARE) * setup.vdd:.6g}")
+                         passed=passed, dropped=dropped)
 
 
 def halt(point):
@@ -156,24 +176,67 @@ def pull(setup, point):
     return OPEN_OHMS, 0.0
 
 
-def render_points(setup, points, folder, span=1.0, step_scale=1.0, halting=True):
-    """Control lines of a list of points; each writes its waveform into folder."""
+# ----------------------------------------------------------------------------
+# Loads of one slew as copies in one transient
+# ----------------------------------------------------------------------------
+
+def copies_limit(setup):
+    """Copies of the cell in one circuit, within the deck's budget of transistors."""
+    return max(1, min(MAX_COPIES, MAX_TRANSISTORS // kit.transistors(setup.cell)))
+
+
+def group_points(setup, points, span=1.0):
+    """Points in groups that run as copies in one transient: the same arc, side state, edges and slew,
+    loads rising. A load joins the group before it only where its step by the step rule is the
+    group's and its stop time lies within STOP_SPREAD of the group's first."""
+    keyed = {}
+    for point in points:
+        key = (point.output, point.pin, point.side, point.input_edge, point.output_edge, point.mode, point.slew)
+        keyed.setdefault(key, []).append(point)
+    limit = copies_limit(setup)
+    groups = []
+    for key in sorted(keyed):
+        current, first = [], None
+        for point in sorted(keyed[key], key=lambda point: point.load):
+            own = timing(setup, point, span)
+            if current and (len(current) == limit or own[3] != first[3] or own[2] > STOP_SPREAD * first[2]):
+                groups.append(tuple(current))
+                current = []
+            if not current:
+                first = own
+            current.append(point)
+        groups.append(tuple(current))
+    return groups
+
+
+def group_timing(setup, group, span=1.0):
+    """Start, ramp, stop time and step of a group: the largest stop and the least step of its points."""
+    values = [timing(setup, point, span) for point in group]
+    start, ramp = values[0][:2]
+    return start, ramp, max(value[2] for value in values), min(value[3] for value in values)
+
+
+def render_points(setup, groups, folder, span=1.0, step_scale=1.0, halting=True):
+    """Control lines of a list of groups; each writes its waveforms into folder."""
     lines = []
-    for number, point in enumerate(points):
-        start, ramp, stop, step = timing(setup, point, span)
+    for number, group in enumerate(groups):
+        first = group[0]
+        start, ramp, stop, step = group_timing(setup, group, span)
+        flag = halt(first) if halting else None
         row = {
             "index": number,
-            "label": point.label,
-            "sources": _sources(setup, point, start, ramp),
-            "load": f"{point.load * setup.header.capacitance_scale:.6e}",
+            "label": first.label,
+            "sources": _sources(setup, first, start, ramp),
+            "loads": [f"{point.load * setup.header.capacitance_scale:.6e}" for point in group],
             "step": f"{step * step_scale:.4e}",
             "stop": f"{stop:.4e}",
-            "pin": point.pin,
-            "file": str(Path(folder).resolve() / f"point_{number:04d}.dat"),
-            "pull": pull(setup, point),
-            "halt": halt(point) if halting else None,
+            "pin": first.pin,
+            "nodes": [node(first.output, copy) for copy in range(len(group))],
+            "file": str(Path(folder).resolve() / f"group_{number:04d}.dat"),
+            "pull": pull(setup, first),
+            "halt": flag,
         }
-        text = runner.render("arc_point.j2", point=row, output=point.output, outputs=setup.loaded(point.output))
+        text = runner.render("arc_point.j2", group=row, outputs=setup.loaded(first.output))
         lines += [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
     return lines
 
@@ -198,58 +261,82 @@ def input_slew(setup, point, measured):
         raise runner.SimulationError(f"point {point.label}: {error}") from None
 
 
-def _measure(setup, folder, number, point, span=1.0, step_scale=1.0, halting=True):
-    waveform = measure.read_wrdata(Path(folder) / f"point_{number:04d}.dat")
-    start, _, stop, step = timing(setup, point, span)
+def measure_point(setup, waveform, point, output, timed, step_scale=1.0, halting=True):
+    """Figures of one point from its group's waveform, its output at node output."""
+    start, _, stop, step = timed
     finished(waveform, point, stop, step * step_scale, halting)
     scale = setup.header.time_scale
     if point.mode == DISABLE:
-        delay = measure.release(waveform, point.pin, point.output, point.input_edge, point.output_edge,
+        delay = measure.release(waveform, point.pin, output, point.input_edge, point.output_edge,
                                 setup.header, setup.vdd, start=start * 0.5)
         input_slew(setup, point, measure.slew(waveform["time"], waveform[f"v({point.pin})"], setup.header,
                                               setup.vdd, point.input_edge, start * 0.5, f"input {point.pin}"))
         return {"delay": delay / scale, "slew": None}
-    values = measure.arc(waveform, point.pin, point.output, point.input_edge, point.output_edge,
+    values = measure.arc(waveform, point.pin, output, point.input_edge, point.output_edge,
                          setup.header, setup.vdd, start=start * 0.5)
     input_slew(setup, point, values["input_slew"])
     # The driver waveform: the output's crossings of each share of the swing, from the input's
     # delay-threshold crossing, kept from the same run
-    crossings = measure.swing_crossings(waveform["time"], waveform[f"v({point.output})"], point.output_edge,
+    crossings = measure.swing_crossings(waveform["time"], waveform[f"v({output})"], point.output_edge,
                                         setup.vdd, values["input_time"], start * 0.5, name=f"output {point.output}")
     return {"delay": values["delay"] / scale, "slew": values["slew"] / scale,
             "crossings": [value / scale for value in crossings]}
+
+
+def _measure(setup, folder, number, group, span=1.0, step_scale=1.0, halting=True):
+    """Figures of every point of group number, or the MeasureError of each point that has none."""
+    waveform = measure.read_wrdata(Path(folder) / f"group_{number:04d}.dat")
+    timed = group_timing(setup, group, span)
+    found = []
+    for copy, point in enumerate(group):
+        try:
+            found.append(measure_point(setup, waveform, point, node(point.output, copy), timed, step_scale,
+                                       halting))
+        except measure.MeasureError as error:
+            found.append(error)
+    return found
 
 
 # Sessions of this worker process, by cell and output
 _sessions = {}
 
 
-def _session(setup, output, base):
-    key = (setup.cell, setup.corner, output)
+def _session(setup, output, copies, base):
+    # One session for each number of copies, so that no circuit is loaded twice
+    key = (setup.cell, setup.corner, output, copies)
     session = _sessions.get(key)
     if session is None or not session.alive():
-        name = f"{kit.short_name(setup.cell)}_{output}"
         folder = Path(base) / f"worker_{os.getpid()}"
-        session = runner.Session(render_circuit(setup, output), folder, name)
+        name = f"{kit.short_name(setup.cell)}_{output}" + (f"_{copies}" if copies > 1 else "")
+        session = runner.Session(render_circuit(setup, output, copies), folder, name)
         _sessions[key] = session
     return session
 
 
-def _run(setup, points, folder, name, base, span, step_scale, halting=True):
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("point_*.dat"):
+def _run(setup, groups, folder, name, base, span, step_scale, halting=True):
+    (folder / "batch").mkdir(parents=True, exist_ok=True)
+    for stale in [*folder.glob("group_*.dat"), *(folder / "batch").glob("group_*.dat")]:
         stale.unlink()
+    output, log = groups[0][0].output, []
     try:
-        session = _session(setup, points[0].output, base)
-        output = session.command(render_points(setup, points, folder, span, step_scale, halting))
+        # Groups of one size run on one circuit
+        for copies in sorted({len(group) for group in groups}):
+            numbered = [(number, group) for number, group in enumerate(groups) if len(group) == copies]
+            session = _session(setup, output, copies, base)
+            lines = render_points(setup, [group for _, group in numbered], folder / "batch", span, step_scale,
+                                  halting)
+            log += session.command(lines)
+            for position, (number, _) in enumerate(numbered):
+                (folder / "batch" / f"group_{position:04d}.dat").replace(folder / f"group_{number:04d}.dat")
     except runner.SimulationError as error:
         raise runner.SimulationError(f"job {name}: {error}") from None
-    (folder / f"{name}.log").write_text("".join(output))
+    (folder / f"{name}.log").write_text("".join(log))
 
 
 def simulate(job):
-    """Points of one cell and output on this worker's ngspice session. A point that cannot be
-    measured is run once more with a longer span, and fails the job by name if it still cannot."""
+    """Points of one cell and output on this worker's ngspice session, loads of one slew as copies in
+    one transient. A point that cannot be measured is run once more alone with a longer span, and
+    fails the job by name if it still cannot."""
     setup, points, folder, name = job["setup"], job["points"], Path(job["folder"]), job["name"]
     base = Path(job.get("sessions", folder.parent))
     step_scale = job.get("step_scale", 1.0)
@@ -257,31 +344,35 @@ def simulate(job):
     outputs = {point.output for point in points}
     if len(outputs) != 1:
         raise ValueError(f"job {name} mixes outputs {sorted(outputs)}")
-    _run(setup, points, folder, name, base, 1.0, step_scale, halting)
-    results, retry = [None] * len(points), []
-    for number, point in enumerate(points):
+    groups = job.get("groups") or group_points(setup, points)
+    _run(setup, groups, folder, name, base, 1.0, step_scale, halting)
+    found = {}
+    for number, group in enumerate(groups):
         try:
-            results[number] = _measure(setup, folder, number, point, 1.0, step_scale, halting)
+            found.update(zip(group, _measure(setup, folder, number, group, 1.0, step_scale, halting)))
         except measure.MeasureError:
-            retry.append(number)
+            found.update((point, None) for point in group)
         except runner.SimulationError as error:
             raise runner.SimulationError(f"job {name}: {error}") from None
+    retry = [point for point in points if not isinstance(found[point], dict)]
     if retry:
-        again = [points[number] for number in retry]
+        again = [(point,) for point in retry]
         _run(setup, again, folder / "retry", name, base, RETRY_SPAN, step_scale, halting)
-        for position, number in enumerate(retry):
+        for number, (point,) in enumerate(again):
             try:
-                results[number] = _measure(setup, folder / "retry", position, points[number], RETRY_SPAN,
-                                           step_scale, halting)
+                (value,) = _measure(setup, folder / "retry", number, (point,), RETRY_SPAN, step_scale, halting)
             except measure.MeasureError as error:
-                raise runner.SimulationError(f"job {name}: point {points[number].label}: {error}") from None
+                value = error
             except runner.SimulationError as error:
                 raise runner.SimulationError(f"job {name}: {error}") from None
-    return results
+            if not isinstance(value, dict):
+                raise runner.SimulationError(f"job {name}: point {point.label}: {value}")
+            found[point] = value
+    return [found[point] for point in points]
 
 
 def run_points(setup, points, folder, workers=None, step_scale=1.0, label=None, sessions=None):
-    """Simulate points in batches, one run folder per job; results by point."""
+    """Simulate points in batches of whole groups, one run folder per job; results by point."""
     unique = sorted(set(points), key=lambda p: (p.output, p.pin, p.side, p.input_edge, p.slew, p.load))
     if not unique:
         return {}
@@ -289,15 +380,21 @@ def run_points(setup, points, folder, workers=None, step_scale=1.0, label=None, 
     size = min(max(size, MIN_POINTS_PER_JOB), MAX_POINTS_PER_JOB)
     batches = []
     for output in sorted({point.output for point in unique}):
-        chosen = [point for point in unique if point.output == output]
-        batches += [chosen[i:i + size] for i in range(0, len(chosen), size)]
+        current, count = [], 0
+        for group in group_points(setup, [point for point in unique if point.output == output]):
+            if current and count + len(group) > size:
+                batches.append(current)
+                current, count = [], 0
+            current.append(group)
+            count += len(group)
+        batches.append(current)
     folder = Path(folder)
-    work = [{"setup": setup, "points": batch, "folder": str(folder / f"job_{number:03d}"),
-             "sessions": str(sessions or folder.parent),
+    work = [{"setup": setup, "points": [point for group in batch for point in group], "groups": batch,
+             "folder": str(folder / f"job_{number:03d}"), "sessions": str(sessions or folder.parent),
              "name": f"{kit.short_name(setup.cell)}_{number:03d}", "step_scale": step_scale}
             for number, batch in enumerate(batches)]
     outcome = jobs.run_all(simulate, work, workers, label=label or kit.short_name(setup.cell))
     results = {}
-    for batch, values in zip(batches, outcome):
-        results.update(zip(batch, values))
+    for job, values in zip(work, outcome):
+        results.update(zip(job["points"], values))
     return results

@@ -348,7 +348,7 @@ def timing(rows_by_path, header):
     return step, stop
 
 
-def render(case, copies, header, corner, step, stop, folder):
+def render(case, copies, header, corner, step, stop, folder, models):
     """Deck text and the waveform files it writes, each with its vectors."""
     data = kit.corner(corner)
     vectors = []
@@ -364,8 +364,8 @@ def render(case, copies, header, corner, step, stop, folder):
     for number in range(0, len(vectors), VECTORS_PER_FILE):
         outputs.append((str(Path(folder).resolve() / f"wave_{number // VECTORS_PER_FILE:03d}.dat"),
                         vectors[number:number + VECTORS_PER_FILE]))
-    text = runner.render("path.sp.j2", case=case.name, corner=corner, models=kit.model_library(),
-                         section=data.process, netlist=kit.cell_netlist(), temp=data.temp,
+    text = runner.render("path.sp.j2", case=case.name, corner=corner, models=models,
+                         netlist=kit.cell_netlist(), temp=data.temp,
                          options=runner.OPTIONS, vdd=data.vdd, copies=copies, step=f"{step:.4e}",
                          stop=f"{stop:.4e}", outputs=outputs)
     return text, outputs

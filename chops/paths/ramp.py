@@ -19,6 +19,7 @@ from chops.paths import deck
 from chops.paths.deck import Copy, DeckError
 from chops.paths.simulate import by_path, charges, digest, pin_capacitances, read_table
 from chops.spice import measure, runner
+from chops.spice.models import models_file
 
 COLUMNS = (
     "case", "stage", "path", "row", "kind", "instance", "net", "from_pin", "to_pin", "from_edge", "to_edge",
@@ -300,7 +301,8 @@ def rerun_case(job):
         stale.unlink()
     for copy, stage in zip(copies, unique):
         copy.rows = [stage["row"]] + stage["nets"]
-    text, outputs = deck.render(case, copies, header, corner, step, stop, work)
+    cells = sorted({cell for cell, _ in design.instances.values()})
+    text, outputs = deck.render(case, copies, header, corner, step, stop, work, models_file(corner, cells, build))
     run = f"{name}_ramp {hashlib.sha256(text.encode()).hexdigest()[:16]}"
     runner.run(text, work, f"{name}_ramp")
     waves = {}

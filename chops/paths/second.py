@@ -14,6 +14,7 @@ from chops import kit
 from chops.liberty.reader import read_header
 from chops.spice import measure, runner
 from chops.spice.measure import MeasureError
+from chops.spice.models import models_file
 from chops.spice.runner import SimulationError
 from chops.sta.runner import StaError, case_inputs, run_script, sta
 
@@ -109,7 +110,6 @@ def write_path_deck(case_dir, build_dir, corner, endpoint, edge):
         raise ValueError(f"edge must be rise or fall, not {edge!r}")
     case, inputs = case_inputs(case_dir)
     sta()
-    data = kit.corner(corner)
     folder = Path(build_dir).resolve() / "cases" / case / "second"
     scratch = folder / OPENSTA
 
@@ -119,7 +119,8 @@ def write_path_deck(case_dir, build_dir, corner, endpoint, edge):
     scratch.mkdir(parents=True)
     cells = kit_cells(kit.cell_netlist(), scratch / CELLS)
     models = folder / MODELS
-    models.write_text(f'.lib "{kit.model_library()}" {data.process}\n')
+    used = sorted(set(re.findall(rf"\b{kit.LIBRARY}__\w+", Path(inputs["netlist"]).read_text())))
+    models.write_text(f'.include "{models_file(corner, used, build_dir)}"\n')
 
     environment = dict(os.environ,
                        CHOPS_LIBERTY=str(kit.kit_liberty(corner)),

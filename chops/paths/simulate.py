@@ -15,6 +15,7 @@ from chops.cases.netlist import load_design
 from chops.liberty.reader import read_cells, read_header
 from chops.paths import deck
 from chops.spice import measure, runner
+from chops.spice.models import models_file
 
 COLUMNS = (
     "case", "path", "row", "kind", "on_path", "instance", "net", "from_pin", "to_pin", "from_edge", "to_edge",
@@ -152,7 +153,8 @@ def simulate_case(job):
     step, stop = deck.timing(paths, header)
     for stale in work.glob("wave_*.dat"):
         stale.unlink()
-    text, outputs = deck.render(case, copies, header, corner, step, stop, work)
+    cells = sorted({cell for cell, _ in design.instances.values()})
+    text, outputs = deck.render(case, copies, header, corner, step, stop, work, models_file(corner, cells, build))
     runner.run(text, work, f"{name}_paths")
     waves = {}
     for file, _ in outputs:

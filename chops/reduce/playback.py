@@ -15,6 +15,7 @@ from chops.reduce import consistency, gates
 from chops.reduce.own import PS, Calculator, check_digest
 from chops.reduce.tree import ReduceError
 from chops.spice import measure, runner
+from chops.spice.models import models_file
 
 COLUMNS = ("case", "stage", "net", "instance", "from_pin", "to_pin", "from_edge", "to_edge", "input_slew_ps",
            "ramp_delay_ps", "pi_c1_ff", "pi_r_ohm", "pi_c2_ff", "pi_delay_ps", "pi_error_ps", "pi_excess",
@@ -158,8 +159,10 @@ def playback_case(job):
     outputs = [(str(work.resolve() / f"wave_{number // VECTORS_PER_FILE:03d}.dat"),
                 vectors[number:number + VECTORS_PER_FILE]) for number in range(0, len(vectors), VECTORS_PER_FILE)]
     data = kit.corner(corner)
-    text = runner.render("playback.sp.j2", case=name, corner=corner, models=kit.model_library(),
-                         section=data.process, netlist=kit.cell_netlist(), temp=data.temp, options=runner.OPTIONS,
+    cells = sorted({connection.cell for net in calculator.spef.nets.values() for connection in net.connections
+                    if connection.cell})
+    text = runner.render("playback.sp.j2", case=name, corner=corner, models=models_file(corner, cells, build),
+                         netlist=kit.cell_netlist(), temp=data.temp, options=runner.OPTIONS,
                          vdd=data.vdd, copies=copies, step=f"{step:.4e}", stop=f"{stop:.4e}", outputs=outputs)
     runner.run(text, work, f"{name}_playback")
     waves = {}

@@ -113,8 +113,8 @@ def _tail(text, lines=12):
 
 
 class Session:
-    """An ngspice process in pipe mode that holds one circuit, so that the device models
-    load once and many transients run on it."""
+    """An ngspice process in pipe mode that holds one circuit at a time, so that the device models
+    load once for many transients."""
 
     MARK = "chops-mark"
 
@@ -123,17 +123,28 @@ class Session:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
-        deck_path = self.folder / f"{name}.sp"
-        deck_path.write_text(deck)
         self.name = name
+        self.circuit = None
         environment = dict(os.environ, OMP_NUM_THREADS="1")
-        self.process = subprocess.Popen([program, "-p", deck_path.name], cwd=self.folder,
+        self.process = subprocess.Popen([program, "-p"], cwd=self.folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, env=environment)
-        settings = ["set wr_singlescale", "set wr_vecnames"]
-        output = self._reply(settings)
-        (self.folder / f"{name}.log").write_text("".join(output))
-        self._check(output, settings, f"session {name}: the circuit did not load")
+        (self.folder / f"{name}.log").write_text("")
+        self.load(deck, name)
+
+    def load(self, deck, circuit):
+        """Load a circuit in place of the one held. The one before is removed first, because a
+        circuit that fails to load would otherwise leave it in place for the next run."""
+        deck_path = self.folder / f"{circuit}.sp"
+        deck_path.write_text(deck)
+        lines = (["remcirc"] if self.circuit is not None else []) + \
+                ["set wr_singlescale", "set wr_vecnames", f"source {deck_path.name}"]
+        self.circuit = None
+        output = self._reply(lines)
+        with open(self.folder / f"{self.name}.log", "a") as log:
+            log.write("".join(output))
+        self._check(output, lines, f"session {self.name}: the circuit {circuit} did not load")
+        self.circuit = circuit
 
     def alive(self):
         return self.process.poll() is None
