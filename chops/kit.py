@@ -26,7 +26,9 @@ class Corner:
 
 # Corners
 CORNERS = {
-    "tt": Corner("tt", "tt", 25.0, 1.80, "tt_025C_1v80"),
+    "tt": Corner("tt", "tt",  25.0, 1.80, "tt_025C_1v80"),
+    "ss": Corner("ss", "ss", 100.0, 1.60, "ss_100C_1v60"),
+    "ff": Corner("ff", "ff", -40.0, 1.95, "ff_n40C_1v95"),
 }
 
 
