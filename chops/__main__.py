@@ -107,9 +107,10 @@ def _simulate(arguments):
     from chops.paths.simulate import simulate
 
     names = case_folder.names(arguments.root, arguments.cases)
-    for name, (path, copies, rows, step) in zip(names, simulate(names, arguments.root, arguments.build,
-                                                                  arguments.corner, arguments.workers)):
-        print(f"{name:12s} {copies:3d} paths, {rows:4d} rows measured, step {step / 1e-12:.2f} ps  -> {path}")
+    for name, (path, copies, rows, step, decks) in zip(names, simulate(names, arguments.root, arguments.build,
+                                                                         arguments.corner, arguments.workers)):
+        print(f"{name:12s} {copies:3d} paths in {decks} decks, {rows:4d} rows measured, step {step / 1e-12:.2f} ps  "
+              f"-> {path}")
 
 
 def _compare(arguments):

@@ -4,15 +4,16 @@
 
 import json
 import re
+import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from chops import kit, tables
+from chops import jobs, kit, tables
 from chops.characterise.sidestates import POSITIVE, state_label
 from chops.characterise.sweep import dut_ports, step_for
-from chops.spice import runner
+from chops.spice import measure, runner
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 LEAD = 100e-12
@@ -369,3 +370,73 @@ def render(case, copies, header, corner, step, stop, folder, models):
                          options=runner.OPTIONS, vdd=data.vdd, copies=copies, step=f"{step:.4e}",
                          stop=f"{stop:.4e}", outputs=outputs)
     return text, outputs
+
+
+# ----------------------------------------------------------------------------
+# Decks of a case as jobs
+# ----------------------------------------------------------------------------
+
+# Each instance copies the size-binned models of its devices, so a deck's load grows with its
+# transistors; a deck holds at most this many
+MAX_TRANSISTORS = 250
+
+
+def transistors(lines):
+    """Transistors of the kit cells that deck lines instantiate."""
+    count = 0
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "Xx" and fields[-1].startswith(kit.LIBRARY + "__"):
+            count += kit.transistors(fields[-1])
+    return count
+
+
+def split(copies, limit=MAX_TRANSISTORS):
+    """Copies in order, in decks of at most limit transistors; a larger copy has a deck of its own."""
+    decks, current, count = [], [], 0
+    for copy in copies:
+        size = transistors(copy.lines)
+        if current and count + size > limit:
+            decks.append(current)
+            current, count = [], 0
+        current.append(copy)
+        count += size
+    if current:
+        decks.append(current)
+    return decks
+
+
+def run_job(job):
+    runner.run(job["text"], job["folder"], job["name"])
+
+
+def read_waves(job):
+    """Waveforms of one deck's run, each file checked to reach the deck's stop time."""
+    waves = {}
+    for file, _ in job["outputs"]:
+        found = measure.read_wrdata(file)
+        runner.check_stop(found["time"], job["stop"], job["step"], f"job {job['name']} {Path(file).name}")
+        waves |= found
+    return waves
+
+
+def case_jobs(copies, folder, name, step, stop, write):
+    """One job of each deck of a case step, every deck in a run folder of its own; write gives the
+    text and waveform files of a deck from its copies and folder."""
+    folder = Path(folder)
+    for stale in folder.glob("deck_*"):
+        shutil.rmtree(stale)
+    found = []
+    for number, chosen in enumerate(split(copies)):
+        place = folder / f"deck_{number:02d}"
+        place.mkdir(parents=True)
+        text, outputs = write(chosen, place)
+        found.append({"text": text, "folder": str(place), "name": f"{name}_{number:02d}", "outputs": outputs,
+                      "step": step, "stop": stop, "copies": chosen})
+    return found
+
+
+def run_all(decks, workers=None, label="decks"):
+    """Run decks across the workers; only the text and run folder of each go to a worker."""
+    jobs.run_all(run_job, [{key: job[key] for key in ("text", "folder", "name")} for job in decks], workers,
+                 label=label)

@@ -260,14 +260,14 @@ def _recorded(path):
     return states
 
 
-def rerun_case(job):
+def prepare_rerun(job):
+    """Ramp decks of every stage of a case, in decks of a bounded size."""
     name, root, build, corner = job["case"], Path(job["root"]), Path(job["build"]), job["corner"]
     case = case_folder.load(root, name, corner)
     case_dir = case.folder
     folder = build / "cases" / name
     work = folder / "ramp"
     header = read_header(kit.kit_liberty(corner))
-    vdd = kit.corner(corner).vdd
 
     sta_rows = read_table(folder / "sta_stages.csv")
     spice_rows = read_table(folder / "spice_stages.csv")
@@ -297,30 +297,37 @@ def rerun_case(job):
                   for stage in unique)
     stop = deck.LEAD + longest * 1e-12 + deck.SETTLE
 
-    for stale in work.glob("wave_*.dat"):
-        stale.unlink()
     for copy, stage in zip(copies, unique):
         copy.rows = [stage["row"]] + stage["nets"]
-    cells = sorted({cell for cell, _ in design.instances.values()})
-    text, outputs = deck.render(case, copies, header, corner, step, stop, work, models_file(corner, cells, build))
-    run = f"{name}_ramp {hashlib.sha256(text.encode()).hexdigest()[:16]}"
-    runner.run(text, work, f"{name}_ramp")
-    waves = {}
-    for file, _ in outputs:
-        waves |= measure.read_wrdata(file)
-        runner.check_stop(waves["time"], stop, step, f"job {name}_ramp {Path(file).name}")
+    used = sorted({cell for cell, _ in design.instances.values()})
+    models = models_file(corner, used, build)
+    decks = deck.case_jobs(copies, work, f"{name}_ramp", step, stop,
+                           lambda chosen, place: deck.render(case, chosen, header, corner, step, stop, place, models))
+    return {"name": name, "folder": folder, "corner": corner, "header": header, "step": step, "stamp": stamp,
+            "unique": unique, "found": found, "parasitics": parasitics, "design": design, "decks": decks}
 
-    figures, failures = {}, []
-    for copy, stage in zip(copies, unique):
-        results, missed = measure_stage(copy, stage, waves, header, vdd)
-        failures += missed
-        figures[stage["key"]] = {row["to_pin"]: values for row, values in results}
+
+def finish_rerun(state):
+    """The ramp stage table of a case from its decks' waveforms."""
+    name, folder, header, unique = state["name"], state["folder"], state["header"], state["unique"]
+    vdd = kit.corner(state["corner"]).vdd
+    figures, failures, runs = {}, [], {}
+    for job in state["decks"]:
+        waves = deck.read_waves(job)
+        run = f"{job['name']} {hashlib.sha256(job['text'].encode()).hexdigest()[:16]}"
+        for copy in job["copies"]:
+            stage = unique[copy.index]
+            results, missed = measure_stage(copy, stage, waves, header, vdd)
+            failures += missed
+            figures[stage["key"]] = {row["to_pin"]: values for row, values in results}
+            runs[stage["key"]] = run
     if failures:
         named = "; ".join(f"{path} {row['from_pin']} -> {row['to_pin']}: {error}" for path, row, error in failures)
         raise runner.SimulationError(f"case {name}: {len(failures)} ramp rows could not be measured: {named}")
 
     table = []
-    for path, row, chained, nets, stage in found:
+    parasitics, stamp = state["parasitics"], state["stamp"]
+    for path, row, chained, nets, stage in state["found"]:
         measured = figures[stage["key"]]
         resistance = sum(ohms for _, _, ohms in parasitics.nets[nets[0]["net"]].resistors) if nets else 0.0
         for entry in [row] + nets:
@@ -337,7 +344,7 @@ def rerun_case(job):
                 "tail_share": "" if share is None else f"{share:.6f}",
                 "slew_ratio": f"{slew_ratio(chained):.4f}",
                 "net_ohms": f"{resistance:.6g}", "side_state": chained["side_state"], "spef_sha256": stamp,
-                "run": run}
+                "run": runs[stage["key"]]}
             record |= {key: f"{value:.4f}" for key, value in values.items() if key in COLUMNS}
             table.append(record)
 
@@ -346,7 +353,13 @@ def rerun_case(job):
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
         writer.writeheader()
         writer.writerows(table)
-    return str(target), len(unique), len(table), step, enable_pins(design, corner)
+    return str(target), len(unique), len(table), state["step"], enable_pins(state["design"], state["corner"])
+
+
+def rerun_case(job):
+    state = prepare_rerun(job)
+    deck.run_all(state["decks"], job.get("workers"), f"{state['name']} ramp decks")
+    return finish_rerun(state)
 
 
 def enable_pins(design, corner):
@@ -361,5 +374,7 @@ def enable_pins(design, corner):
 
 
 def rerun(names, root="tests/cases", build="build", corner="tt", workers=None):
-    work = [{"case": name, "root": str(root), "build": str(build), "corner": corner} for name in names]
-    return jobs.run_all(rerun_case, work, workers, label="ramp decks")
+    states = [prepare_rerun({"case": name, "root": str(root), "build": str(build), "corner": corner})
+              for name in names]
+    deck.run_all([job for state in states for job in state["decks"]], workers, "ramp decks")
+    return [finish_rerun(state) for state in states]

@@ -131,47 +131,50 @@ def charges(time, vin, vout, current, input_edge, threshold_time, vdd):
 # One case
 # ----------------------------------------------------------------------------
 
-def simulate_case(job):
-    """Deck of every timed path of a case as disjoint copies in one ngspice run."""
+def prepare_case(job):
+    """Decks of every timed path of a case, as disjoint copies in decks of a bounded size."""
     name, root, build, corner, cells = job["case"], Path(job["root"]), Path(job["build"]), job["corner"], job["cells"]
     case = case_folder.load(root, name, corner)
     case_dir = case.folder
     folder = build / "cases" / name
     work = folder / "paths"
     header = read_header(kit.kit_liberty(corner))
-    vdd = kit.corner(corner).vdd
 
     paths = by_path(read_table(folder / "sta_stages.csv"))
     design = load_design(case_dir, work, kit.kit_liberty(corner), case.buses)
-    spef_path = case.spef
-    parasitics = spef_reader.read(spef_path)
+    parasitics = spef_reader.read(case.spef)
     states = deck.States(cells)
     pin_caps = pin_capacitances(design, corner)
     copies = [deck.build_copy(index, path, rows, case, design, parasitics, header, corner, states, pin_caps)
               for index, (path, rows) in enumerate(paths.items())]
 
     step, stop = deck.timing(paths, header)
-    for stale in work.glob("wave_*.dat"):
-        stale.unlink()
-    cells = sorted({cell for cell, _ in design.instances.values()})
-    text, outputs = deck.render(case, copies, header, corner, step, stop, work, models_file(corner, cells, build))
-    runner.run(text, work, f"{name}_paths")
-    waves = {}
-    for file, _ in outputs:
-        waves |= measure.read_wrdata(file)
-        runner.check_stop(waves["time"], stop, step, f"job {name}_paths {Path(file).name}")
+    used = sorted({cell for cell, _ in design.instances.values()})
+    models = models_file(corner, used, build)
+    decks = deck.case_jobs(copies, work, f"{name}_paths", step, stop,
+                           lambda chosen, place: deck.render(case, chosen, header, corner, step, stop, place, models))
+    return {"name": name, "case": case, "folder": folder, "corner": corner, "header": header, "step": step,
+            "decks": decks}
 
-    table, failures = [], []
-    stamp = {"case": name, "spef_sha256": digest(spef_path), "step_ps": f"{step / 1e-12:.4f}"}
-    for copy in copies:
-        results, missed = measure_copy(copy, waves, header, vdd)
-        failures += missed
-        for row, values in results:
-            entry = {column: "" for column in COLUMNS}
-            entry |= {key: row[key] for key in ("path", "row", "kind", "on_path", "instance", "net", "from_pin",
-                                                 "to_pin", "from_edge", "to_edge")}
-            entry |= {key: f"{value:.4f}" if isinstance(value, float) else value for key, value in values.items()}
-            table.append(entry | stamp)
+
+def finish_case(state):
+    """The SPICE stage table and side states of a case from its decks' waveforms."""
+    name, case, folder, header = state["name"], state["case"], state["folder"], state["header"]
+    vdd = kit.corner(state["corner"]).vdd
+    table, failures, copies = [], [], []
+    stamp = {"case": name, "spef_sha256": digest(case.spef), "step_ps": f"{state['step'] / 1e-12:.4f}"}
+    for job in state["decks"]:
+        waves = deck.read_waves(job)
+        for copy in job["copies"]:
+            copies.append(copy)
+            results, missed = measure_copy(copy, waves, header, vdd)
+            failures += missed
+            for row, values in results:
+                entry = {column: "" for column in COLUMNS}
+                entry |= {key: row[key] for key in ("path", "row", "kind", "on_path", "instance", "net", "from_pin",
+                                                     "to_pin", "from_edge", "to_edge")}
+                entry |= {key: f"{value:.4f}" if isinstance(value, float) else value for key, value in values.items()}
+                table.append(entry | stamp)
     if failures:
         named = "; ".join(f"{path} {row['from_pin']} -> {row['to_pin']}: {error}" for path, row, error in failures)
         raise runner.SimulationError(f"case {name}: {len(failures)} rows could not be measured: {named}")
@@ -182,8 +185,8 @@ def simulate_case(job):
         writer.writerow(("case", "path", "instance", "on_path", "state"))
         for copy in copies:
             on_path = {row["instance"] for row in copy.rows if row["kind"] == "cell"}
-            for instance, state in sorted(copy.ties.items()):
-                writer.writerow((name, copy.path, instance, int(instance in on_path), state))
+            for instance, tied in sorted(copy.ties.items()):
+                writer.writerow((name, copy.path, instance, int(instance in on_path), tied))
             for stand_in in copy.shadows:
                 writer.writerow((name, copy.path, f"{stand_in} stand-in", 0, copy.ties[stand_in.split("/")[0]]))
 
@@ -192,10 +195,17 @@ def simulate_case(job):
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
         writer.writeheader()
         writer.writerows(table)
-    return str(target), len(copies), len(table), step
+    return str(target), len(copies), len(table), state["step"], len(state["decks"])
+
+
+def simulate_case(job):
+    state = prepare_case(job)
+    deck.run_all(state["decks"], job.get("workers"), f"{state['name']} path decks")
+    return finish_case(state)
 
 
 def simulate(names, root="tests/cases", build="build", corner="tt", workers=None):
-    work = [{"case": name, "root": str(root), "build": str(build), "corner": corner,
-             "cells": str(Path(build) / "cells")} for name in names]
-    return jobs.run_all(simulate_case, work, workers, label="path decks")
+    states = [prepare_case({"case": name, "root": str(root), "build": str(build), "corner": corner,
+                            "cells": str(Path(build) / "cells")}) for name in names]
+    deck.run_all([job for state in states for job in state["decks"]], workers, "path decks")
+    return [finish_case(state) for state in states]

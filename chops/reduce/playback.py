@@ -6,9 +6,9 @@ import csv
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from chops import jobs, kit, tables
+from chops import kit, tables
 from chops.characterise.sweep import HOLD_OHMS, dut_ports, step_for
-from chops.paths.deck import LEAD, SETTLE, VECTORS_PER_FILE, parse_state, pwl
+from chops.paths.deck import LEAD, SETTLE, VECTORS_PER_FILE, case_jobs, parse_state, pwl, read_waves, run_all
 from chops.paths.ramp import matched_waveform
 from chops.paths.simulate import read_table
 from chops.reduce import consistency, gates
@@ -27,6 +27,8 @@ SUPPLIES = {"VGND": "0", "VNB": "0", "VPWR": "vdd", "VPB": "vdd"}
 class Copy:
     label: str
     lines: list = field(default_factory=list)
+    key: tuple = ()
+    probes: tuple = ()
 
 
 def stage_copy(number, variant, calculator, row, figures, other_loads):
@@ -115,7 +117,8 @@ def other_output_load(calculator, loads, node):
     return 0.0
 
 
-def playback_case(job):
+def prepare_playback(job):
+    """Decks of the pi and Ceff of every stage of a case, in decks of a bounded size."""
     name, root, build, corner = job["case"], job["root"], job["build"], job["corner"]
     calculator = Calculator(name, root, build, corner)
     folder = Path(build) / "cases" / name
@@ -132,7 +135,7 @@ def playback_case(job):
                                                            for column in ("input_slew_ps", "delay_ps")})
     if not stages:
         raise ReduceError(f"{name}: ramp_stages.csv holds no cell rows")
-    copies, probes, measured = [], [], []
+    copies, measured = [], []
     longest, fastest = 0.0, None
     for number, row in sorted(stages.items(), key=lambda item: int(item[0])):
         instance, pin = row["from_pin"].split("/")
@@ -141,8 +144,8 @@ def playback_case(job):
         figures = calculator.stage(instance, pin, output, row["to_edge"], row["side_state"], slew)
         for variant in ("pi", "ceff"):
             copy, vectors = stage_copy(number, variant, calculator, row, figures, others)
+            copy.key, copy.probes = (number, variant), vectors
             copies.append(copy)
-            probes.append(vectors)
         measured.append((number, row, figures))
         ramp_time = calculator.header.ramp_time(slew / calculator.header.time_scale, row["from_edge"]) \
             * calculator.header.time_scale
@@ -151,30 +154,36 @@ def playback_case(job):
 
     step = step_for(fastest)
     stop = LEAD + longest + SETTLE
-    work = folder / "playback"
-    work.mkdir(parents=True, exist_ok=True)
-    for stale in work.glob("wave_*.dat"):
-        stale.unlink()
-    vectors = [vector for pair in probes for vector in pair]
-    outputs = [(str(work.resolve() / f"wave_{number // VECTORS_PER_FILE:03d}.dat"),
-                vectors[number:number + VECTORS_PER_FILE]) for number in range(0, len(vectors), VECTORS_PER_FILE)]
     data = kit.corner(corner)
     cells = sorted({connection.cell for net in calculator.spef.nets.values() for connection in net.connections
                     if connection.cell})
-    text = runner.render("playback.sp.j2", case=name, corner=corner, models=models_file(corner, cells, build),
-                         netlist=kit.cell_netlist(), temp=data.temp, options=runner.OPTIONS,
-                         vdd=data.vdd, copies=copies, step=f"{step:.4e}", stop=f"{stop:.4e}", outputs=outputs)
-    runner.run(text, work, f"{name}_playback")
-    waves = {}
-    for file, _ in outputs:
-        waves |= measure.read_wrdata(file)
-        runner.check_stop(waves["time"], stop, step, f"job {name}_playback {Path(file).name}")
+    models = models_file(corner, cells, build)
 
+    def write(chosen, place):
+        vectors = [vector for copy in chosen for vector in copy.probes]
+        outputs = [(str(place.resolve() / f"wave_{number // VECTORS_PER_FILE:03d}.dat"),
+                    vectors[number:number + VECTORS_PER_FILE])
+                   for number in range(0, len(vectors), VECTORS_PER_FILE)]
+        text = runner.render("playback.sp.j2", case=name, corner=corner, models=models, netlist=kit.cell_netlist(),
+                             temp=data.temp, options=runner.OPTIONS, vdd=data.vdd, copies=chosen,
+                             step=f"{step:.4e}", stop=f"{stop:.4e}", outputs=outputs)
+        return text, outputs
+
+    decks = case_jobs(copies, folder / "playback", f"{name}_playback", step, stop, write)
+    return {"name": name, "folder": folder, "calculator": calculator, "measured": measured, "decks": decks}
+
+
+def finish_playback(state):
+    """Playback rows of a case from its decks' waveforms."""
+    name, calculator = state["name"], state["calculator"]
     header, vdd = calculator.header, calculator.vdd
-    rows = []
-    for (number, row, figures), pi_probe, ceff_probe in zip(measured, probes[0::2], probes[1::2]):
-        delays = {}
-        for variant, (vin, vout) in (("pi", pi_probe), ("ceff", ceff_probe)):
+    rows_of = {number: row for number, row, _ in state["measured"]}
+    delays = {}
+    for job in state["decks"]:
+        waves = read_waves(job)
+        for copy in job["copies"]:
+            (number, variant), (vin, vout) = copy.key, copy.probes
+            row = rows_of[number]
             where = f"{name} stage {number} {row['from_pin']} ({variant})"
             in_level = header.thresholds[f"input_threshold_pct_{row['from_edge']}"] / 100.0 * vdd
             out_level = header.thresholds[f"output_threshold_pct_{row['to_edge']}"] / 100.0 * vdd
@@ -183,17 +192,21 @@ def playback_case(job):
                                                   name=f"{where} input"),
                                      float(row["input_slew_ps"]) * PS, f"{where} input")
             t_out = measure.crossing(waves["time"], waves[vout], out_level, row["to_edge"], name=f"{where} output")
-            delays[variant] = (t_out - t_in) / PS
+            delays[number, variant] = (t_out - t_in) / PS
+
+    rows = []
+    for number, row, figures in state["measured"]:
         spice = float(row["delay_ps"])
+        pi, ceff = delays[number, "pi"], delays[number, "ceff"]
         rows.append({"case": name, "stage": number, "net": row["net"], "instance": row["instance"],
                      "from_pin": row["from_pin"], "to_pin": row["to_pin"], "from_edge": row["from_edge"],
                      "to_edge": row["to_edge"], "input_slew_ps": float(row["input_slew_ps"]), "ramp_delay_ps": spice,
                      "pi_c1_ff": figures.pi[0] * 1e15, "pi_r_ohm": figures.pi[1], "pi_c2_ff": figures.pi[2] * 1e15,
-                     "pi_delay_ps": delays["pi"], "pi_error_ps": delays["pi"] - spice,
-                     "pi_excess": gates.stage_excess(delays["pi"], spice), "ceff_ff": figures.ceff * 1e15,
-                     "ceff_delay_ps": delays["ceff"], "ceff_error_ps": delays["ceff"] - spice,
+                     "pi_delay_ps": pi, "pi_error_ps": pi - spice,
+                     "pi_excess": gates.stage_excess(pi, spice), "ceff_ff": figures.ceff * 1e15,
+                     "ceff_delay_ps": ceff, "ceff_error_ps": ceff - spice,
                      "own_delay_ps": figures.delay / PS})
-    target = folder / "playback.csv"
+    target = state["folder"] / "playback.csv"
     with open(target, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
         writer.writeheader()
@@ -202,9 +215,17 @@ def playback_case(job):
     return rows
 
 
+def playback_case(job):
+    state = prepare_playback(job)
+    run_all(state["decks"], job.get("workers"), f"{state['name']} pi playback")
+    return finish_playback(state)
+
+
 def playback(names, root="tests/cases", build="build", corner="tt", workers=None):
-    work = [{"case": name, "root": str(root), "build": str(build), "corner": corner} for name in names]
-    return jobs.run_all(playback_case, work, workers, label="pi playback")
+    states = [prepare_playback({"case": name, "root": str(root), "build": str(build), "corner": corner})
+              for name in names]
+    run_all([job for state in states for job in state["decks"]], workers, "pi playback")
+    return [finish_playback(state) for state in states]
 
 
 def worst(rows):
