@@ -1096,7 +1096,8 @@ OpenSTA's ``write_path_spice`` writes the worst max path of chain_basic to y
 rising, with the kit's subcircuits and the SPEF's parasitics, and ngspice
 runs it at 25 C with the same options. OpenSTA 3.1.0 cannot read the kit's
 cell netlist as it stands, so it is given a copy with each subcircuit's lines
-ending in the cell's name, outside the repository. The endpoint arrivals of
+ending in the cell's name, in the case's run folder under ``build``. The
+endpoint arrivals of
 run F are given below.
 
 .. list-table:: chain_basic, y rising, endpoint arrival (run F)
