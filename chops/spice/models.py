@@ -241,8 +241,21 @@ def _fresh(path):
     return True
 
 
+def _kit_stamps(path):
+    """Time and size of every kit file that a models file records, so that a kit file changed after
+    a check is digested again."""
+    stamps = []
+    for name in _recorded(path):
+        try:
+            status = (kit.pdk_root() / name).stat()
+            stamps.append((name, status.st_mtime_ns, status.st_size))
+        except OSError:
+            stamps.append((name, None, None))
+    return tuple(stamps)
+
+
 @lru_cache(maxsize=None)
-def _checked(path, stamp):
+def _checked(path, stamp, kit_stamps):
     return _fresh(Path(path))
 
 
@@ -255,7 +268,7 @@ def models_file(corner_name, cells, build="build", netlist=None):
     key = hashlib.sha256(" ".join(devices).encode()).hexdigest()[:12]
     path = Path(build).resolve() / "models" / f"{corner.name}_{key}.spice"
     stamp = path.stat().st_mtime_ns if path.is_file() else None
-    if stamp is not None and _checked(str(path), stamp):
+    if stamp is not None and _checked(str(path), stamp, _kit_stamps(path)):
         return path
 
     library = kit.model_library()
