@@ -109,9 +109,9 @@ def test_first_stage_agrees_with_the_chained_run(tmp_path, monkeypatch):
     rendered = []
     plain = deck.render
 
-    def recorded(case, copies, header, corner, step, stop, folder):
+    def recorded(case, copies, header, corner, step, stop, folder, models):
         rendered.append((header, stop))
-        return plain(case, copies, header, corner, step, stop, folder)
+        return plain(case, copies, header, corner, step, stop, folder, models)
 
     monkeypatch.setattr(deck, "render", recorded)
     rerun_case({"case": "chain_basic", "root": str(CASES), "build": str(tmp_path), "corner": "tt"})

@@ -303,7 +303,7 @@ _sessions = {}
 
 def _session(setup, output, copies, base):
     # One session for each number of copies, so that no circuit is loaded twice
-    key = (setup.cell, setup.corner, output, copies)
+    key = (setup.cell, setup.corner, setup.models, output, copies)
     session = _sessions.get(key)
     if session is None or not session.alive():
         folder = Path(base) / f"worker_{os.getpid()}"
