@@ -66,6 +66,42 @@ def test_deck_stops_after_its_slowest_ramp(make_header):
 
 
 # ----------------------------------------------------------------------------
+# Decks of a bounded size
+# ----------------------------------------------------------------------------
+
+def _cells(index, count, cell="nor3_4"):
+    copy = Copy(index, f"p{index}", [])
+    copy.lines = [f"X{index}_{number} a b c 0 0 vdd vdd y {kit.full_name(cell)}" for number in range(count)]
+    copy.lines.append(f"R{index} y z 100")
+    return copy
+
+
+def test_transistors_of_deck_lines():
+    # 24 in nor3_4, 2 in inv_1; a resistor and a source count none
+    lines = _cells(0, 2).lines + [f"Xinv a 0 0 vdd vdd y {kit.full_name('inv_1')}", "Vin a 0 0"]
+    assert deck.transistors(lines) == 50
+
+
+def test_decks_split_past_the_transistor_budget():
+    # Ten nor3_4 are 240 transistors and an inv_1 brings a deck to 242; the next nor3_4 is one too many
+    first, second, third = _cells(0, 10), _cells(1, 1, "inv_1"), _cells(2, 1)
+    assert [[copy.index for copy in chosen] for chosen in deck.split([first, second, third], limit=242)] == \
+        [[0, 1], [2]]
+    assert [[copy.index for copy in chosen] for chosen in deck.split([first, second, third], limit=266)] == \
+        [[0, 1, 2]]
+
+
+def test_a_copy_past_the_budget_has_a_deck_of_its_own():
+    large, small = _cells(0, 11), _cells(1, 1)
+    assert [[copy.index for copy in chosen] for chosen in deck.split([small, large, small])] == [[1], [0], [1]]
+
+
+def test_a_line_of_an_unknown_cell_fails():
+    with pytest.raises(kit.KitError, match="nokit_cell"):
+        deck.transistors(["X1 a b sky130_fd_sc_hd__nokit_cell"])
+
+
+# ----------------------------------------------------------------------------
 # Measurement of one path copy
 # ----------------------------------------------------------------------------
 
