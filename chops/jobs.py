@@ -2,6 +2,7 @@
 # jobs.py    Shared local process pool for simulation jobs
 # ----------------------------------------------------------------------------
 
+import multiprocessing
 import os
 import sys
 import threading
@@ -30,6 +31,15 @@ def pool(count=None):
 
 def run_all(function, jobs, count=None, label="jobs"):
     """Run function(job) for every job; results in job order. The first failure stops the run."""
+    # A worker of the pool runs its own jobs in turn, because it is one of the pool's workers already
+    # and the pool object it inherited by fork cannot be used
+    if multiprocessing.parent_process() is not None:
+        results = []
+        with _progress(len(jobs), label) as bar:
+            for job in jobs:
+                results.append(function(job))
+                bar.update(1)
+        return results
     executor = pool(count)
     results = [None] * len(jobs)
     futures = {executor.submit(function, job): position for position, job in enumerate(jobs)}

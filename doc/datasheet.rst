@@ -4,7 +4,7 @@
 chops characterises sky130_fd_sc_hd cells at transistor level in ngspice and
 writes a Liberty library of its own, chops_tt, at the tt corner (25 C, 1.80 V).
 Every cell is simulated from the kit's SPICE netlist with the combined sky130A
-device models, section tt. Thresholds, slew derate, units and the driver
+device models of section tt, cut to the devices in use (section 1.7). Thresholds, slew derate, units and the driver
 waveform are read from the header of the kit's tt Liberty, which is read in
 place and never copied. Each figure below names the run that made it.
 
@@ -83,6 +83,13 @@ place and never copied. Each figure below names the run that made it.
        ``python -m chops analyse`` of the commit that adds this row on the
        six cases, cores 2, 3, 6 and 7, 2026-12-20. The figures of section 5
        come from it.
+   * - N
+     - ``make WORKERS=6`` on a clean clone of commit 82bc701, 2026-12-20,
+       then on copies of its build, two cores each and side by side on a
+       shared host, 2026-12-21: ``characterise`` of the eight cells and the
+       steps from ``simulate`` to ``analyse``, once with commit 82bc701 and
+       once with the commit that adds this row. Every ngspice process of the
+       second case steps was timed. The figures of section 1.7 come from it.
 
 
 1.1  Method
@@ -702,6 +709,102 @@ the own calculator drives its nets with it. The crossings of a ramp into an
 RC agree with the analytic response within 0.1 ps. The receiver runs and the
 driver-off split added 408 transient points, 1.4 % more than run F
 (29,361 in all).
+
+
+1.7  Device models and run cost
+-------------------------------
+
+Every ngspice run of chops loads the device models of its corner through one
+models file in ``build/models``, cut by ``chops.spice.models`` from the
+corner's section of the kit's combined library. The file holds the section's
+``.param`` lines, its parameter files and the global models whole, and of the
+model files only the subcircuits that the kit netlists of the cells in use
+instantiate, followed through every subcircuit, model and parameter that they
+name, as the kit's text. Its header records the SHA-256 of each of the 119 kit
+files that the tt section includes, and the file is made again when one of
+them changes or the cells need other devices. For the eight cells it holds
+sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt in 11,001 lines.
+signoff loads the whole section in its own runs. The load of one process is
+given below for an inv_1 deck at tt, whose 50 % delay was 4.374699e-11 s both
+ways.
+
+.. list-table:: Model load of one ngspice process (run N)
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Models
+     - CPU
+     - Peak memory
+   * - Whole section tt
+     - 10.4 s
+     - 80 MB
+   * - Cut file
+     - 0.26 s
+     - 22 MB
+
+One sweep point of each of the eight cells on both edges, the chain_basic
+path deck and one receiver run give the same figures to the last written
+digit with the cut file and with the whole section, each side in a process of
+its own, at tt, ss and ff. A session removes its circuit before it loads
+another, and every line that ngspice prints is read, so a circuit that names a
+device the file lacks fails its job (finding R22 of the design review).
+
+The decks of a case step hold at most 250 transistors and run as jobs across
+the workers. On run N the six cases took 35 ngspice processes (12 path decks,
+11 ramp decks, 10 playback decks and 2 second simulations), 246 CPU-seconds in
+all, each at most 195 MB. The steps took the times below on two cores.
+
+.. list-table:: Case steps on two cores (run N)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Step
+     - Commit 82bc701
+     - Cut models and split decks
+   * - simulate
+     - 119 s
+     - 51 s
+   * - rerun
+     - 108 s
+     - 51 s
+   * - reduce
+     - 38 s
+     - 40 s
+   * - playback
+     - 96 s
+     - 51 s
+   * - second
+     - 48 s
+     - 34 s
+   * - compare, annotate, analyse
+     - 59 s
+     - 59 s
+   * - All
+     - 468 s
+     - 286 s
+
+Splitting a case into several decks changes the time points of each
+transient. Delays and arrivals of adder_rtl and chain_complex moved by at
+most 0.0024 ps, eight order-miss figures of section 3.2 by 0.0001 ps, and the
+SPICE charge Ceff of chain_complex u8 S to Y, which is reported and not gated,
+from 16.01 to 16.63 fF. chain_complex now needs one SDF per path, because
+u8/Y falling to u9/A falling measures 8.7869 ps and 8.7880 ps in two decks,
+further apart than the SDF's rounding. The held-out R\ :sup:`2` of the
+regression moved from 0.7074 to 0.7072. The kit median (10.22 %) and the own
+calculator's worst shares did not move.
+
+In the characteriser, the loads of one slew share a transient as copies of
+the cell where their steps are equal and their stop times lie within 1.25 of
+each other. Copies share the least step and the largest stop time, and within
+a slew of the kit's grid the stop time grows up to 40 times over the loads,
+so joining every load costs more than it saves: on the full inv_1 grid of 98
+points, joining by an estimate of time points took 3.27 CPU-seconds against
+3.03 s as separate transients, and nand2_1 5.01 s against 4.35 s. On run N
+28,834 sweep points ran in 25,236 transients. Characterising the eight cells
+took 1,739 s on two cores against 1,864 s for commit 82bc701 beside it, and
+the library's values moved by at most 0.0038 ps. The characteriser's time is
+in its transient points (29,384, about 0.12 CPU-seconds each), not in model
+loads, of which it has about 30.
 
 
 2  Cases and OpenSTA stage tables

@@ -923,3 +923,82 @@ cases raised the choices below.
        training and 10 held-out stages. fa_1 and mux2i_2 stages appear only
        on the training side.
      - tests/test_regression.py
+
+
+1.12  Findings of the cost review
+---------------------------------
+
+The cost review measured where the time of CI goes and changed how every
+ngspice run loads the kit's device models. Its findings and those of the
+change itself are given in the table below.
+
+.. list-table:: Findings of the cost review
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - In one ngspice session, an inv_1 deck with the whole section gives
+       51.81 ps. A models file without pfet_01v8_hvt loaded next prints
+       ``Error: unknown subckt`` on stderr only, the load and the run return
+       normally, and the measure repeats 51.81 ps from the circuit before.
+     - high
+     - A session removes its circuit before it loads another, and every
+       line on either stream is read, so an ``Error`` line fails the job by
+       name. The equality of the cut file and the whole section is tested
+       in separate processes.
+     - tests/test_models.py, a cut file without pfet_01v8_hvt loaded as a
+       session's second circuit, and the same load without the removal
+   * - R23
+     - With the cut file, decks of 10, 100 and 400 nor3_4 copies load in
+       0.9 s, 9.7 s (1.6 GB) and 115 s (6.4 GB), because each instance
+       copies the size-binned models of its device.
+     - medium
+     - A deck of a case step holds at most 250 transistors, and larger
+       cases run as several decks across the workers.
+     - tests/test_paths.py, the split at the budget; peak memory in section
+       1.7 of the datasheet
+   * - R24
+     - The model loads were about 7 % of characterisation but nearly the
+       whole cost of path decks, ramp reruns, playback, second simulations
+       and most unit tests.
+     - low
+     - The cost of each part is measured before and after.
+     - Section 1.7 of the datasheet (run N)
+   * - M1
+     - Sweep loads of one slew as copies in one transient share the least
+       step and the largest stop time. Joined by an estimate of time points,
+       the full inv_1 grid took 3.27 CPU-seconds against 3.03 s as separate
+       transients and moved a delay by 0.07 ps, because the stop time grows
+       up to 40 times over the loads of one slew.
+     - medium
+     - Only loads with the same step and stop times within 1.25 of each
+       other are joined.
+     - tests/test_models.py, copies against separate transients on nor3_4
+       at the grid's fastest and slowest slews within 0.01 ps
+   * - M2
+     - The models file's freshness was cached on the file's own time, so a
+       kit file changed within one process was never digested again.
+     - medium
+     - The cache key holds the time and size of every recorded kit file.
+     - tests/test_models.py, a kit file changed between two calls
+   * - M3
+     - Sweep sessions were kept by cell, corner and output, so a second
+       set-up with another models file in the same worker ran on the old
+       circuit.
+     - low
+     - Sessions are kept by their models file too.
+     - tests/test_models.py, two set-ups of inv_1 with other models files
+   * - M4
+     - Splitting a case into several decks moves the time points of each
+       transient. chain_complex's u8/Y falling to u9/A falling then measures
+       8.7869 ps and 8.7880 ps on two paths, further apart than the SDF's
+       rounding.
+     - low
+     - None. chain_complex gets one SDF per path, and the figures that
+       moved are named in section 1.7 of the datasheet.
+     - The SDF round trip of the main job

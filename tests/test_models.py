@@ -519,3 +519,27 @@ def test_copies_agree_with_separate_transients(tmp_path):
         for point, copy, reference in zip(points, together, alone):
             assert abs(copy["delay"] - reference["delay"]) <= LIMIT_NS, point.label
             assert abs(copy["slew"] - reference["slew"]) <= LIMIT_NS, point.label
+
+
+def test_sessions_are_kept_by_their_models_file(tmp_path, monkeypatch):
+    # A second set-up of the same cell with other models must not reuse the first one's circuit
+    loaded = []
+
+    class Recorder:
+        def __init__(self, deck, folder, name):
+            loaded.append(re.search(r'\.include "([^"]+)"', deck).group(1))
+
+        def alive(self):
+            return True
+
+    monkeypatch.setattr(runner, "Session", Recorder)
+    monkeypatch.setattr(sweep, "_sessions", {})
+    header = read_header(kit.kit_liberty("tt"))
+    hints = {("A", "Y", name): [((0.01, 1.5), (0.0005, 0.2), [[0.02, 0.5], [0.1, 0.9]])]
+             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    ports = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    first = sweep.Setup(kit.full_name("inv_1"), "tt", header, ["A"], ports, hints, models="first.spice")
+    second = dataclasses.replace(first, models="second.spice")
+    for setup in (first, second, first):
+        sweep._session(setup, "Y", 1, tmp_path)
+    assert loaded == ["first.spice", "second.spice"]
