@@ -27,7 +27,10 @@ make test
 ```
 
 Both create a Python 3.11 virtual environment in `.venv` and install the package into it. The kit
-is read in place under `$PDK_ROOT` (sky130A), which must be set. The tools below must be on PATH.
+is read in place under `$PDK_ROOT` (sky130A), which must be set. Every ngspice run of chops loads the
+kit's device models through a file cut from the corner's section of the kit's combined library into
+`build/models`, which holds only the devices that the cells in use need and is made again when a kit
+file changes. signoff loads the whole section. The tools below must be on PATH.
 
 | Tool | Use |
 |---|---|
