@@ -39,7 +39,7 @@ class LoadTree:
         self.parent = [-1] + [position[rc_tree.parent[node][0]] for node in self.nodes[1:]]
         self.ohms = np.array([0.0] + [rc_tree.parent[node][1] for node in self.nodes[1:]])
         self.wire = np.array([rc_tree.caps[node] for node in self.nodes])
-        self.loads = list(loads)
+        self.loads = [Load(rc_tree.place(load.node), load.pin, load.first, load.second) for load in loads]
         self.position = position
         for load in self.loads:
             if load.node not in position:
