@@ -58,18 +58,31 @@ proc output_pins {} {
     return [lsort -index 0 $outputs]
 }
 
-# Worst max path to one output edge, or none. More than one stops the run.
+# Worst max path from an input port to one output edge, or none. More than one
+# stops the run. Registers are not timed as launch points, so a path from one
+# is left to registered_end.
 proc max_ends {endpoint pin edge} {
-    set ends [find_timing_paths -${edge}_to $pin -path_delay max -group_path_count 1 -endpoint_path_count 1]
+    set inputs [all_inputs -no_clocks]
+    if {$inputs eq {}} {
+        return {}
+    }
+    set ends [find_timing_paths -from $inputs -${edge}_to $pin -path_delay max -group_path_count 1 \
+                  -endpoint_path_count 1]
     if {[llength $ends] > 1} {
         fail "[llength $ends] max paths to $endpoint $edge"
     }
     return $ends
 }
 
+# Whether an output edge has a max path from anywhere, a register among them
+proc registered_end {pin edge} {
+    set ends [find_timing_paths -${edge}_to $pin -path_delay max -group_path_count 1 -endpoint_path_count 1]
+    return [expr {[llength $ends] > 0}]
+}
+
 proc write_endpoints {path rows} {
     set channel [open $path w]
-    puts $channel [join {endpoint endpoint_edge paths} \t]
+    puts $channel [join {endpoint endpoint_edge paths registered} \t]
     foreach row $rows {
         puts $channel [join $row \t]
     }

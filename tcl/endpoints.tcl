@@ -10,7 +10,8 @@ set rows {}
 foreach output [output_pins] {
     lassign $output endpoint pin
     foreach edge {rise fall} {
-        lappend rows [list $endpoint $edge [llength [max_ends $endpoint $pin $edge]]]
+        set paths [llength [max_ends $endpoint $pin $edge]]
+        lappend rows [list $endpoint $edge $paths [expr {$paths == 0 && [registered_end $pin $edge]}]]
     }
 }
 write_endpoints [file join $out endpoints.tsv] $rows

@@ -28,6 +28,8 @@ proc ff {farads} {
     return [format $number_format [expr {$farads * 1e15}]]
 }
 
+# The net of a pin in a hierarchical design is the one at the highest level that
+# it connects to, which is the name that the SPEF gives it
 proc pin_net {pin} {
     if {[$pin is_top_level_port]} {
         set net [[$pin term] net]
@@ -37,7 +39,7 @@ proc pin_net {pin} {
     if {$net eq "NULL" || $net eq ""} {
         fail "pin [pin_name $pin] is not on a net"
     }
-    return $net
+    return [$net highest_connected_net]
 }
 
 proc pin_role {pin} {
@@ -207,10 +209,12 @@ proc collect {} {
             set ends [max_ends $endpoint $endpoint_pin $endpoint_edge]
 
             # An edge with no path is listed, and the caller asks the SDC why
-            lappend endpoints [list $endpoint $endpoint_edge [llength $ends]]
             if {[llength $ends] == 0} {
+                lappend endpoints [list $endpoint $endpoint_edge 0 \
+                                       [registered_end $endpoint_pin $endpoint_edge]]
                 continue
             }
+            lappend endpoints [list $endpoint $endpoint_edge [llength $ends] 0]
             set end [lindex $ends 0]
             if {[edge_name [$end end_transition]] ne $endpoint_edge} {
                 fail "path to $endpoint $endpoint_edge ends on the other edge"

@@ -5,7 +5,10 @@
 yosys read_liberty -lib $::env(CHOPS_LIBERTY)
 yosys read_verilog $::env(CHOPS_DESIGN)
 yosys hierarchy -check -top $::env(CHOPS_TOP)
-yosys flatten
+
+# A flattened instance or net is named by its hierarchical path with /, as the
+# SPEF of a hierarchical design names it
+yosys flatten -noscopeinfo -separator /
 
 # A bus has several three-state drivers, which check counts as a conflict. The
 # caller holds the log's problems to exactly the named buses.

@@ -58,6 +58,10 @@ class Case:
     def buses(self):
         return tuple(sorted(name for name, line in self.lines.items() if line.root is not None))
 
+    def level(self, instance, pin, net):
+        """Level at which a pin is held; a generated case holds ports only."""
+        return self.ties.get(net)
+
 
 def cell(name, cell_name, **pins):
     return Instance(name, f"sky130_fd_sc_hd__{cell_name}", pins)

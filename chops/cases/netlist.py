@@ -13,9 +13,26 @@ from pathlib import Path
 YOSYS = Path(__file__).resolve().parents[2] / "yosys"
 LOAD_CELL = "sky130_fd_sc_hd__inv_1"
 
+# A pin on a netlist constant hangs on a net of this name, driven by no pin of the design
+CONSTANTS = {"0": "1'b0", "1": "1'b1"}
+
 
 class NetlistError(RuntimeError):
     pass
+
+
+# An instance of a flattened hierarchy is named by its path (u_one/u2), so a pin's instance is
+# everything before its last /
+def split_pin(name):
+    """Instance and pin of a pin name such as u_one/u2/A."""
+    instance, _, pin = name.rpartition("/")
+    return instance, pin
+
+
+def spef_node(name):
+    """SPEF node of a pin (u_one/u2:A) or of a port (y)."""
+    instance, pin = split_pin(name)
+    return f"{instance}:{pin}" if instance else pin
 
 
 @dataclass
@@ -47,6 +64,11 @@ class Design:
     ports: dict
     instances: dict
     nets: dict
+
+    @property
+    def constants(self):
+        """Levels of the constant nets that the design uses (1'b0 and 1'b1)."""
+        return {name: int(name[-1]) for name in CONSTANTS.values() if name in self.nets}
 
 
 def yosys(script, folder, name, shared=(), **variables):
@@ -101,10 +123,12 @@ def _module(path, top):
 
 
 def _bit_names(module):
-    """Name of every bit: the port's name where the bit is a port, else the public net name."""
+    """Name of every bit: the port's name where the bit is a port, else the public net name, the
+    one nearest the top of a flattened hierarchy (fewest /) first, as the SPEF names it."""
     names = {}
     entries = [(0, name, entry) for name, entry in module["ports"].items()]
-    entries += [(1, name, entry) for name, entry in sorted(module["netnames"].items())
+    entries += [(1, name, entry) for name, entry in sorted(module["netnames"].items(),
+                                                            key=lambda item: (item[0].count("/"), item[0]))
                 if not entry.get("hide_name")]
     for _, name, entry in entries:
         bits = entry["bits"]
@@ -126,13 +150,17 @@ def read_design(path, top, shared=()):
 
     def net(bit, where):
         if isinstance(bit, str):
-            raise NetlistError(f"{top}: {where} is tied to the constant {bit}")
+            if bit not in CONSTANTS or where.startswith("port"):
+                raise NetlistError(f"{top}: {where} is tied to the constant {bit}")
+            return nets.setdefault(CONSTANTS[bit], Net(CONSTANTS[bit], Pin(CONSTANTS[bit])))
         if bit not in names:
             raise NetlistError(f"{top}: {where} is on a net with no public name")
         return nets.setdefault(names[bit], Net(names[bit]))
 
     for name, entry in module["ports"].items():
         for bit in entry["bits"]:
+            if isinstance(bit, str):
+                raise NetlistError(f"{top}: port {name} is tied to the constant {bit}")
             port = names[bit]
             ports[port] = entry["direction"]
             if entry["direction"] == "input":
@@ -193,11 +221,14 @@ def add_near_loads(source, target, top, constant):
     return added
 
 
-def load_design(case_dir, build, liberty, shared=()):
-    """Connectivity of a case's committed netlist, read back through Yosys."""
+def load_design(case_dir, build, liberty, shared=(), netlist=None, top=None, cached=False):
+    """Connectivity of a case's netlist (its netlist.v and module by default), read back through
+    Yosys; with cached, the JSON that an earlier read left in build."""
     case_dir, build = Path(case_dir).resolve(), Path(build).resolve()
     name = case_dir.name
+    top = top or name
     target = build / "netlist.json"
-    yosys("structural.tcl", build, f"{name}_read", shared=shared, liberty=liberty, design=case_dir / "netlist.v",
-          top=name, json=target)
-    return read_design(target, name, shared)
+    if not (cached and target.is_file()):
+        yosys("structural.tcl", build, f"{name}_read", shared=shared, liberty=liberty,
+              design=Path(netlist or case_dir / "netlist.v").resolve(), top=top, json=target)
+    return read_design(target, top, shared)

@@ -112,9 +112,12 @@ def _checked(row, name, where):
             raise StaError(f"{where}: on_path {row['on_path']!r} is not 0 or 1")
         row["on_path"] = int(row["on_path"])
     if name == "endpoints.tsv":
-        if row["paths"] not in ("0", "1"):
-            raise StaError(f"{where}: paths {row['paths']!r} is not 0 or 1")
-        row["paths"] = int(row["paths"])
+        for column in ("paths", "registered"):
+            if column not in row:
+                continue
+            if row[column] not in ("0", "1"):
+                raise StaError(f"{where}: {column} {row[column]!r} is not 0 or 1")
+            row[column] = int(row[column])
     return row
 
 
@@ -130,6 +133,12 @@ def read_endpoints(folder):
     if not found:
         raise StaError(f"{path} lists no output edge")
     return found
+
+
+def read_registered(folder):
+    """Output edges whose only max paths start at a register, keyed as y/rise."""
+    return {f"{row['endpoint']}/{row['endpoint_edge']}" for row in read_table(Path(folder) / "endpoints.tsv")
+            if row.get("registered")}
 
 
 def read_raw(folder):

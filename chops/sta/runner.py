@@ -74,9 +74,9 @@ def run_script(script, folder, environment, case):
     return text
 
 
-def run_inputs(case, inputs, folder, corner, script=SCRIPT):
+def run_inputs(case, inputs, folder, corner, script=SCRIPT, top=None):
     """Run a tcl/ script on a case's netlist, SDC and SPEF, with its tables in folder/sta and its
-    log in folder/sta.log."""
+    log in folder/sta.log. The design's module is top, or the case's name."""
     sta()
     inputs = {what: Path(path).resolve() for what, path in inputs.items()}
     for what, path in inputs.items():
@@ -94,7 +94,7 @@ def run_inputs(case, inputs, folder, corner, script=SCRIPT):
                        TMPDIR="/tmp",
                        CHOPS_LIBERTY=str(kit.kit_liberty(corner)),
                        CHOPS_NETLIST=str(inputs["netlist"]),
-                       CHOPS_TOP=case,
+                       CHOPS_TOP=top or case,
                        CHOPS_SDC=str(inputs["SDC"]),
                        CHOPS_SPEF=str(inputs["SPEF"]),
                        CHOPS_OUT=str(raw))

@@ -5,9 +5,10 @@
 import csv
 from pathlib import Path
 
+from chops.cases import folder as case_folder
 from chops.sta import constants
 from chops.sta import raw as raw_tables
-from chops.sta.runner import ENDPOINT_SCRIPT, StaError, case_inputs, run_inputs
+from chops.sta.runner import ENDPOINT_SCRIPT, StaError, run_inputs
 
 # load_ff is the net's total capacitance for the edge on a cell arc and the receiver's pin
 # capacitance on a net arc
@@ -204,17 +205,24 @@ def write(rows, path):
 # Endpoint edges
 # ============================================================================
 
-def check_endpoints(case, endpoints, constant_endpoints, open_endpoints=None):
+REGISTERED = ("registers and their clocks are read, but not yet timed as launch or capture, so chops times "
+              "paths from input ports to output ports only")
+
+
+def check_endpoints(case, endpoints, constant_endpoints, open_endpoints=None, registered=()):
     """Every output edge has a max path in both timings, or none in both and one once the SDC's
-    false paths are left out. open_endpoints is None where the SDC holds no false path."""
+    false paths are left out, or only paths from registers (registered). open_endpoints is None
+    where the SDC holds no false path."""
     if constant_endpoints != endpoints:
         differ = sorted(key for key in set(endpoints) | set(constant_endpoints)
                         if endpoints.get(key) != constant_endpoints.get(key))
         raise StageError(f"case {case}: output edge {differ[0]} has {endpoints.get(differ[0], 'no entry')} max "
                          f"paths with port ties and {constant_endpoints.get(differ[0], 'no entry')} with netlist "
                          f"constants")
+    if endpoints and set(endpoints) == set(registered):
+        raise StageError(f"case {case}: every output is driven from a register; {REGISTERED}")
     for key, paths in sorted(endpoints.items()):
-        if paths:
+        if paths or key in registered:
             continue
         if open_endpoints is None:
             raise StageError(f"case {case}: output edge {key} has no max path, and the SDC holds no false path")
@@ -241,30 +249,38 @@ def _rows(raw, case, timing):
 
 
 def stage_table(case_dir, build_dir, corner):
-    """Run OpenSTA on a case with its side inputs on ports, as the SDC holds them, and again as
-    netlist constants. The stage table build/cases/CASE/sta_stages.csv carries the difference as
-    the leak."""
-    case, inputs = case_inputs(case_dir)
-    folder = Path(build_dir).resolve() / "cases" / case
+    """Run OpenSTA on a case with its side inputs held by case analysis, as the SDC holds them, and
+    again as netlist constants. The stage table build/cases/CASE/sta_stages.csv carries the
+    difference as the leak."""
+    case_dir = Path(case_dir)
+    try:
+        case = case_folder.load(case_dir.parent, case_dir.name, corner, build_dir)
+    except case_folder.CaseError as error:
+        raise StageError(str(error)) from None
+    name = case.name
+    inputs = {"netlist": case.netlist, "SDC": case.sdc, "SPEF": case.spef}
+    folder = Path(build_dir).resolve() / "cases" / name
     table = folder / "sta_stages.csv"
     if table.exists():
         table.unlink()
     folder.mkdir(parents=True, exist_ok=True)
-    held = constants.settings(inputs["SDC"], corner)
 
-    port_raw = raw_tables.read_raw(run_inputs(case, inputs, folder, corner))
-    constant_inputs, _ = constants.write(case, inputs, held.ties, folder / constants.FOLDER, corner)
-    constant_raw = raw_tables.read_raw(run_inputs(case, constant_inputs, folder / constants.FOLDER, corner))
+    port_raw = raw_tables.read_raw(run_inputs(name, inputs, folder, corner, top=case.top))
+    registered = raw_tables.read_registered(folder / "sta")
+    constant_inputs, _ = constants.write(name, inputs, case.settings.ties, folder / constants.FOLDER, corner,
+                                         case.pin_ties, case.top)
+    constant_raw = raw_tables.read_raw(run_inputs(name, constant_inputs, folder / constants.FOLDER, corner,
+                                                  top=case.top))
 
     # Edges without a path are timed once more without the false paths
     open_endpoints = None
-    if held.false_paths and not all(port_raw["endpoints"].values()):
+    if case.false_paths and not all(paths for key, paths in port_raw["endpoints"].items() if key not in registered):
         open_folder = folder / constants.OPEN_FOLDER
-        open_inputs = constants.write_open(case, inputs, open_folder, corner)
-        open_endpoints = raw_tables.read_endpoints(run_inputs(case, open_inputs, open_folder, corner,
-                                                              ENDPOINT_SCRIPT))
-    check_endpoints(case, port_raw["endpoints"], constant_raw["endpoints"], open_endpoints)
+        open_inputs = constants.write_open(name, inputs, open_folder, corner)
+        open_endpoints = raw_tables.read_endpoints(run_inputs(name, open_inputs, open_folder, corner,
+                                                              ENDPOINT_SCRIPT, top=case.top))
+    check_endpoints(name, port_raw["endpoints"], constant_raw["endpoints"], open_endpoints, registered)
 
-    rows = _rows(port_raw, case, "port ties")
-    constant_rows = _rows(constant_raw, case, "netlist constants")
-    return write(constants.leak(rows, constant_rows, case), table)
+    rows = _rows(port_raw, name, "port ties")
+    constant_rows = _rows(constant_raw, name, "netlist constants")
+    return write(constants.leak(rows, constant_rows, name), table)
