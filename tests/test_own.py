@@ -18,9 +18,17 @@ PS = 1e-12
 FF = 1e-15
 
 
+def _records(folder):
+    """A build folder of the committed records, which the calculator also writes the case's settings
+    into."""
+    shutil.copytree(RECORDS / "cells", folder / "cells")
+    return folder
+
+
 @pytest.fixture(scope="module")
-def resistive():
-    return Calculator("resistive", root=Path(__file__).parent / "cases", build=RECORDS)
+def resistive(tmp_path_factory):
+    return Calculator("resistive", root=Path(__file__).parent / "cases",
+                      build=_records(tmp_path_factory.mktemp("records")))
 
 
 # ----------------------------------------------------------------------------
@@ -46,11 +54,12 @@ def test_r9_stage_against_its_ramp_rerun_and_total_c(resistive):
     assert far > 3 * near and r > 1000.0
 
 
-def test_a_disabled_driver_on_a_bus_loads_by_its_data_level():
+def test_a_disabled_driver_on_a_bus_loads_by_its_data_level(tmp_path):
     root = Path(__file__).parent / "cases"
+    build = _records(tmp_path)
     loads = {}
     for level in (0, 1):
-        calculator = Calculator(f"tristate_a{level}", root=root, build=RECORDS)
+        calculator = Calculator(f"tristate_a{level}", root=root, build=build)
         net = calculator.spef.nets["bus_data"]
         slews = {c.name.replace(":", "/"): 100 * PS for c in net.connections if c.name != "u8:Z"}
         found = {load.pin: load for load in calculator.loads(net, "u8:Z", "rise", slews)}

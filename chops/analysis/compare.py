@@ -6,7 +6,7 @@ import math
 from pathlib import Path
 
 from chops import pending, tables
-from chops.cases import spef as spef_reader
+from chops.cases.netlist import spef_node
 
 # Stage error is taken over the larger of the SPICE stage delay's size and 40 ps, where 5 % equals
 # 2 ps, so a negative or near-zero SPICE delay cannot flip or blow up the figure
@@ -102,13 +102,13 @@ def unique(stage_list):
 def receiver_order(net, driver=None):
     """Receivers of a line by resistance from the driver, nearest first; a bus is taken from the
     driver that is on the path."""
-    tree = net.tree(None if driver is None else driver.replace("/", ":"))
+    tree = net.tree(None if driver is None else spef_node(driver))
     distance = {}
     for node in tree.order:
         parent, ohms = tree.parent[node]
         distance[node] = 0.0 if parent is None else distance[parent] + ohms
     return sorted((connection.name.replace(":", "/") for connection in net.receivers),
-                  key=lambda name: distance[name.replace("/", ":")])
+                  key=lambda name: distance[tree.place(spef_node(name))])
 
 
 def far_later_and_slower(joined, nets):
@@ -145,10 +145,12 @@ def order_by_net(misses):
     return found
 
 
-def compare_case(case, case_dir, build):
+def compare_case(case, case_dir, build, corner="tt"):
+    from chops.cases import folder as case_folder
+
     folder = Path(build) / "cases" / case
     joined = join(_read(folder / "sta_stages.csv"), _read(folder / "spice_stages.csv"), case)
-    nets = spef_reader.read(Path(case_dir) / f"{case}.spef").nets
+    nets = case_folder.load(Path(case_dir).parent, case, corner, build).parasitics.nets
     return joined, stages(joined), far_later_and_slower(joined, nets)
 
 

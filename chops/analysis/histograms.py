@@ -13,7 +13,6 @@ from matplotlib.figure import Figure
 
 from chops import tables
 from chops.analysis import compare
-from chops.cases import spef as spef_reader
 from chops.reduce import gates
 
 # Charts are drawn on an Agg canvas of their own, never through pyplot, so no display is opened
@@ -117,10 +116,12 @@ def read_case(case, root, build):
     def read(name, what):
         return _read(folder / name, what)
 
+    from chops.cases import folder as case_folder
+
     joined, stage_list, order_misses = compare.compare_case(case, Path(root) / case, build)
     return {
         "case": case, "joined": joined, "stages": compare.unique(stage_list), "order": order_misses,
-        "nets": spef_reader.read(Path(root) / case / f"{case}.spef").nets,
+        "nets": case_folder.load(root, case, "tt", build).parasitics.nets,
         "own": read("own_stages.csv", "own stage table"), "paths": read("own_paths.csv", "own path table"),
         "ramp": read("ramp_stages.csv", "ramp stage table"), "playback": read("playback.csv", "playback table"),
         "sdf": read("sdf_arrivals.csv", "SDF arrival table"),

@@ -162,3 +162,29 @@ class CellRecord:
             raise RecordError(f"{self.source} holds no driver shares")
         return Driver(name, shares, entry.get("index_1", []), entry.get("index_2", []), table.get("crossings"),
                       self.vdd, self.header.time_scale, self.header.capacitance_scale)
+
+
+# ----------------------------------------------------------------------------
+# Records that a case needs
+# ----------------------------------------------------------------------------
+
+def needed(design, rows, ties=()):
+    """Cells of a case that need a record: every cell on a timed path of the stage rows, and every
+    cell whose input sits on a net of one, each by its short name."""
+    nets = {row["net"] for row in rows if row["net"]}
+    instances = {row["instance"] for row in rows if row["kind"] == "cell"}
+    for net in nets:
+        if net in design.nets and net not in ties:
+            instances |= {pin.instance for pin in design.nets[net].receivers + design.nets[net].drivers
+                          if not pin.is_port}
+    return sorted({kit.short_name(design.instances[instance][0]) for instance in instances
+                   if instance in design.instances})
+
+
+def require(cells, build):
+    """Fail once, naming every cell without a record in build/cells and the command that makes them."""
+    folder = Path(build) / "cells"
+    missing = [cell for cell in sorted(set(cells)) if not (folder / f"{cell}.json").is_file()]
+    if missing:
+        raise RecordError(f"no cell record of {', '.join(missing)} in {folder}; "
+                          f"python -m chops characterise {' '.join(missing)} makes them")

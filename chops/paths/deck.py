@@ -5,12 +5,14 @@
 import json
 import re
 import shutil
+from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from chops import jobs, kit, tables
+from chops.cases.netlist import spef_node, split_pin
 from chops.characterise.sidestates import POSITIVE, state_label
 from chops.characterise.sweep import dut_ports, step_for
 from chops.spice import measure, runner
@@ -70,16 +72,22 @@ def parse_state(label):
 
 
 class States:
-    """Slowest recorded side states, read from build/cells by cell."""
+    """Slowest recorded side states, read from build/cells by cell. A cell without a record is
+    named in missing, and its pins read as 0 meanwhile, so that one pass over every deck finds every
+    record that the decks need."""
 
     def __init__(self, cells):
         self.cells = Path(cells)
         self.records = {}
+        self.missing = set()
 
     def slowest(self, cell, pin, input_edge, output_edge=None):
         short = kit.short_name(cell)
         if short not in self.records:
             path = self.cells / f"{short}.json"
+            if not path.is_file():
+                self.missing.add(short)
+                return defaultdict(int)
             try:
                 self.records[short] = json.loads(path.read_text())
             except (OSError, ValueError) as error:
@@ -100,10 +108,6 @@ class States:
 # Path copies
 # ----------------------------------------------------------------------------
 
-def _spef_node(pin):
-    return pin.replace("/", ":")
-
-
 @dataclass
 class Copy:
     index: int
@@ -114,6 +118,8 @@ class Copy:
     sources: dict = field(default_factory=dict)
     ties: dict = field(default_factory=dict)
     shadows: list = field(default_factory=list)
+    couplings: set = field(default_factory=set)
+    quiet: set = field(default_factory=set)
 
     def label(self, name):
         return f"p{self.index}_" + re.sub(r"[^A-Za-z0-9]", "_", name)
@@ -155,13 +161,47 @@ def fanout_capacitance(design, net, case, pin_caps):
     return total
 
 
-def net_lines(copy, net, case):
-    """A net's resistors and ground capacitors from the SPEF, with the SDC load of each output port."""
+def net_nodes(nets):
+    """Every SPEF node of the nets of a deck."""
+    found = set()
+    for net in nets:
+        found |= {c.name for c in net.connections} | set(net.caps) | {node for node, _, _ in net.couplings}
+        found |= {node for first, second, _ in net.resistors for node in (first, second)}
+    return found
+
+
+def rail(level):
+    return "vdd" if level else "0"
+
+
+def net_lines(copy, net, case, present=()):
+    """A net's resistors and ground capacitors from the SPEF, with the SDC load of each output port.
+    A coupling capacitor goes to the other net's node, which is a node of this deck where that net
+    is one of present (the nodes of the deck's nets), and is held quiet otherwise. A net that the
+    SPEF does not hold has every pin on its driver's node."""
     lines = [f"* net {net.name}"]
     for number, (first, second, ohms) in enumerate(net.resistors, 1):
         lines.append(f"R{copy.label(net.name)}_{number} {copy.node(first)} {copy.node(second)} {ohms:.6g}")
     for number, (node, farads) in enumerate(net.caps.items(), 1):
         lines.append(f"C{copy.label(net.name)}_{number} {copy.node(node)} 0 {farads:.6e}")
+
+    # The other net of a coupling capacitor outside the deck is held at ground by a source. Only
+    # the switching net's swing appears across the capacitor, so either rail gives the same
+    # charge, and ground needs no supply.
+    for number, (node, other, farads) in enumerate(net.couplings, 1):
+        key = (frozenset((node, other)), farads)
+        if key in copy.couplings:
+            continue
+        copy.couplings.add(key)
+        lines.append(f"Cc{copy.label(net.name)}_{number} {copy.node(node)} {copy.node(other)} {farads:.6e}")
+        if other not in present and other not in copy.quiet:
+            copy.quiet.add(other)
+            lines.append(f"Vquiet_{copy.label(other)} {copy.node(other)} 0 0")
+
+    if net.pins_only:
+        root = net.drivers[0].name
+        for number, connection in enumerate(net.receivers, 1):
+            lines.append(f"Vpins_{copy.label(net.name)}_{number} {copy.node(root)} {copy.node(connection.name)} 0")
     for connection in net.receivers:
         if connection.kind == "P":
             load = case.outputs.get(connection.name)
@@ -192,17 +232,18 @@ def build_copy(index, path, rows, case, design, spef, header, corner, states, pi
             continue
         instance = row["instance"]
         cell, pins = design.instances[instance]
-        pin = row["from_pin"].split("/")[-1]
+        pin = split_pin(row["from_pin"])[1]
         side = {}
         for other, net in sorted(pins.items()):
             if other == pin or other not in _inputs(design, instance):
                 continue
-            if net in nets and case.structural:
+            level = case.level(instance, other, net)
+            if net in nets and case.structural and level is None:
                 raise DeckError(f"path {path}: side pin {instance}/{other} is on net {net} of the same path")
             if net in nets:
                 shadows.append((instance, other, row["from_edge"]))
-            if net in case.ties:
-                side[other] = case.ties[net]
+            if level is not None:
+                side[other] = level
             elif case.structural:
                 raise DeckError(f"path {path}: side pin {instance}/{other} is on net {net}, which no tie holds")
             else:
@@ -216,8 +257,10 @@ def build_copy(index, path, rows, case, design, spef, header, corner, states, pi
     for net_name in nets:
         if net_name not in spef.nets:
             raise DeckError(f"path {path}: net {net_name} is not in the SPEF")
+    present = net_nodes([spef.nets[net_name] for net_name in nets])
+    for net_name in nets:
         net = spef.nets[net_name]
-        lines += net_lines(copy, net, case)
+        lines += net_lines(copy, net, case, present)
         for connection in net.receivers:
             if connection.kind != "P":
                 instances.add(connection.name.split(":")[0])
@@ -261,11 +304,13 @@ def build_copy(index, path, rows, case, design, spef, header, corner, states, pi
             elif instance in on_path and pin == on_path[instance][0]:
                 nodes[pin] = copy.node(f"{instance}:{pin}")
             elif instance in on_path:
-                nodes[pin] = "vdd" if on_path[instance][1][pin] else "0"
+                nodes[pin] = rail(on_path[instance][1][pin])
+            elif case.level(instance, pin, net) is not None:
+                nodes[pin] = rail(case.level(instance, pin, net))
+                if net in nets:
+                    lines.append(stand_in(copy, design, instance, pin, case, pin_caps))
             elif net in nets:
                 nodes[pin] = copy.node(f"{instance}:{pin}")
-            elif net in case.ties:
-                nodes[pin] = "vdd" if case.ties[net] else "0"
             else:
                 nodes[pin] = None
         open_inputs = [pin for pin, node in nodes.items() if node is None]
@@ -306,6 +351,15 @@ def build_copy(index, path, rows, case, design, spef, header, corner, states, pi
     return copy
 
 
+def stand_in(copy, design, instance, pin, case, pin_caps):
+    """A held receiver pin on a switching net: the pin sits at its rail, and its kit capacitance
+    stays on the net's node in its place."""
+    cell = design.instances[instance][0]
+    if (cell, pin) not in pin_caps:
+        raise DeckError(f"case {case.name}: no pin capacitance of {instance}/{pin} ({cell})")
+    return f"Ctie_{copy.label(f'{instance}/{pin}')} {copy.node(f'{instance}:{pin}')} 0 {pin_caps[cell, pin]:.6e}"
+
+
 def _inputs(design, instance):
     found = set()
     for net in design.nets.values():
@@ -330,7 +384,7 @@ def probe_node(copy, pin):
     """SPICE node of a path pin: a driver pin is read behind its zero-volt source."""
     if pin in copy.sources:
         return copy.node(f"{pin}/driver")
-    return copy.node(_spef_node(pin))
+    return copy.node(spef_node(pin))
 
 
 def timing(rows_by_path, header):

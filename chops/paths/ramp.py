@@ -9,9 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from chops import jobs, kit, tables
-from chops.cases import spef as spef_reader
 from chops.cases import folder as case_folder
-from chops.cases.netlist import load_design
+from chops.cases.netlist import split_pin
 from chops.characterise.sweep import HOLD_OHMS, dut_ports, step_for
 from chops.liberty.function import Function
 from chops.liberty.reader import read_cells, read_header
@@ -103,8 +102,8 @@ def build_stage(index, stage, case, design, spef, header, corner, pin_caps, reco
     copy = Copy(index, stage["path"], [])
     vdd = kit.corner(corner).vdd
     row, path = stage["row"], stage["path"]
-    instance, pin = row["instance"], row["from_pin"].split("/")[-1]
-    output = row["to_pin"].split("/")[-1]
+    instance, pin = row["instance"], split_pin(row["from_pin"])[1]
+    output = split_pin(row["to_pin"])[1]
     cell, pins = design.instances[instance]
     net_name = pins[output]
     if net_name not in spef.nets:
@@ -116,7 +115,7 @@ def build_stage(index, stage, case, design, spef, header, corner, pin_caps, reco
     # Ramp and output net
     points = matched_waveform(header, stage["slew_ps"] * 1e-12, row["from_edge"], vdd, deck.LEAD)
     lines.append(f"Vin_{copy.label(row['from_pin'])} {copy.node(f'{instance}:{pin}')} 0 {deck.pwl(points)}")
-    lines += deck.net_lines(copy, net, case)
+    lines += deck.net_lines(copy, net, case, deck.net_nodes([net]) | {f"{instance}:{pin}"})
 
     # A bus has no edge upstream of the stage to hand it over, so the other drivers stand at their
     # levels after it and the bus is held at the stage's start level through the characteriser's
@@ -151,10 +150,12 @@ def build_stage(index, stage, case, design, spef, header, corner, pin_caps, reco
                     load = own_net_capacitance(design, spef, attached, case, pin_caps)
                     if load > 0.0:
                         lines.append(f"Cown_{copy.label(f'{name}/{port}')} {nodes[port]} 0 {load:.6e}")
+            elif case.level(name, port, attached) is not None:
+                nodes[port] = deck.rail(case.level(name, port, attached))
+                if attached == net_name:
+                    lines.append(deck.stand_in(copy, design, name, port, case, pin_caps))
             elif attached == net_name:
                 nodes[port] = copy.node(f"{name}:{port}")
-            elif attached in case.ties:
-                nodes[port] = "vdd" if case.ties[attached] else "0"
             elif _level_on_path(stage["path_rows"], attached, row) is not None:
                 nodes[port] = "vdd" if _level_on_path(stage["path_rows"], attached, row) else "0"
             elif port in state:
@@ -180,7 +181,7 @@ def own_net_capacitance(design, spef, net, case, pin_caps):
     if net not in design.nets or net not in spef.nets:
         where = "design" if net not in design.nets else "SPEF"
         raise DeckError(f"case {case.name}: net {net} is not in the {where}")
-    return sum(spef.nets[net].caps.values()) + deck.fanout_capacitance(design, net, case, pin_caps)
+    return sum(spef.nets[net].grounded.values()) + deck.fanout_capacitance(design, net, case, pin_caps)
 
 
 # ----------------------------------------------------------------------------
@@ -263,8 +264,7 @@ def _recorded(path):
 def prepare_rerun(job):
     """Ramp decks of every stage of a case, in decks of a bounded size."""
     name, root, build, corner = job["case"], Path(job["root"]), Path(job["build"]), job["corner"]
-    case = case_folder.load(root, name, corner)
-    case_dir = case.folder
+    case = case_folder.load(root, name, corner, build)
     folder = build / "cases" / name
     work = folder / "ramp"
     header = read_header(kit.kit_liberty(corner))
@@ -276,8 +276,7 @@ def prepare_rerun(job):
     if {row["spef_sha256"] for row in spice_rows} != {stamp}:
         raise DeckError(f"case {name}: spice_stages.csv was built from another SPEF than {spef_path}")
     recorded = _recorded(folder / "side_states.csv")
-    design = load_design(case_dir, work, kit.kit_liberty(corner), case.buses)
-    parasitics = spef_reader.read(spef_path)
+    design, parasitics = case.design, case.parasitics
     pin_caps = pin_capacitances(design, corner)
     unique, found = stages(sta_rows, spice_rows)
     copies = [build_stage(index, stage, case, design, parasitics, header, corner, pin_caps,

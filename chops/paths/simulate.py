@@ -9,9 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from chops import jobs, kit, tables
-from chops.cases import spef as spef_reader
 from chops.cases import folder as case_folder
-from chops.cases.netlist import load_design
+from chops.cases.netlist import split_pin
+from chops.characterise import record as records
 from chops.liberty.reader import read_cells, read_header
 from chops.paths import deck
 from chops.spice import measure, runner
@@ -134,19 +134,20 @@ def charges(time, vin, vout, current, input_edge, threshold_time, vdd):
 def prepare_case(job):
     """Decks of every timed path of a case, as disjoint copies in decks of a bounded size."""
     name, root, build, corner, cells = job["case"], Path(job["root"]), Path(job["build"]), job["corner"], job["cells"]
-    case = case_folder.load(root, name, corner)
-    case_dir = case.folder
+    case = job.get("loaded") or case_folder.load(root, name, corner, build)
     folder = build / "cases" / name
     work = folder / "paths"
     header = read_header(kit.kit_liberty(corner))
 
     paths = by_path(read_table(folder / "sta_stages.csv"))
-    design = load_design(case_dir, work, kit.kit_liberty(corner), case.buses)
-    parasitics = spef_reader.read(case.spef)
+    design, parasitics = case.design, case.parasitics
     states = deck.States(cells)
     pin_caps = pin_capacitances(design, corner)
     copies = [deck.build_copy(index, path, rows, case, design, parasitics, header, corner, states, pin_caps)
               for index, (path, rows) in enumerate(paths.items())]
+    if job.get("survey"):
+        return states.missing
+    records.require(states.missing, build)
 
     step, stop = deck.timing(paths, header)
     used = sorted({cell for cell, _ in design.instances.values()})
@@ -188,7 +189,7 @@ def finish_case(state):
             for instance, tied in sorted(copy.ties.items()):
                 writer.writerow((name, copy.path, instance, int(instance in on_path), tied))
             for stand_in in copy.shadows:
-                writer.writerow((name, copy.path, f"{stand_in} stand-in", 0, copy.ties[stand_in.split("/")[0]]))
+                writer.writerow((name, copy.path, f"{stand_in} stand-in", 0, copy.ties[split_pin(stand_in)[0]]))
 
     target = folder / "spice_stages.csv"
     with open(target, "w", newline="") as handle:
@@ -205,7 +206,12 @@ def simulate_case(job):
 
 
 def simulate(names, root="tests/cases", build="build", corner="tt", workers=None):
-    states = [prepare_case({"case": name, "root": str(root), "build": str(build), "corner": corner,
-                            "cells": str(Path(build) / "cells")}) for name in names]
+    work = [{"case": name, "root": str(root), "build": str(build), "corner": corner,
+             "cells": str(Path(build) / "cells"), "loaded": case_folder.load(root, name, corner, build)}
+            for name in names]
+
+    # Every record that the decks of every case need, named at once
+    records.require(set().union(*(prepare_case(job | {"survey": True}) for job in work)), build)
+    states = [prepare_case(job) for job in work]
     deck.run_all([job for state in states for job in state["decks"]], workers, "path decks")
     return [finish_case(state) for state in states]

@@ -5,8 +5,8 @@
 from pathlib import Path
 
 from chops import kit, tables
-from chops.cases import spef as spef_reader
 from chops.cases import folder as case_folder
+from chops.cases.netlist import spef_node
 from chops.liberty.reader import read_cells, read_header
 from chops.paths.simulate import read_table
 from chops.reduce.tree import Load, ReduceError, build, pi_model
@@ -78,8 +78,8 @@ def compare(own, sta):
 def check_case(name, root="tests/cases", build_dir="build", corner="tt"):
     """Every driver pin and edge of a case's stage table. Returns one row per pi; a pi whose
     element differs by more than 1 % fails by net and element."""
-    case = case_folder.load(root, name, corner)
-    spef = spef_reader.read(case.spef)
+    case = case_folder.load(root, name, corner, build_dir)
+    spef = case.parasitics
     rows = read_table(Path(build_dir) / "cases" / name / "sta_stages.csv")
     pins = kit_pins(spef, corner)
     found, seen = [], set()
@@ -90,7 +90,7 @@ def check_case(name, root="tests/cases", build_dir="build", corner="tt"):
         where = f"{name} net {row['net']} from {row['to_pin']} {row['to_edge']}"
         sta = {key: tables.number(row, column, ReduceError, f"{where}, report_dcalc's pi") * unit
                for key, column, unit in (("near", "pi_c1_ff", FF), ("r", "pi_r_ohm", 1.0), ("far", "pi_c2_ff", FF))}
-        own = opensta_pi(case, spef, row["net"], row["to_pin"].replace("/", ":"), row["to_edge"], pins)
+        own = opensta_pi(case, spef, row["net"], spef_node(row["to_pin"]), row["to_edge"], pins)
         differences = compare(own, sta)
         found.append({"case": name, "net": row["net"], "driver": row["to_pin"], "edge": row["to_edge"],
                       "own_c1_ff": own[0] / FF, "own_r_ohm": own[1], "own_c2_ff": own[2] / FF,

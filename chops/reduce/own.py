@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from chops import kit, tables
-from chops.cases import spef as spef_reader
 from chops.cases import folder as case_folder
+from chops.cases.netlist import split_pin
 from chops.characterise.record import CellRecord, RecordError
 from chops.liberty.reader import read_header
 from chops.paths.simulate import by_path, digest, read_table
@@ -48,11 +48,11 @@ class Calculator:
     thresholds."""
 
     def __init__(self, case, root="tests/cases", build="build", corner="tt"):
-        self.case = case_folder.load(root, case, corner)
+        self.case = case_folder.load(root, case, corner, build)
         self.name = case
         self.build = Path(build)
         self.spef_path = self.case.spef
-        self.spef = spef_reader.read(self.spef_path)
+        self.spef = self.case.parasitics
         self.header = read_header(kit.kit_liberty(corner))
         self.vdd = kit.corner(corner).vdd
         self.records = {}
@@ -107,15 +107,18 @@ class Calculator:
                 continue
             node = f"{instance}:{name}"
             nets = [net for net, item in self.spef.nets.items() if any(c.name == node for c in item.connections)]
-            if len(nets) != 1 or nets[0] not in self.case.ties:
+            level = self.case.level(instance, name, nets[0] if len(nets) == 1 else None)
+            if level is None and instance in self.case.design.instances:
+                level = self.case.level(instance, name, self.case.design.instances[instance][1].get(name))
+            if level is None:
                 raise ReduceError(f"{self.name}: {instance}/{name} drives a bus from off but is not tied")
-            levels[name] = str(self.case.ties[nets[0]])
+            levels[name] = str(level)
         return " ".join(f"{name}={level}" for name, level in sorted(levels.items()))
 
     def full_swing(self, net, root):
         """Total capacitance of a net with every receiver at its own full-swing pin capacitance."""
         scale = self.header.capacitance_scale
-        total = sum(net.caps.values())
+        total = sum(net.grounded.values())
         for connection in net.connections:
             if connection.name == root:
                 continue
@@ -211,8 +214,8 @@ def stage_rows(calculator, ramp_rows, sta_rows):
         if cell is None:
             raise ReduceError(f"{calculator.name}: ramp stage {number} has no cell row")
         where = f"{calculator.name} stage {number} {cell['from_pin']}->{cell['to_pin']}"
-        instance, pin = cell["from_pin"].split("/")
-        output = cell["to_pin"].split("/")[1]
+        instance, pin = split_pin(cell["from_pin"])
+        output = split_pin(cell["to_pin"])[1]
         slew = _number(cell, "input_slew_ps", where) * PS
         figures = calculator.stage(instance, pin, output, cell["to_edge"], cell["side_state"], slew)
         ramp_delay = _number(cell, "delay_ps", where) * PS
@@ -292,8 +295,8 @@ def path_rows(calculator, spice_rows):
         for number, row in enumerate(on_path[first:], first):
             if row["kind"] != "cell":
                 continue
-            instance, pin = row["from_pin"].split("/")
-            output = row["to_pin"].split("/")[1]
+            instance, pin = split_pin(row["from_pin"])
+            output = split_pin(row["to_pin"])[1]
             figures = calculator.stage(instance, pin, output, row["to_edge"], row["side_state"], slew)
             following = on_path[number + 1] if number + 1 < len(on_path) else None
             if following is None or following["kind"] != "net" or following["from_pin"] != row["to_pin"]:

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from chops import kit, tables
+from chops.cases.netlist import split_pin
 from chops.characterise.sweep import HOLD_OHMS, dut_ports, step_for
 from chops.paths.deck import LEAD, SETTLE, VECTORS_PER_FILE, case_jobs, parse_state, pwl, read_waves, run_all
 from chops.paths.ramp import matched_waveform
@@ -35,8 +36,8 @@ def stage_copy(number, variant, calculator, row, figures, other_loads):
     """Deck lines of one stage: the matched ramp at the cell input, the cell in its side state, and
     either the pi model or the lumped Ceff at its output."""
     header, vdd = calculator.header, calculator.vdd
-    instance, pin = row["from_pin"].split("/")
-    output = row["to_pin"].split("/")[1]
+    instance, pin = split_pin(row["from_pin"])
+    output = split_pin(row["to_pin"])[1]
     net = calculator.spef.nets[calculator.net_of(f"{instance}:{output}")]
     cell = calculator.cell_of(net, f"{instance}:{output}")
     record = calculator.record(cell)
@@ -88,7 +89,7 @@ def other_output_loads(calculator, pins):
         drivers = [c for c in net.connections if c.kind == "I" and c.direction == "O"]
         if not drivers:
             continue
-        total = sum(net.caps.values())
+        total = sum(net.grounded.values())
         for connection in net.connections:
             if connection in drivers:
                 continue
@@ -138,8 +139,8 @@ def prepare_playback(job):
     copies, measured = [], []
     longest, fastest = 0.0, None
     for number, row in sorted(stages.items(), key=lambda item: int(item[0])):
-        instance, pin = row["from_pin"].split("/")
-        output = row["to_pin"].split("/")[1]
+        instance, pin = split_pin(row["from_pin"])
+        output = split_pin(row["to_pin"])[1]
         slew = float(row["input_slew_ps"]) * PS
         figures = calculator.stage(instance, pin, output, row["to_edge"], row["side_state"], slew)
         for variant in ("pi", "ceff"):

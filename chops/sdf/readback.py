@@ -75,8 +75,9 @@ class CaseResult:
 # SDF header
 # ----------------------------------------------------------------------------
 
-def header(name, sdf):
-    """Fields of an SDF's header, checked against the case and the writer's units and digits."""
+def header(name, sdf, top=None):
+    """Fields of an SDF's header, checked against the case's design (top, or the case's name) and
+    the writer's units and digits."""
     sdf = Path(sdf)
     if not sdf.is_file():
         raise SdfError(f"case {name}: SDF {sdf} not found; python -m chops annotate {name} writes it")
@@ -88,7 +89,7 @@ def header(name, sdf):
         if key in fields:
             raise SdfError(f"case {name}: {sdf} holds {key} twice")
         fields[key] = value.strip()
-    wanted = {"SDFVERSION": "3.0", "DESIGN": name, "TIMESCALE": writer.TIMESCALE, "DIVIDER": "/"}
+    wanted = {"SDFVERSION": "3.0", "DESIGN": top or name, "TIMESCALE": writer.TIMESCALE, "DIVIDER": "/"}
     for key, value in wanted.items():
         if fields.get(key) != value:
             raise SdfError(f"case {name}: {sdf} has {key} {fields.get(key)!r}, not {value!r}")
@@ -216,7 +217,7 @@ def environment(case, spef, paths_file, work, corner):
                 TMPDIR="/tmp",
                 CHOPS_LIBERTY=str(kit.kit_liberty(corner)),
                 CHOPS_NETLIST=str(case.netlist.resolve()),
-                CHOPS_TOP=case.name,
+                CHOPS_TOP=case.top,
                 CHOPS_SDC=str(case.sdc.resolve()),
                 CHOPS_SPEF=str(spef),
                 CHOPS_PATHS=str(paths_file),
@@ -226,7 +227,7 @@ def environment(case, spef, paths_file, work, corner):
 def read_back(name, root, build, corner):
     """OpenSTA on the case's netlist, kit Liberty, SDC, SPEF and SDF, every SPICE arrival compared.
     A stale or foreign SDF is refused before OpenSTA starts."""
-    case = case_folder.load(root, name, corner)
+    case = case_folder.load(root, name, corner, build)
     folder = Path(build).resolve() / "cases" / name
     rows = writer.stage_rows(folder)
     recorded = writer.recorded_digest(rows, folder / "spice_stages.csv")
@@ -236,7 +237,7 @@ def read_back(name, root, build, corner):
     spef = case.spef.resolve()
     current = digest(spef)
     for sdf in targets:
-        refuse_stale(name, sdf, header(name, sdf)["VERSION"], recorded, spef, current)
+        refuse_stale(name, sdf, header(name, sdf, case.top)["VERSION"], recorded, spef, current)
 
     work = folder / writer.FOLDER
     work.mkdir(parents=True, exist_ok=True)

@@ -9,7 +9,6 @@ from pathlib import Path
 
 from chops import kit, tables
 from chops.cases import folder as case_folder
-from chops.cases.netlist import load_design
 from chops.liberty.function import Function
 from chops.liberty.reader import read_cells
 from chops.paths.simulate import by_path, digest
@@ -252,7 +251,7 @@ def cell_values(arc, edges, enabling):
     return values
 
 
-def render(name, spef_digest, rows, design, enabling):
+def render(name, spef_digest, rows, design, enabling, top=None):
     nets, cells = {}, {}
     for (arc, from_edge, to_edge), value in written_values(rows).items():
         if arc.kind == "net":
@@ -263,7 +262,7 @@ def render(name, spef_digest, rows, design, enabling):
     lines = [
         "(DELAYFILE",
         '  (SDFVERSION "3.0")',
-        f'  (DESIGN "{name}")',
+        f'  (DESIGN "{top or name}")',
         '  (VENDOR "chops")',
         '  (PROGRAM "chops annotate")',
         f'  (VERSION "{spef_digest}")',
@@ -319,16 +318,17 @@ def stage_rows(folder):
 
 def write_case(name, root, build, corner):
     """SDF of a case from its spice_stages.csv, refused when the SPEF has changed since."""
-    case = case_folder.load(root, name, corner)
+    case = case_folder.load(root, name, corner, build)
     folder = Path(build) / "cases" / name
     rows = stage_rows(folder)
     spef_digest = recorded_digest(rows, folder / "spice_stages.csv")
     refuse_stale(name, spef_digest, case.spef)
 
-    design = load_design(case.folder, folder / FOLDER, kit.kit_liberty(corner), case.buses)
+    design = case.design
+    (folder / FOLDER).mkdir(parents=True, exist_ok=True)
     enabling = three_state_arcs(design, corner)
     groups, forced = plan(rows)
-    texts = [(target, render(name, spef_digest, group_rows, design, enabling))
+    texts = [(target, render(name, spef_digest, group_rows, design, enabling, case.top))
              for target, _, group_rows in files(folder, name, groups)]
 
     # Files of an earlier run must not survive this one
