@@ -6,7 +6,7 @@ import argparse
 import sys
 import time
 
-from chops import kit, pending
+from chops import kit, pending, tables
 from chops.cases import folder as case_folder
 from chops.cases.netlist import NetlistError
 from chops.cases.ties import TieError
@@ -84,7 +84,7 @@ def _cases(arguments):
 def _stages(arguments):
     import csv
     from pathlib import Path
-    from chops.sta import constants
+    from chops.sta import constants, raw
     from chops.sta.stages import stage_table
 
     for name in case_folder.names(arguments.root, arguments.cases):
@@ -102,6 +102,14 @@ def _stages(arguments):
         print(f"{'':12s} {constants.leak_text(constants.leak_summary(rows, name))}"
               + (f" (kept on ports: {', '.join(sorted(kept))})" if kept else ""))
 
+        # Nets without receivers and nets that the SPEF does not hold, which every step takes as pins only
+        case = case_folder.load(arguments.root, name, arguments.corner, arguments.build)
+        print(f"{'':12s} {len(case.unloaded)} unloaded nets, {len(case.pins_only)} nets not in the SPEF "
+              f"(pins only), {len(case.ties)} held nets and {len(case.pin_ties)} held pins")
+        registered = raw.read_registered(Path(path).parent / "sta")
+        if registered:
+            print(f"{'':12s} left out, driven from registers only: {', '.join(sorted(registered))}")
+
 
 def _simulate(arguments):
     from chops.paths.simulate import simulate
@@ -117,7 +125,8 @@ def _compare(arguments):
     from chops.analysis import compare, report
 
     names = case_folder.names(arguments.root, arguments.cases)
-    results = [compare.compare_case(name, f"{arguments.root}/{name}", arguments.build) for name in names]
+    results = [compare.compare_case(name, f"{arguments.root}/{name}", arguments.build, arguments.corner)
+               for name in names]
     median, _, _, order_misses, summary = report.write(results, f"{arguments.build}/reports")
     print("\n".join(summary))
     failed = 0
@@ -125,15 +134,31 @@ def _compare(arguments):
         print(f"chops: error: the kit median {median:.2f}% is past {compare.KIT_MEDIAN_PCT:g}%", file=sys.stderr)
         failed = 1
 
-    # Every net out of near-to-far order stands on the pending list by name, within its stated figure
-    rows, missed = pending.read(arguments.pending), compare.order_by_net(order_misses)
+    # Every net out of near-to-far order stands on its case's pending list by name, within its
+    # stated figure
+    missed = compare.order_by_net(order_misses)
     for name in names:
         prefix = f"{compare.ORDER_KEY}/{name}"
+        rows, listed = pending.case_rows(name, arguments.root, arguments.pending)
         for error in pending.hold({key: value for key, value in missed.items() if key.startswith(prefix + "/")},
                                   rows, prefix):
-            print(f"chops: error: {error} ({arguments.pending})", file=sys.stderr)
+            print(f"chops: error: {error} ({listed})", file=sys.stderr)
             failed = 1
     return failed
+
+
+def _require_records(names, arguments):
+    """Every record that the own calculator reads for the cases, or one message naming the missing."""
+    from pathlib import Path
+    from chops.characterise import record as records
+    from chops.paths.simulate import read_table
+
+    needed = set()
+    for name in names:
+        case = case_folder.load(arguments.root, name, arguments.corner, arguments.build)
+        needed |= set(records.needed(case.design, read_table(Path(arguments.build) / "cases" / name / "sta_stages.csv"),
+                                     case.ties))
+    records.require(needed, arguments.build)
 
 
 def _rerun(arguments):
@@ -174,6 +199,7 @@ def _reduce(arguments):
     from chops.reduce import consistency, gates, own, report
 
     names = case_folder.names(arguments.root, arguments.cases)
+    _require_records(names, arguments)
     failed = 0
     checks = []
     for name in names:
@@ -215,6 +241,7 @@ def _playback(arguments):
     from chops.reduce import playback
 
     names = case_folder.names(arguments.root, arguments.cases)
+    _require_records(names, arguments)
     rows = []
     for name, found in zip(names, playback.playback(names, arguments.root, arguments.build, arguments.corner,
                                                      arguments.workers)):
@@ -228,15 +255,23 @@ def _playback(arguments):
     lines = [f"{key} pi {row['pi_delay_ps']:.2f} ps against the full tree's {row['ramp_delay_ps']:.2f} ps "
              f"({row['pi_error_ps']:+.2f} ps, {row['pi_excess']:.2f} of the bound) at {row['from_pin']} "
              f"{row['to_edge']}" for key, row in sorted(missed.items())]
-    (folder / "playback_misses.txt").write_text("".join(line + "\n" for line in lines))
+    report = folder / "playback_misses.txt"
+    kept = tables.merge_lines(report, lines, set(names), lambda line: line.split("/", 1)[1].split(":")[0])
+    report.write_text("".join(line + "\n" for line in kept))
 
-    # Every net whose pi misses stands on the pending list by name, and no other playback row does
-    listed = {key for key, _ in pending.read(arguments.pending) if key.startswith("playback/")}
+    # Every net whose pi misses stands on its case's pending list by name, and no other playback
+    # row does
+    errors = []
     for line in lines:
         print(f"listed miss: {line}")
-    errors = playback.unlisted(missed, listed)
+    for name in names:
+        rows, path = pending.case_rows(name, arguments.root, arguments.pending)
+        prefix = f"playback/{name}:"
+        listed = {key for key, _ in rows if key.startswith(prefix)}
+        errors += [f"{error} ({path})" for error in playback.unlisted(
+            {key: row for key, row in missed.items() if key.startswith(prefix)}, listed)]
     for error in errors:
-        print(f"chops: error: {error} ({arguments.pending})", file=sys.stderr)
+        print(f"chops: error: {error}", file=sys.stderr)
     return 1 if errors else 0
 
 
@@ -271,9 +306,22 @@ def _analyse(arguments):
     path = misses.write(found, folder)
     print(f"{len(found)} arcs past their bounds  -> {path}")
 
+    # The regression reads the own Liberty only for kit_offset, an own figure, and a split with a
+    # side too small to fit is stated, since it is no table that cannot be read
+    own = regression.own_liberty(arguments.build, arguments.corner).is_file()
+    features = regression.FEATURES if own else tuple(name for name in regression.FEATURES if name != "kit_offset")
+    if not own:
+        print(f"kit_offset left out: no own Liberty at {regression.own_liberty(arguments.build, arguments.corner)} "
+              f"(python -m chops liberty writes it)")
     try:
-        rows = regression.features(names, arguments.root, arguments.build, arguments.corner)
-        lines = regression.report(rows, folder)
+        rows = regression.features(names, arguments.root, arguments.build, arguments.corner, own)
+        lines = regression.report(rows, folder, regression.held_out(names), names, features)
+    except regression.SplitError as error:
+        line = f"regression not fitted: {error}"
+        (folder / "regression.txt").write_text(line + "\n")
+        (folder / "regression_stages.csv").unlink(missing_ok=True)
+        print(line)
+        return 0
     except regression.RegressionError as error:
         print(f"chops: error: {error}", file=sys.stderr)
         return 1

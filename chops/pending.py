@@ -86,3 +86,16 @@ def hold(missed, rows, prefix):
                               "row states")
     errors += [f"the pending list holds {key}, which no longer misses" for key in sorted(set(listed) - set(missed))]
     return errors
+
+
+def case_rows(name, root, project):
+    """Rows that hold the misses of one case: the project's list for a case that chops generates,
+    and for any other design the list in its own folder (ROOT/NAME/pending), which may be absent
+    while the design misses nothing."""
+    from pathlib import Path
+    from chops.cases.definitions import CASES
+
+    if name in CASES:
+        return read(project), project
+    path = Path(root) / name / "pending"
+    return (read(path) if path.is_file() else []), path

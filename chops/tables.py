@@ -96,3 +96,32 @@ def greatest(items, key, what, fault=TableError):
     items = list(items)
     _finite([key(item)[0] for item in items], what, "the worst", fault)
     return max(items, key=key)
+
+
+# ----------------------------------------------------------------------------
+# Reports kept by case
+# ----------------------------------------------------------------------------
+
+def merge(path, rows, fault=TableError, what="report"):
+    """Rows of a report by case: the rows of the report at path for every case that rows does not
+    hold, and rows for the cases it does, each case where it stood before and a new one last. A
+    column that rows holds as numbers is read back as numbers from the kept rows."""
+    cases = {row["case"] for row in rows}
+    kept = [] if not path.is_file() else [row for row in read(path, fault, what) if row["case"] not in cases]
+    numeric = {column for row in rows for column, value in row.items() if isinstance(value, float)}
+    for row in kept:
+        for column in numeric & set(row):
+            if row[column] != "":
+                row[column] = number(row, column, fault, what)
+    order = list(dict.fromkeys([row["case"] for row in read(path, fault, what)] if path.is_file() else []))
+    order += [case for case in dict.fromkeys(row["case"] for row in rows) if case not in order]
+    return [row for case in order for row in (rows if case in cases else kept) if row["case"] == case]
+
+
+def merge_lines(path, lines, cases, key):
+    """Lines of a text report by case: the report's lines whose case (key of a line) is not among
+    cases, then lines."""
+    kept = []
+    if path.is_file():
+        kept = [line for line in path.read_text().splitlines() if line and key(line) not in cases]
+    return kept + list(lines)

@@ -11,7 +11,7 @@ import numpy as np
 from chops import kit, tables
 from chops.analysis import compare
 from chops.cases import folder as case_folder
-from chops.cases import spef as spef_reader
+from chops.cases.netlist import split_pin
 from chops.liberty.lookup import bilinear
 from chops.liberty.reader import read_cells, read_header
 
@@ -22,11 +22,11 @@ IDENTITY = ("case", "path", "instance", "from_pin", "to_pin", "receiver", "from_
 TARGET   = "error"
 FEATURES = ("input_slew_ps", "load_ff", "shielding", "slew_ratio", "tail_ps", "leak_delay_ps", "kit_offset")
 
-# The listed committed cases are held out whole and every other case trains, so no path has
-# stages on both sides and a case added later only grows the training side
-HELD_OUT     = ("chain_basic", "resistive", "tristate_a1")
+# Cases are held out whole, every second name of the cases given in sorted order from the second,
+# so no path has stages on both sides and the side of a case follows from the names alone
 MIN_TRAINING = 20
 MIN_HELD_OUT = 10
+COMMITTED    = ("chain_basic", "chain_complex", "tristate_a0", "tristate_a1", "resistive", "adder_rtl")
 
 SEED    = 0
 REPEATS = 30
@@ -50,6 +50,19 @@ MEANINGS = {
 
 class RegressionError(ValueError):
     pass
+
+
+class SplitError(RegressionError):
+    """A side of the split holds too few stages to fit or judge a model."""
+
+
+def held_out(names):
+    """Held-out cases of the cases given."""
+    return tuple(sorted(set(names))[1::2])
+
+
+# The six committed cases hold out chain_basic, resistive and tristate_a1
+HELD_OUT = held_out(COMMITTED)
 
 
 def _read(path, what):
@@ -131,13 +144,13 @@ def kit_offset(kit_ps, own_ps):
 # Feature table
 # ----------------------------------------------------------------------------
 
-def _instance_cells(root, name):
+def _instance_cells(root, name, build="build", corner="tt"):
     try:
-        folder = case_folder.check(root, name)
+        case = case_folder.load(root, name, corner, build)
     except case_folder.CaseError as error:
         raise RegressionError(str(error)) from None
     cells = {}
-    for net in spef_reader.read(folder / f"{name}.spef").nets.values():
+    for net in case.parasitics.nets.values():
         for connection in net.connections:
             if connection.kind == "I" and connection.cell:
                 cells[connection.name.split(":")[0]] = connection.cell
@@ -154,7 +167,7 @@ def _case_rows(name, root, build, kit_tables, own_tables):
         found = compare.unique(compare.stages(compare.join(sta_rows, spice_rows, name)))
     except compare.CompareError as error:
         raise RegressionError(str(error)) from None
-    cells = _instance_cells(root, name)
+    cells = _instance_cells(root, name, build)
 
     rows = []
     for stage in found:
@@ -182,14 +195,14 @@ def _case_rows(name, root, build, kit_tables, own_tables):
         if instance not in cells:
             raise RegressionError(f"{where}: instance {instance} is not in the SPEF of {name}")
         sense = "positive_unate" if stage["from_edge"] == stage["to_edge"] else "negative_unate"
-        arc = (cells[instance], source.split("/")[1], output.split("/")[1], sense, _text(own, "timing_type", where),
+        arc = (cells[instance], split_pin(source)[1], split_pin(output)[1], sense, _text(own, "timing_type", where),
                stage["to_edge"], _number(sta_cell, "input_slew_ps", where), _number(sta_cell, "ceff_ff", where))
         kit_ps = kit_tables.delay(*arc)
         sta_ps = _number(sta_cell, "delay_ps", where)
         if abs(kit_ps - sta_ps) > OPENSTA_PS:
             raise RegressionError(f"{where}: the kit table gives {kit_ps:.4f} ps at OpenSTA's input slew and Ceff, "
                                   f"OpenSTA {sta_ps:.4f} ps")
-        offset = kit_offset(kit_ps, own_tables.delay(*arc))
+        offset = {} if own_tables is None else {"kit_offset": kit_offset(kit_ps, own_tables.delay(*arc))}
 
         rows.append({key: stage[key] for key in IDENTITY} | {
             TARGET: stage["error"],
@@ -199,15 +212,19 @@ def _case_rows(name, root, build, kit_tables, own_tables):
             "slew_ratio": _number(ramp, "slew_ratio", where),
             "tail_ps": _number(ramp, "tail_ps", where),
             "leak_delay_ps": _number(sta_cell, "leak_delay_ps", where) + _number(sta_net, "leak_delay_ps", where),
-            "kit_offset": offset,
-        })
+        } | offset)
     return rows
 
 
-def features(names, root, build, corner):
-    """One row per unique cell stage of the cases: identity, the signed stage error and its features."""
+def own_liberty(build, corner):
+    return Path(build) / "lib" / corner / f"chops_{corner}.lib"
+
+
+def features(names, root, build, corner, own=True):
+    """One row per unique cell stage of the cases: identity, the signed stage error and its features.
+    Without own, the own Liberty is not read and the rows have no kit_offset."""
     kit_tables = Library(kit.kit_liberty(corner), "kit Liberty")
-    own_tables = Library(Path(build) / "lib" / corner / f"chops_{corner}.lib", "own Liberty")
+    own_tables = Library(own_liberty(build, corner), "own Liberty") if own else None
     rows = []
     for name in names:
         rows += _case_rows(name, root, build, kit_tables, own_tables)
@@ -222,32 +239,36 @@ def _label(row):
     return " ".join(str(row.get(key, "?")) for key in ("case", "path", "from_pin", "from_edge", "receiver"))
 
 
-def matrix(rows):
+def matrix(rows, features=FEATURES):
     """Features and target of the rows as arrays; a missing column or a value that is not a finite
     number fails with the stage and the column."""
     values, target = [], []
     for row in rows:
         where = f"stage {_label(row)}"
-        missing = [column for column in ("case",) + FEATURES + (TARGET,) if column not in row]
+        missing = [column for column in ("case",) + features + (TARGET,) if column not in row]
         if missing:
             raise RegressionError(f"{where}: no column {', '.join(missing)}")
-        values.append([_number(row, column, where) for column in FEATURES])
+        values.append([_number(row, column, where) for column in features])
         target.append(_number(row, TARGET, where))
-    return np.array(values, dtype=float).reshape(len(values), len(FEATURES)), np.array(target, dtype=float)
+    return np.array(values, dtype=float).reshape(len(values), len(features)), np.array(target, dtype=float)
 
 
-def split(rows):
-    """Training and held-out rows, by whole case."""
-    held = [row for row in rows if row.get("case") in HELD_OUT]
-    training = [row for row in rows if row.get("case") not in HELD_OUT]
-    for side, chosen, least in (("training", training, MIN_TRAINING), ("held-out", held, MIN_HELD_OUT)):
+def split(rows, held=HELD_OUT, given=None):
+    """Training and held-out rows, by whole case; a side with too few stages fails with both
+    minimum counts and the cases given."""
+    chosen_held = [row for row in rows if row.get("case") in held]
+    training = [row for row in rows if row.get("case") not in held]
+    given = sorted(set(given) if given is not None else {row.get("case") for row in rows})
+    for side, chosen, least in (("training", training, MIN_TRAINING), ("held-out", chosen_held, MIN_HELD_OUT)):
         if len(chosen) < least:
-            raise RegressionError(f"{len(chosen)} {side} stages, at least {least} are needed "
-                                  f"(held out: {', '.join(HELD_OUT)})")
-    return training, held
+            other, most = ("held-out", MIN_HELD_OUT) if side == "training" else ("training", MIN_TRAINING)
+            raise SplitError(f"{len(chosen)} {side} stages, at least {least} are needed beside at least {most} "
+                             f"{other} stages (cases given: {', '.join(given) or 'none'}, held out: "
+                             f"{', '.join(held) or 'none'})")
+    return training, chosen_held
 
 
-def fit(rows):
+def fit(rows, held=HELD_OUT, given=None, features=FEATURES):
     """Both models on the training side, their held-out R^2 and the permutation ranking."""
     from sklearn.ensemble import GradientBoostingRegressor
     from sklearn.inspection import permutation_importance
@@ -255,20 +276,20 @@ def fit(rows):
     from sklearn.pipeline import make_pipeline
     from sklearn.preprocessing import StandardScaler
 
-    training, held = split(rows)
-    train_x, train_y = matrix(training)
-    held_x, held_y = matrix(held)
+    training, held = split(rows, held, given)
+    train_x, train_y = matrix(training, features)
+    held_x, held_y = matrix(held, features)
     boosted = GradientBoostingRegressor(random_state=SEED).fit(train_x, train_y)
     linear = make_pipeline(StandardScaler(), LinearRegression()).fit(train_x, train_y)
     ranking = permutation_importance(boosted, held_x, held_y, n_repeats=REPEATS, random_state=SEED)
-    order = sorted(range(len(FEATURES)), key=lambda k: (-ranking.importances_mean[k], FEATURES[k]))
+    order = sorted(range(len(features)), key=lambda k: (-ranking.importances_mean[k], features[k]))
     return {
         "training": training, "held": held,
         "boosted_r2": float(boosted.score(held_x, held_y)),
         "linear_r2": float(linear.score(held_x, held_y)),
-        "ranking": [(FEATURES[k], float(ranking.importances_mean[k]), float(ranking.importances_std[k]))
+        "ranking": [(features[k], float(ranking.importances_mean[k]), float(ranking.importances_std[k]))
                     for k in order],
-        "coefficients": dict(zip(FEATURES, (float(value) for value in linear[-1].coef_))),
+        "coefficients": dict(zip(features, (float(value) for value in linear[-1].coef_))),
     }
 
 
@@ -277,13 +298,13 @@ def fit(rows):
 # ----------------------------------------------------------------------------
 
 def _cases(rows):
-    return ", ".join(sorted({row["case"] for row in rows}))
+    return ", ".join(sorted({row["case"] for row in rows})) or "none"
 
 
-def report(rows, folder):
+def report(rows, folder, held_cases=HELD_OUT, given=None, features=FEATURES):
     """Fit, rank and write reports/regression.txt and regression_stages.csv; returns the summary lines."""
     start = time.monotonic()
-    result = fit(rows)
+    result = fit(rows, held_cases, given, features)
     training, held = result["training"], result["held"]
     explained = result["boosted_r2"] >= 0.0
 
@@ -299,12 +320,15 @@ def report(rows, folder):
 
     lines = ["# Stage error of OpenSTA with the kit tables, by regression", "",
              f"Training stages: {len(training)} ({_cases(training)}). Held-out stages: {len(held)} "
-             f"({_cases(held)}). The cases {', '.join(HELD_OUT)} are held out whole and every other case trains.",
+             f"({_cases(held)}). The cases {', '.join(held_cases)} are held out whole and every other case trains: "
+             f"every second case of those given, in sorted order from the second.",
              "",
              "The target is the signed stage error, OpenSTA less SPICE over the larger of the SPICE stage "
              "delay's size and 40 ps. The features are listed below.", "",
              "| Feature | Meaning |", "|---|---|"]
-    lines += [f"| {name} | {text} |" for name, text in MEANINGS.items()]
+    lines += [f"| {name} | {text} |" for name, text in MEANINGS.items() if name in features]
+    if "kit_offset" not in features:
+        lines += ["", "kit_offset is left out, since the build holds no own Liberty to read the own tables from."]
     lines += ["", "The table gives the held-out R^2 of both models, fitted on the training stages.", "",
               "| Model | Held-out R^2 |", "|---|---|",
               f"| Gradient boosting (random_state {SEED}) | {result['boosted_r2']:.4f} |",
@@ -323,11 +347,11 @@ def report(rows, folder):
     folder.mkdir(parents=True, exist_ok=True)
     with open(folder / "regression_stages.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(("side",) + IDENTITY + (TARGET,) + FEATURES)
+        writer.writerow(("side",) + IDENTITY + (TARGET,) + features)
         for side, chosen in (("training", training), ("held-out", held)):
             for row in chosen:
                 writer.writerow([side] + [row[key] for key in IDENTITY]
-                                + [f"{float(row[key]):.6g}" for key in (TARGET,) + FEATURES])
+                                + [f"{float(row[key]):.6g}" for key in (TARGET,) + features])
     summary.append(f"regression fitted and ranked in {time.monotonic() - start:.1f} s")
     (folder / "regression.txt").write_text("\n".join(lines) + "\n")
     return summary

@@ -99,11 +99,14 @@ def summary(cells, paths, checks):
 
 
 def write(cells, nets, paths, checks, folder):
+    """Reports of every case reduced into this build folder: the rows of these cases, and those
+    that the reports hold of any other."""
     folder = Path(folder)
-    write_csv(folder / "own_stages.csv", STAGE_COLUMNS, cells)
-    write_csv(folder / "own_nets.csv", NET_COLUMNS, nets)
-    write_csv(folder / "own_paths.csv", PATH_COLUMNS, paths)
-    write_csv(folder / "pi_check.csv", PI_COLUMNS, checks)
-    lines = summary(cells, paths, checks)
+    merged = {}
+    for name, columns, rows in (("own_stages.csv", STAGE_COLUMNS, cells), ("own_nets.csv", NET_COLUMNS, nets),
+                                ("own_paths.csv", PATH_COLUMNS, paths), ("pi_check.csv", PI_COLUMNS, checks)):
+        merged[name] = tables.merge(folder / name, rows, gates.GateError, "own calculator report")
+        write_csv(folder / name, columns, merged[name])
+    lines = summary(merged["own_stages.csv"], merged["own_paths.csv"], merged["pi_check.csv"])
     (folder / "own.md").write_text("\n".join(lines) + "\n")
     return lines

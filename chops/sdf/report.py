@@ -68,4 +68,14 @@ def write(results, build):
             detail.append(f"{result.case}: one SDF per path, forced by")
             detail += [f"  {text}" for text in result.forced]
     (folder / "sdf.txt").write_text("\n".join(lines + detail + misses) + "\n")
+    _merge_cases(folder / "sdf_cases.txt", results)
     return lines, misses
+
+
+def _merge_cases(path, results):
+    """One summary line of every case read back into this build folder, these cases' in place of
+    those the file held."""
+    cases = {result.case for result in results}
+    lines = [line for result in results for line in summary(result)[:1]]
+    path.write_text("".join(line + "\n" for line in tables.merge_lines(path, lines, cases,
+                                                                       lambda line: line.split()[0])))
