@@ -9,13 +9,15 @@ CORNER  ?= tt
 CELLS   ?= nor3_4 a221oi_1 inv_1 nand2_1 mux2i_2 fa_1 o2bb2ai_1 ebufn_2
 WORKERS ?=
 JOBS    := $(if $(WORKERS),--workers $(WORKERS),)
+FIXTURE ?= adder_routed
+FIXROOT := --root tests/fixtures
 
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup test characterise liberty cell cases stages paths rerun reduce playback compare annotate analyse signoff sample clean
+.PHONY: all setup test characterise liberty cell cases stages paths rerun reduce playback compare annotate analyse fixture signoff sample clean
 
-all: liberty cases stages paths rerun reduce playback compare annotate analyse signoff
+all: liberty cases stages paths rerun reduce playback compare annotate analyse fixture signoff
 
 # Set-up
 $(VENV)/.installed: pyproject.toml
@@ -74,6 +76,17 @@ annotate: setup
 # Histograms per arc class, every arc past its bound, and the regression of the stage error
 analyse: setup
 	$(RUN) -m chops --corner $(CORNER) analyse
+
+# The routed fixture in tests/fixtures through every step, its misses held to its own pending list
+fixture: setup
+	$(RUN) -m chops --corner $(CORNER) stages $(FIXTURE) $(FIXROOT)
+	$(RUN) -m chops $(JOBS) --corner $(CORNER) simulate $(FIXTURE) $(FIXROOT)
+	$(RUN) -m chops $(JOBS) --corner $(CORNER) rerun $(FIXTURE) $(FIXROOT)
+	$(RUN) -m chops --corner $(CORNER) reduce $(FIXTURE) $(FIXROOT)
+	$(RUN) -m chops $(JOBS) --corner $(CORNER) playback $(FIXTURE) $(FIXROOT)
+	$(RUN) -m chops --corner $(CORNER) compare $(FIXTURE) $(FIXROOT)
+	$(RUN) -m chops --corner $(CORNER) annotate $(FIXTURE) $(FIXROOT)
+	$(RUN) -m chops --corner $(CORNER) analyse $(FIXTURE) $(FIXROOT)
 
 # Committed sample, a generated file
 sample:

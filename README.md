@@ -18,8 +18,9 @@ and timed path.
 Two commands do all set-up on a fresh machine, from the repository's root. The first runs the main
 job on the shipped sample: it characterises the eight cells, assembles `build/lib/tt/chops_tt.lib`,
 writes the cases, times and simulates them, runs the own calculator, compares OpenSTA with SPICE,
-writes the SDF of SPICE delays and reads it back into OpenSTA, and runs
-`signoff run signoff/chops.toml`. The second runs the tests.
+writes the SDF of SPICE delays and reads it back into OpenSTA, takes the routed fixture of
+section 3 through the same steps, and runs `signoff run signoff/chops.toml`. The second runs the
+tests.
 
 ```
 make
@@ -83,40 +84,80 @@ and `playback/`, or is one of signoff's own `NAME:CHECK` keys, and no key may na
 A listed miss that is measured in ps states its figure as the first number in ps of its reason, and
 the step that measures it fails when the miss grows past that figure or no longer misses.
 
-## 3  Running chops on another design
+## 3  From a flow's output to a report
 
-Any folder `ROOT/NAME` that holds the three files below runs through every step from `stages` on.
-The steps take the design's input transitions, output loads, case analysis and false paths from its
-SDC, and a name that is neither such a folder nor a case that chops generates fails in one line.
+A design routed by the OpenROAD flow runs through every step from a folder `ROOT/NAME` that holds
+the flow's final results under the names the flow gives them. chops reads them in place and writes
+everything else under `build`.
 
 | File | Contents |
 |---|---|
-| `netlist.v` | module `NAME`, flat, of sky130_fd_sc_hd cells by their kit names |
-| `NAME.spef` | every net of the module, with its ports, pins, capacitors and resistors |
-| `NAME.sdc` | the subset of SDC that chops writes, as below |
+| `6_final.v` (or `netlist.v`) | sky130_fd_sc_hd cells by their kit names, flat or hierarchical |
+| `6_final.spef` (or `NAME.spef`) | the parasitics as the flow extracts them |
+| `6_final.sdc` | the flow's constraints |
+| `NAME.sdc` | the user's constraints, read after the flow's |
+| `pending` | the design's listed misses, in the form of `signoff/pending` |
 
-The SDC holds one `create_clock`, a `set_input_delay` and `set_input_transition` on every input, a
-`set_output_delay` and `set_load` on every output, `set_case_analysis 0` or `1` on each side input
-port, and `set_false_path` built from `-through`, `-rise_through` and `-fall_through` on
-`[get_pins {...}]` or `[get_ports {...}]`, each with its reason in the comment lines above it.
-Objects are written as `[get_ports {a[0]}]`, and any other command or form is refused with its
-file and line. A net with several cell drivers is a bus.
+One command runs each step, from `stages` on. The records are made once for every cell that the
+design's paths use, and the own Liberty only serves the regression's kit table offset.
+
+| Step | Command |
+|---|---|
+| Cell records | `python -m chops characterise CELL...` |
+| Own Liberty | `python -m chops liberty CELL...` |
+| Stage tables | `python -m chops stages NAME --root ROOT` |
+| Path decks | `python -m chops simulate NAME --root ROOT` |
+| Ramp rerun | `python -m chops rerun NAME --root ROOT` |
+| Own calculator | `python -m chops reduce NAME --root ROOT` |
+| Pi playback | `python -m chops playback NAME --root ROOT` |
+| Comparison | `python -m chops compare NAME --root ROOT` |
+| SDF round trip | `python -m chops annotate NAME --root ROOT` |
+| Analysis | `python -m chops analyse NAME --root ROOT` |
+
+`make fixture` runs the committed example, `tests/fixtures/adder_routed`, through these steps, and
+its `README.md` gives the flow run that made it.
+
+OpenSTA reads the SDCs in order and writes them back in its own form into
+`build/cases/NAME/design/NAME.sdc`, from which chops takes the clock, the input and output delays,
+the input transitions, the output loads, the case analysis on ports and pins, and the false paths
+through pins and ports. Any SDC that OpenSTA reads without a warning serves, and one that it refuses
+fails with OpenSTA's own message. Settings of the clock network, design rules and path limits
+(`set_max_delay`, `set_multicycle_path`) are passed over, since no timed path of chops depends on
+them. A setting that changes delays in a way that the decks do not repeat, such as
+`set_driving_cell` or `set_timing_derate`, is refused by name. Every input that starts a timed path
+needs an input transition and every output an output load. The flow's SDC usually gives neither,
+and all the ports that lack one are named in a single message, so a short `NAME.sdc` sets them.
+
+A hierarchical netlist is read by OpenSTA as it is and flattened by Yosys for the design's
+connectivity, each instance and net named by its path (`u_one/u2`) as the SPEF names it. The
+SPEF's name map, port list, coupling capacitors and units are read. A coupling capacitor goes in
+the decks to the other net's node, which stays a node of the deck where that net is simulated in
+the same deck and is otherwise held at ground by a source. The own calculator counts it as a
+capacitor to ground, as OpenSTA does. A net that the SPEF does not hold is pins only in every step,
+and the stage table step counts such nets and the nets without receivers.
+
+Netlist constants (`1'b0`, `1'b1`), the outputs of the tie cell `conb_1` and `set_case_analysis` on
+a port or a pin hold a pin in every step alike, and the decks tie it to its rail. A held pin on a
+switching net leaves its kit pin capacitance on the net in its place. When the SDC holds any port or
+pin by case analysis, every side pin on a path must be held, and in a design with none an unheld
+side pin takes the state that the record gives as the slowest. Registers and clocks on ports are
+read, but not yet timed as launch or capture. Paths run from input ports to output ports, an output
+that only a register drives is left out by name, and a design whose every output is registered
+fails with a message that says so.
 
 Every cell on a timed path, and every cell whose input sits on a net of one, needs its own record
 in `build/cells`, because the path decks take their side states from it and the own calculator
-reads its tables, receiver models and driver waveforms. When the SDC holds any port by case
-analysis, every side pin on a path must be tied, and in a design with no case analysis an untied
-side pin is held at the state that the record gives as the slowest.
+reads its tables, receiver models and driver waveforms. The first step that needs records names
+every missing one in one message, with the command that makes them.
 
-```
-python -m chops characterise inv_1 nor3_4
-python -m chops stages NAME --root ROOT
-python -m chops simulate NAME --root ROOT
-python -m chops rerun NAME --root ROOT
-python -m chops reduce NAME --root ROOT
-python -m chops playback NAME --root ROOT
-python -m chops compare NAME --root ROOT
-```
+A design that chops does not generate keeps its listed misses in `ROOT/NAME/pending`, under the
+same rules as `signoff/pending`, and every step takes them from there. A row that no longer misses
+fails, as in the project's own list. `build/reports` keeps every case that has been compared,
+reduced, rerun, played back or annotated into the build folder, each step's rows of a case in place
+of the ones it wrote before. `analyse` runs on any set of cases. Its regression holds out every
+second case of those given, in sorted order from the second, which holds out `chain_basic`,
+`resistive` and `tristate_a1` of the committed cases. With fewer than 20 training or 10 held-out
+stages the regression is not fitted, and the report says so with the cases given.
 
 ## 4  Packages
 
