@@ -295,10 +295,17 @@ def _analyse(arguments):
     from pathlib import Path
     from chops.analysis import histograms, misses, regression
 
+    from chops.cases.definitions import CASES
+
+    # Figures of each case go beside those of every other case, and the figures over the cases
+    # given into a folder of their own set, so that no set overwrites the committed cases' set
     names = case_folder.names(arguments.root, arguments.cases)
-    folder = Path(arguments.build) / "reports"
+    reports = Path(arguments.build) / "reports"
+    committed = sorted(names) == sorted(CASES)
+    folder = reports if committed else reports / "sets" / "+".join(sorted(names))
+    folder.mkdir(parents=True, exist_ok=True)
     items, read = histograms.collect(names, arguments.root, arguments.build)
-    for line in histograms.write(items, names, folder / "histograms"):
+    for line in histograms.write(items, names, reports / "histograms", folder / "histograms"):
         print(line)
 
     # Misses are listed, not judged, because each gate fails in its own step

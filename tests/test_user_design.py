@@ -200,3 +200,14 @@ def test_features_without_the_own_liberty_leave_out_kit_offset(tmp_path):
     rows = regression.features(["chain_basic"], CASES, build, "tt", own=False)
     assert len(rows) == 8 and all("kit_offset" not in row for row in rows)
     assert not regression.own_liberty(build, "tt").exists()
+
+
+def test_histograms_of_a_set_go_beside_every_case(tmp_path):
+    from chops.analysis import histograms
+
+    items = {"kit": [histograms.Item("user_chain", "cell rise", 0.1, "user_chain u1/A rise")], "own": [], "tail": []}
+    histograms.write(items, ["user_chain"], tmp_path / "histograms", tmp_path / "sets" / "user_chain" / "histograms")
+    assert (tmp_path / "histograms" / "user_chain" / "kit_cell_rise.txt").is_file()
+    assert (tmp_path / "sets" / "user_chain" / "histograms" / "all" / "kit_cell_rise.txt").is_file()
+    assert not (tmp_path / "histograms" / "all").exists()
+    assert "Count          1" in (tmp_path / "histograms" / "user_chain" / "kit_cell_rise.txt").read_text()

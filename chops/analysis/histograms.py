@@ -284,15 +284,17 @@ def file_name(figure, arc_class):
     return f"{figure}_{arc_class.replace(' ', '_').replace('-', '_')}"
 
 
-def write(items, cases, folder):
-    """Text and PNG of every figure and arc class for each case and all cases together, and a summary
-    table; returns the summary lines of all cases together."""
+def write(items, cases, folder, set_folder=None):
+    """Text and PNG of every figure and arc class for each case in folder and all cases together in
+    set_folder (folder by default), and a summary table beside the latter; returns the summary lines
+    of all cases together."""
     folder = Path(folder)
+    set_folder = Path(set_folder or folder)
     header = (f"{'Set':14s} {'Figure':6s} {'Class':12s} {'Count':>5s} {'Median':>9s} {'Signed':>9s} "
               f"{'Worst':>9s}  Worst arc")
     summary, lines = [header], []
     for case_set in list(cases) + [ALL]:
-        target = folder / case_set
+        target = (set_folder if case_set == ALL else folder) / case_set
         target.mkdir(parents=True, exist_ok=True)
         for figure in FIGURES:
             for arc_class in CLASSES:
@@ -309,5 +311,6 @@ def write(items, cases, folder):
                 summary.append(line.rstrip())
                 if case_set == ALL:
                     lines.append(line.rstrip())
-    (folder / "summary.txt").write_text("\n".join(summary) + "\n")
+    set_folder.mkdir(parents=True, exist_ok=True)
+    (set_folder / "summary.txt").write_text("\n".join(summary) + "\n")
     return [header] + lines

@@ -131,9 +131,9 @@ and all the ports that lack one are named in a single message, so a short `NAME.
 A hierarchical netlist is read by OpenSTA as it is and flattened by Yosys for the design's
 connectivity, each instance and net named by its path (`u_one/u2`) as the SPEF names it. The
 SPEF's name map, port list, coupling capacitors and units are read. A coupling capacitor goes in
-the decks to the other net's node, which stays a node of the deck where that net is simulated in
-the same deck and is otherwise held at ground by a source. The own calculator counts it as a
-capacitor to ground, as OpenSTA does. A net that the SPEF does not hold is pins only in every step,
+the decks to the other net's node. Where that net is simulated in the same deck the node is the
+net's own, and otherwise a source holds it at ground. The own calculator counts it as a capacitor
+to ground, as OpenSTA does. A net that the SPEF does not hold is pins only in every step,
 and the stage table step counts such nets and the nets without receivers.
 
 Netlist constants (`1'b0`, `1'b1`), the outputs of the tie cell `conb_1` and `set_case_analysis` on
@@ -154,10 +154,12 @@ A design that chops does not generate keeps its listed misses in `ROOT/NAME/pend
 same rules as `signoff/pending`, and every step takes them from there. A row that no longer misses
 fails, as in the project's own list. `build/reports` keeps every case that has been compared,
 reduced, rerun, played back or annotated into the build folder, each step's rows of a case in place
-of the ones it wrote before. `analyse` runs on any set of cases. Its regression holds out every
-second case of those given, in sorted order from the second, which holds out `chain_basic`,
-`resistive` and `tristate_a1` of the committed cases. With fewer than 20 training or 10 held-out
-stages the regression is not fitted, and the report says so with the cases given.
+of the ones it wrote before. `analyse` runs on any set of cases. The histograms of each case go
+beside those of every other, and the figures over any set other than the committed cases go into
+`build/reports/sets/NAME+NAME`. Its regression holds out every second case of those given, in
+sorted order from the second, which holds out `chain_basic`, `resistive` and `tristate_a1` of the
+committed cases. With fewer than 20 training or 10 held-out stages the regression is not fitted,
+and the report says so with the cases given.
 
 ## 4  Packages
 
