@@ -15,9 +15,9 @@ FIXROOT := --root tests/fixtures
 export TMPDIR := /tmp
 export OMP_NUM_THREADS := 1
 
-.PHONY: all setup test characterise liberty cell cases stages paths rerun reduce playback compare annotate analyse fixture signoff sample clean
+.PHONY: all setup test characterise liberty cell cases blocked stages paths rerun reduce playback compare annotate analyse fixture signoff sample clean
 
-all: liberty cases stages paths rerun reduce playback compare annotate analyse fixture signoff
+all: liberty cases blocked stages paths rerun reduce playback compare annotate analyse fixture signoff
 
 # Set-up
 $(VENV)/.installed: pyproject.toml
@@ -47,6 +47,10 @@ cell: setup
 # Cases in tests/cases, their ties checked against build/cells, and OpenSTA stage tables
 cases: setup
 	$(RUN) -m chops --corner $(CORNER) cases
+
+# Receiver models of the pins that the cases' ties block, added to build/cells
+blocked: setup
+	$(RUN) -m chops --corner $(CORNER) blocked
 
 stages: setup
 	$(RUN) -m chops --corner $(CORNER) stages

@@ -15,6 +15,7 @@ from chops.paths.deck import DeckError
 from chops.paths.second import SecondError
 from chops.sta.runner import StaError
 from chops.pending import PendingError
+from chops.characterise.blocked import BlockedError
 from chops.characterise.record import RecordError
 from chops.reduce.gates import GateError
 from chops.reduce.tree import ReduceError
@@ -79,6 +80,39 @@ def _cases(arguments):
               f"{len(judged)} ties on the slowest state{off}  -> {arguments.root}/{name}")
         for instance, pin, label in exempt:
             print(f"{'':12s} {instance} {pin} tied to {label}, off the slowest state: {case.off_slowest[instance]}")
+        for instance, pin, label in ties.blocked(case, design):
+            print(f"{'':12s} {instance} {pin} blocked by {label}: {case.blocked[instance]}")
+
+
+def _blocked(arguments):
+    from chops.cases import spef as spef_reader
+    from chops.characterise import blocked
+
+    # Blocked pins of every case, gathered by cell so that each cell runs once
+    needed = {}
+    for name in case_folder.names(arguments.root, arguments.cases):
+        case = case_folder.load(arguments.root, name, arguments.corner)
+        tables = {}
+
+        def pin_table(cell):
+            if cell not in tables:
+                tables[cell] = blocked.read_record(arguments.build, cell)[1]["pins"]
+            return tables[cell]
+
+        for cell, pins in blocked.wanted(case, spef_reader.read(case.spef), pin_table).items():
+            for pin, states in pins.items():
+                for state, receivers in states.items():
+                    needed.setdefault(cell, {}).setdefault(pin, {}).setdefault(state, []).extend(receivers)
+    if not needed:
+        print("no receiver pin is blocked by its ties")
+    for cell, pins in sorted(needed.items()):
+        began = time.monotonic()
+        path, measured = blocked.add(cell, pins, arguments.corner, arguments.build)
+        for pin, states in sorted(pins.items()):
+            for state, receivers in sorted(states.items()):
+                how = "measured" if state in measured.get(pin, []) else "held"
+                print(f"{cell:10s} {pin:5s} [{state}] {how} for {', '.join(sorted(receivers))}")
+        print(f"{cell:10s} {time.monotonic() - began:.0f} s  -> {path}")
 
 
 def _stages(arguments):
@@ -361,6 +395,7 @@ def main(argv=None):
     step.set_defaults(run=_liberty)
     case_steps = (
         ("cases",    _cases,    "write tests/cases and check their ties against build/cells"),
+        ("blocked",  _blocked,  "receiver models of the pins that the cases' ties block, into build/cells"),
         ("stages",   _stages,   "OpenSTA stage tables of the cases into build/cases"),
         ("simulate", _simulate, "path decks in ngspice into build/cases/CASE/spice_stages.csv"),
         ("compare",  _compare,  "stage tables and misses in build/reports; fails past the kit median"),
@@ -400,7 +435,7 @@ def main(argv=None):
     try:
         return arguments.run(arguments) or 0
     except (kit.KitError, SimulationError, MeasureError, PendingError, NetlistError, TieError, StaError,
-            RecordError, ReduceError, GateError,
+            RecordError, BlockedError, ReduceError, GateError,
             DeckError, SecondError, CompareError, ValueError) as error:
         print(f"chops: error: {error}", file=sys.stderr)
         return 1

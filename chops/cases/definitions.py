@@ -46,8 +46,10 @@ class Case:
     rtl: str = None
     library: str = "kit"
 
-    # Exceptions, each with its reason: instances tied off the slowest state and false paths
+    # Exceptions, each with its reason: instances tied off the slowest state, receivers whose ties
+    # block the pin on the net, and false paths
     off_slowest: dict = field(default_factory=dict)
+    blocked: dict = field(default_factory=dict)
     false_paths: tuple = ()
 
     @property
@@ -286,4 +288,46 @@ def tristate(level):
     )
 
 
-CASES = {case.name: case for case in (CHAIN_BASIC, RESISTIVE, ADDER_RTL, CHAIN_COMPLEX, tristate(0), tristate(1))}
+# ----------------------------------------------------------------------------
+# blocked
+# ----------------------------------------------------------------------------
+
+# Off-path receivers whose ties hold every output, each the near receiver of a timed stage's net:
+# mux2i_2 A0 with S at 1 on the fa_1 COUT net, and nor3_4 C with A at 1 on the o2bb2ai_1 net. A
+# blocked pin draws a charge of its own, which no sensitised receiver model holds.
+BLOCKED = Case(
+    name="blocked",
+    inputs={"a_in": 100 * PS, "b_in": 80 * PS},
+    ties={"fa_b": 0, "fa_cin": 1, "mux_a1": 1, "mux_s": 1, "oai_a2_n": 1, "oai_b1": 1, "oai_b2": 0, "nor_a": 1,
+          "nor_b": 0},
+    outputs={"y_carry": 5 * FF, "y_oai": 5 * FF},
+    line=Line(100.0, 3 * FF),
+    instances=(
+        cell("u0", "inv_1", A="a_in"),
+        cell("u1", "fa_1", A="a_in", B="fa_b", CIN="fa_cin", COUT="carry"),
+        cell("u2", "mux2i_2", A0="carry", A1="mux_a1", S="mux_s"),
+        cell("u3", "inv_1", A="carry", Y="y_carry"),
+        cell("u4", "inv_1", A="y_carry"),
+        cell("u5", "inv_1", A="b_in"),
+        cell("u6", "o2bb2ai_1", A1_N="b_in", A2_N="oai_a2_n", B1="oai_b1", B2="oai_b2", Y="oai"),
+        cell("u7", "nor3_4", A="nor_a", B="nor_b", C="oai"),
+        cell("u8", "inv_1", A="oai", Y="y_oai"),
+        cell("u9", "inv_1", A="y_oai"),
+    ),
+    lines={
+        "a_in": Line(50.0, 1 * FF, 2, ("u0/A", "u1/A")),
+        "b_in": Line(50.0, 1 * FF, 2, ("u5/A", "u6/A1_N")),
+        "carry": Line(200.0, 2 * FF, 2, ("u2/A0", "u3/A")),
+        "oai": Line(200.0, 2 * FF, 2, ("u7/C", "u8/A")),
+        "y_carry": Line(100.0, 3 * FF, 2, ("u4/A", "y_carry")),
+        "y_oai": Line(100.0, 3 * FF, 2, ("u9/A", "y_oai")),
+    },
+    blocked={
+        "u2": "S held at 1 passes A1, so A0 on carry switches no output",
+        "u7": "A held at 1 holds Y low, so C on oai switches no output",
+    },
+)
+
+
+CASES = {case.name: case for case in (CHAIN_BASIC, RESISTIVE, ADDER_RTL, CHAIN_COMPLEX, tristate(0), tristate(1),
+                                      BLOCKED)}

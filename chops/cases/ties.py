@@ -66,6 +66,7 @@ def check(case, design, cells):
     """Every instance with one switching input and tied side inputs must be tied to the state that
     the characteriser recorded as slowest for that pin's groups, for both output edges, unless the
     case lists it as tied off the slowest state on purpose; its tie must still sensitise the pin.
+    An instance that the case lists as blocked must be tied so that the pin switches no output.
     An output edge that the tie cannot give must be taken out by a false path of the case.
     Instances with several switching inputs are not judged here.
 
@@ -75,20 +76,27 @@ def check(case, design, cells):
     inputs = instance_inputs(design)
     for instance in sorted(set(case.off_slowest) - set(inputs)):
         problems.append(f"{instance} is listed as tied off the slowest state but has no inputs in the design")
+    for instance in sorted(set(case.blocked) - set(inputs)):
+        problems.append(f"{instance} is listed as blocked but has no inputs in the design")
 
     for instance, pins in sorted(inputs.items()):
         switching = [pin for pin, net in pins.items() if net not in case.ties]
         side = {pin: case.ties[net] for pin, net in pins.items() if net in case.ties}
         listed = instance in case.off_slowest
         if len(switching) != 1 or not side:
-            if listed:
-                problems.append(f"{instance} is listed as tied off the slowest state but has "
-                                f"{len(switching)} switching inputs and {len(side)} tied ones")
+            for what, names in (("tied off the slowest state", case.off_slowest), ("blocked", case.blocked)):
+                if instance in names:
+                    problems.append(f"{instance} is listed as {what} but has {len(switching)} switching inputs "
+                                    f"and {len(side)} tied ones")
             continue
         pin, label = switching[0], state_label(tuple(sorted(side.items())))
         cell = kit.short_name(design.instances[instance][0])
         record = _record(case, cell, cells, records)
         groups = [group for group in record["groups"] if group["pin"] == pin and label in group["states"]]
+        if instance in case.blocked:
+            if groups:
+                problems.append(f"{instance} ({cell}) {pin} is listed as blocked, but the tie {label} sensitises it")
+            continue
         if not groups:
             problems.append(f"{instance} ({cell}) {pin}: the tie {label} does not sensitise the pin")
             continue
@@ -117,3 +125,15 @@ def check(case, design, cells):
     if problems:
         raise TieError(f"{case.name}: " + "; ".join(problems))
     return judged, exempt
+
+
+def blocked(case, design):
+    """Receivers that the case lists as blocked, as (instance, pin, state) with the state of their ties."""
+    found = []
+    for instance, pins in sorted(instance_inputs(design).items()):
+        if instance not in case.blocked:
+            continue
+        switching = [pin for pin, net in pins.items() if net not in case.ties]
+        side = tuple(sorted((pin, case.ties[net]) for pin, net in pins.items() if net in case.ties))
+        found += [(instance, pin, state_label(side)) for pin in switching]
+    return found

@@ -401,6 +401,69 @@ class Characteriser:
                                for value, point in zip(values, points) if point.pin == pin}
             entry["capacitance"] = max(entry["rise"], entry["fall"], entry["small_signal"])
 
+    # Receiver models of pins in states that block them
+    def blocked(self, record, wanted):
+        """Receiver capacitances and full-swing capacitance of each pin in each state of wanted
+        ({pin: [state, ...]}), where the side inputs hold every output. Each point is sized, loaded and
+        indexed like the pin's receiver run in its slowest sensitised state, so that the two differ
+        only in the levels of the side inputs."""
+        vdd = kit.corner(self.corner).vdd
+        scale = self.header.capacitance_scale
+        chosen, loads = {}, set()
+        for pin, labels in sorted(wanted.items()):
+            entry = record.get("capacitance", {}).get(pin, {})
+            receiver = entry.get("receiver")
+            if not receiver or "states" not in receiver:
+                raise kit.KitError(f"{self.cell}: pin {pin} has no receiver model to measure its blocked states beside")
+            loads.add(receiver["load"])
+            slews = sorted(set(receiver["index_1"]) | {entry["slew"]})
+            for label in labels:
+                side = tuple(sorted((name, int(level)) for name, _, level in
+                                    (item.partition("=") for item in label.split())))
+                if sorted(name for name, _ in side) != sorted(name for name in self.inputs if name != pin):
+                    raise kit.KitError(f"{self.cell}: state {label} does not hold every other input of {pin}")
+                for edge in EDGES:
+                    output, _, sensitised = receiver["states"][edge].partition(" ")
+                    state = next((state for state in self.states if state.pin == pin and state.output == output
+                                  and state.label == sensitised), None)
+                    if state is None:
+                        raise kit.KitError(f"{self.cell}: pin {pin} has no side state {receiver['states'][edge]}")
+                    for slew in slews:
+                        sized = self.cap_point(state, edge, slew, receiver["load"])
+                        chosen[pin, label, edge, slew] = capacitance.CapPoint(pin, side, edge, sized.ramp, sized.stop,
+                                                                              sized.step)
+        if not chosen:
+            return {}
+        if len(loads) != 1:
+            raise kit.KitError(f"{self.cell}: the receiver runs of its pins have different loads {sorted(loads)}")
+        load = loads.pop() * scale
+        dut = f"Xdut {dut_ports(self.ports)} {self.cell}\n" + "\n".join(
+            f"Cload_{output.name} {output.name} 0 {load:.6e}" for output in self.info.outputs)
+        points = list(chosen.values())
+        folder = self.build / "run" / self.corner / self.short / "blocked"
+        charges, splits = capacitance.run(f"{self.short}_blocked", self.corner, self.inputs, dut, points, vdd, folder,
+                                          models=self.models, thresholds=self.delay_shares())
+        self.simulated += len(points)
+        charge = dict(zip(points, charges))
+        split = dict(zip(points, splits))
+
+        found = {}
+        for pin, labels in sorted(wanted.items()):
+            entry = record["capacitance"][pin]
+            index = entry["receiver"]["index_1"]
+            for label in labels:
+                model = {"index_1": index, "load": load / scale, "slew": entry["slew"]}
+                for edge in EDGES:
+                    model[edge] = charge[chosen[pin, label, edge, entry["slew"]]] / scale
+                    points = [chosen[pin, label, edge, slew] for slew in index]
+                    model[f"receiver_capacitance1_{edge}"] = [split[point].first / scale for point in points]
+                    model[f"receiver_capacitance2_{edge}"] = [split[point].second / scale for point in points]
+                    model[f"settled_capacitance2_{edge}"] = [split[point].settled / scale for point in points]
+                    model[f"charge_{edge}"] = [charge[point] / scale for point in points]
+                model["capacitance"] = max(model["rise"], model["fall"])
+                found[pin, label] = model
+        return found
+
     def groups_of(self, output):
         found = sorted({(pin, out) for pin, out, _ in self.groups if out == output})
         if not found:

@@ -139,6 +139,31 @@ class CellRecord:
             raise RecordError(f"{name} has no capacitance record")
         return Receiver(name, entry.get("receiver"), self.header.time_scale, self.header.capacitance_scale)
 
+    def sensitised(self, pin, edge):
+        """Side state of the pin's receiver run for an input edge, its slowest sensitised state."""
+        entry = self.data.get("capacitance", {}).get(pin, {}).get("receiver", {})
+        state = entry.get("states", {}).get(edge)
+        if not state:
+            raise RecordError(f"{kit.short_name(self.cell)} pin {pin} names no state of its {edge} receiver run")
+        return state.partition(" ")[2]
+
+    def blocked(self, pin, state):
+        """A pin whose side inputs hold every output, measured in that state of its side inputs."""
+        entry = self.data.get("capacitance", {}).get(pin, {}).get("blocked", {}).get(state)
+        name = f"{kit.short_name(self.cell)} pin {pin} blocked [{state}]"
+        if entry is None:
+            raise RecordError(f"{name}: {self.source} holds no receiver model of that state "
+                              "(python -m chops blocked measures it)")
+        return Receiver(name, entry, self.header.time_scale, self.header.capacitance_scale)
+
+    def blocked_capacitance(self, pin, state):
+        """Full-swing capacitance of a blocked pin in library units."""
+        entry = self.data.get("capacitance", {}).get(pin, {}).get("blocked", {}).get(state, {})
+        if "capacitance" not in entry:
+            raise RecordError(f"{kit.short_name(self.cell)} pin {pin} blocked [{state}]: {self.source} holds no "
+                              "pin capacitance of that state (python -m chops blocked measures it)")
+        return entry["capacitance"]
+
     def driver_off(self, pin, state):
         """A three-state output as a load on a bus, with its driver off in the given state."""
         entry = self.data.get("capacitance", {}).get(pin, {}).get("off", {}).get(state)

@@ -10,6 +10,7 @@ import numpy as np
 from chops import kit, tables
 from chops.cases import folder as case_folder
 from chops.cases.netlist import split_pin
+from chops.characterise import blocked
 from chops.characterise.record import CellRecord, RecordError
 from chops.liberty.reader import read_header
 from chops.paths.simulate import by_path, digest, read_table
@@ -41,6 +42,7 @@ class StageFigures:
     net_slews: dict = field(default_factory=dict)
     equivalent: dict = field(default_factory=dict)
     elmore: dict = field(default_factory=dict)
+    models: dict = field(default_factory=dict)
 
 
 class Calculator:
@@ -56,6 +58,7 @@ class Calculator:
         self.header = read_header(kit.kit_liberty(corner))
         self.vdd = kit.corner(corner).vdd
         self.records = {}
+        self.inputs = blocked.instance_inputs(self.spef)
 
     def record(self, cell):
         if cell not in self.records:
@@ -70,6 +73,19 @@ class Calculator:
                 return connection.cell
         raise ReduceError(f"{self.name}: net {net.name} has no pin {node}")
 
+    def blocked_state(self, instance, record, port):
+        """State of the ties that block a receiver pin on this case, or None where it is sensitised."""
+        return blocked.blocked_state(record.data.get("pins", {}), port, self.inputs.get(instance, {}),
+                                     self.case.ties)
+
+    def receiver(self, instance, record, port, edge):
+        """Receiver model of an input pin on this case and its name: the model measured in the state of
+        its ties where they block it, and the slowest sensitised one otherwise."""
+        state = self.blocked_state(instance, record, port)
+        if state is not None:
+            return record.blocked(port, state), f"blocked {state}"
+        return record.receiver(port), f"sensitised {record.sensitised(port, edge)}"
+
     def loads(self, net, root, edge, slews):
         """Every pin of a net but its driver: a receiver at its receiver capacitances for the edge and
         its input slew, a further driver of a bus at its own driver-off split, and an output
@@ -83,16 +99,17 @@ class Calculator:
                 load = self.case.outputs.get(connection.name)
                 if load is None:
                     raise ReduceError(f"{self.name}: output {connection.name} has no SDC load")
-                found.append(Load(connection.name, pin, load))
+                found.append(Load(connection.name, pin, load, model="port load"))
                 continue
             instance, port = connection.name.split(":")
             record = self.record(connection.cell)
             if connection.direction == "O":
-                receiver = record.driver_off(port, self.off_state(instance, record, port))
+                state = self.off_state(instance, record, port)
+                receiver, model = record.driver_off(port, state), f"driver off {state}"
             else:
-                receiver = record.receiver(port)
+                receiver, model = self.receiver(instance, record, port, edge)
             slew = slews[pin]
-            found.append(Load(connection.name, pin, receiver.first(edge, slew), receiver.second(edge, slew)))
+            found.append(Load(connection.name, pin, receiver.first(edge, slew), receiver.second(edge, slew), model))
         return found
 
     def off_state(self, instance, record, port):
@@ -128,8 +145,13 @@ class Calculator:
                     raise ReduceError(f"{self.name}: output {connection.name} has no SDC load")
                 total += load
                 continue
-            port = connection.name.split(":")[1]
-            entry = self.record(connection.cell).data.get("capacitance", {}).get(port, {})
+            instance, port = connection.name.split(":")
+            record = self.record(connection.cell)
+            state = self.blocked_state(instance, record, port) if connection.direction == "I" else None
+            if state is not None:
+                total += record.blocked_capacitance(port, state) * scale
+                continue
+            entry = record.data.get("capacitance", {}).get(port, {})
             if "capacitance" not in entry:
                 raise ReduceError(f"{self.name}: the record of {connection.cell} gives pin {port} "
                                   f"({connection.name} on net {net.name}) no capacitance")
@@ -158,7 +180,8 @@ class Calculator:
         guess = table.at(slew, total_c)[1]
         slews = {c.name.replace(":", "/"): guess for c in net.connections if c.name != root}
         for passes in range(1, calc.SLEW_PASSES + 1):
-            tree = build(net_name, net, root, self.loads(net, root, to_edge, slews))
+            loads = self.loads(net, root, to_edge, slews)
+            tree = build(net_name, net, root, loads)
             caps = tree.caps()
             found, updates = calc.effective((tree.parent, tree.ohms), caps, driver, slew, levels, self.vdd, name)
             table.inside(name, load=found)
@@ -183,7 +206,8 @@ class Calculator:
             out_slew=out_slew, total_c=total_c, total_c_delay=table.at(slew, total_c)[0], pi=(c1, r, c2),
             pi_ceff=pi_ceff, pi_delay=table.at(slew, pi_ceff)[0], passes=passes, table=table,
             net_delays=solution.delays, net_slews=solution.slews, equivalent=solution.equivalent,
-            elmore={pin_name: tree.elmore(pin_name, caps) for pin_name in solution.delays})
+            elmore={pin_name: tree.elmore(pin_name, caps) for pin_name in solution.delays},
+            models={load.pin: load.model for load in loads})
 
     def net_of(self, root):
         found = [name for name, net in self.spef.nets.items() if any(c.name == root for c in net.connections)]
@@ -251,6 +275,7 @@ def stage_rows(calculator, ramp_rows, sta_rows):
                 "elmore_ps": figures.elmore[receiver] / PS, "ramp_slew_ps": _number(row, "slew_ps", where),
                 "own_slew_ps": figures.net_slews[receiver] / PS,
                 "sta_delay_ps": _number(other, "delay_ps", where),
+                "receiver_model": figures.models.get(receiver, ""),
             })
     return cells, nets
 

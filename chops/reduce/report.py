@@ -16,7 +16,7 @@ STAGE_COLUMNS = (
     "pi_r_ohm", "pi_c2_ff", "pi_ceff_ff", "pi_delay_ps", "pi_excess", "sta_delay_ps", "sta_ceff_ff",
 )
 NET_COLUMNS = ("case", "stage", "net", "from_pin", "to_pin", "to_edge", "ramp_delay_ps", "own_delay_ps",
-               "elmore_ps", "sta_delay_ps", "ramp_slew_ps", "own_slew_ps")
+               "elmore_ps", "sta_delay_ps", "ramp_slew_ps", "own_slew_ps", "receiver_model")
 PATH_COLUMNS = ("case", "path", "stages", "spice_path_ps", "own_path_ps", "error")
 PI_COLUMNS = ("case", "net", "driver", "edge", "own_c1_ff", "own_r_ohm", "own_c2_ff", "sta_c1_ff", "sta_r_ohm",
               "sta_c2_ff", "worst", "element")
@@ -98,6 +98,17 @@ def summary(cells, paths, checks):
     return lines
 
 
+def blocked_lines(nets):
+    """One line for each receiver pin that the own calculator took on a blocked model."""
+    found = {}
+    for row in nets:
+        model = row.get("receiver_model") or ""
+        if model.startswith("blocked "):
+            found.setdefault((row["case"], row["to_pin"], model), set()).add(row["net"])
+    return [f"Receiver {pin} of {case} on net {', '.join(sorted(names))}: {model}, measured in the state of its ties."
+            for (case, pin, model), names in sorted(found.items())]
+
+
 def write(cells, nets, paths, checks, folder):
     """Reports of every case reduced into this build folder: the rows of these cases, and those
     that the reports hold of any other."""
@@ -108,5 +119,8 @@ def write(cells, nets, paths, checks, folder):
         merged[name] = tables.merge(folder / name, rows, gates.GateError, "own calculator report")
         write_csv(folder / name, columns, merged[name])
     lines = summary(merged["own_stages.csv"], merged["own_paths.csv"], merged["pi_check.csv"])
+    blocked = blocked_lines(merged["own_nets.csv"])
+    if blocked:
+        lines += [""] + blocked
     (folder / "own.md").write_text("\n".join(lines) + "\n")
     return lines

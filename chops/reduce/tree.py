@@ -17,11 +17,13 @@ class ReduceError(RuntimeError):
 class Load:
     """A pin on a net other than its driver. A receiver draws receiver_capacitance1 up to its own
     delay-threshold crossing and receiver_capacitance2 after it; a pin without a receiver model
-    (a disabled three-state output, an output port) is a constant capacitance."""
+    (a disabled three-state output, an output port) is a constant capacitance. model names the
+    receiver model that gave the figures."""
     node: str
     pin: str
     first: float
     second: float = None
+    model: str = None
 
     @property
     def constant(self):

@@ -14,6 +14,9 @@ KEEP = {
     "nor3_4": {"states": [("C", "Y", "A=0 B=0")], "pins": ["C"]},
     "inv_1": {"states": [("A", "Y", "-")], "pins": ["A"]},
     "ebufn_2": {"states": [("A", "Z", "TE_B=0")], "pins": ["Z"]},
+    "fa_1": {"states": [("A", "COUT", "B=0 CIN=1")], "pins": []},
+    "o2bb2ai_1": {"states": [("A1_N", "Y", "A2_N=1 B1=1 B2=0")], "pins": []},
+    "mux2i_2": {"states": [], "pins": ["A0"]},
 }
 DIGITS = 7
 

@@ -64,6 +64,7 @@ library.
 | Characterise | `python -m chops characterise CELL...` | `build/cells/CELL.json` with every side state's tables and driver crossings, and every pin's capacitance and receiver model |
 | Assemble | `python -m chops liberty CELL...` | `build/lib/tt/chops_tt.lib` and `left_out.txt`; fails when a left-out cell is not on the pending list with its measured error, or a kit arc of a written cell is missing |
 | Cases | `python -m chops cases [CASE...]` | `tests/cases/CASE/{design.v, netlist.v, CASE.spef, CASE.sdc}` |
+| Blocked receivers | `python -m chops blocked [CASE...]` | the receiver model of every pin that a case's ties block, in the state of its ties, added to `build/cells/CELL.json` |
 | Stage tables | `python -m chops stages [CASE...]` | `build/cases/CASE/sta_stages.csv` |
 | Path decks | `python -m chops simulate [CASE...]` | `build/cases/CASE/spice_stages.csv` and `side_states.csv` |
 | Ramp rerun | `python -m chops rerun [CASE...]` | `build/cases/CASE/ramp_stages.csv`, `build/reports/tail.md` |
@@ -105,6 +106,7 @@ design's paths use, and the own Liberty only serves the regression's kit table o
 |---|---|
 | Cell records | `python -m chops characterise CELL...` |
 | Own Liberty | `python -m chops liberty CELL...` |
+| Blocked receivers | `python -m chops blocked NAME --root ROOT` |
 | Stage tables | `python -m chops stages NAME --root ROOT` |
 | Path decks | `python -m chops simulate NAME --root ROOT` |
 | Ramp rerun | `python -m chops rerun NAME --root ROOT` |
@@ -160,6 +162,11 @@ beside those of every other, and the figures over any set other than the committ
 sorted order from the second, which holds out `chain_basic`, `resistive` and `tristate_a1` of the
 committed cases. With fewer than 20 training or 10 held-out stages the regression is not fitted,
 and the report says so with the cases given.
+
+A receiver pin whose other inputs the design holds so that no output of its cell follows it is
+blocked. It draws less charge than its sensitised model holds, so `blocked` measures its model in
+the state of its ties and adds it to the record, and the own calculator fails by name on a blocked
+pin whose state the record lacks.
 
 ## 4  Packages
 

@@ -15,3 +15,8 @@ The ramp_stages.csv and own_stages.csv of chain_basic were written by `python -m
 cell records, and are copied here unchanged.
 tests/test_regression.py reads them with the two stage tables of chain_basic and the committed own
 Liberty sample.
+
+The ramp_stages.csv and sta_stages.csv of blocked were written by `python -m chops stages blocked`
+and `python -m chops rerun blocked` of the commit that adds the case, on a full build of commit
+2248f81, and are copied here unchanged. tests/test_blocked.py reads them with the cell records in
+`records`, which `records/trim.py` cut from the same build after `python -m chops blocked`.
