@@ -16,8 +16,14 @@ MAX_POINTS_PER_JOB = 200
 STEPS_PER_EDGE = 40
 MIN_STEP = 0.05e-12
 MAX_STEP = 10e-12
-LEAD = 20e-12
 RETRY_SPAN = 4.0
+
+# The input ramp starts with the transient, from the operating point at its first rail. A static
+# lead is stepped at the maximum step and can end a sliver short of the ramp's first corner, and
+# in a step that short the source's current into a large input stage cannot settle within abstol,
+# since its rounding grows as the step shrinks (buf_12 at a 1.23 ps step stopped 2e-17 s short of
+# a 20 ps lead, and ngspice cut the step to 1.5e-24 s)
+LEAD = 0.0
 
 # Copies of a cell in one sweep circuit, within a deck's budget of transistors
 MAX_COPIES = 8
@@ -112,7 +118,8 @@ def timing(setup, point, span=1.0):
 
 
 def _wave(level_from, level_to, start, ramp):
-    return f"0 {level_from:g} {start:.6e} {level_from:g} {start + ramp:.6e} {level_to:g}"
+    held = f" {start:.6e} {level_from:g}" if start > 0.0 else ""
+    return f"0 {level_from:g}{held} {start + ramp:.6e} {level_to:g}"
 
 
 def _sources(setup, point, start, ramp):
