@@ -22,7 +22,7 @@ from chops.reduce.tree import ReduceError
 from chops.spice.measure import MeasureError
 from chops.spice.runner import SimulationError
 
-SAMPLE = ["nor3_4", "a221oi_1", "inv_1", "nand2_1", "mux2i_2", "fa_1", "o2bb2ai_1", "ebufn_2"]
+SAMPLE = ["nor3_4", "a221oi_1", "inv_1", "nand2_1", "mux2i_2", "fa_1", "o2bb2ai_1", "ebufn_2", "buf_12"]
 
 
 def _characterise(arguments):

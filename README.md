@@ -4,8 +4,8 @@ chops (Correlating Hops Of Path Stages) checks OpenSTA's path delays on sky130_f
 ngspice runs of the same paths, for an engineer who must know how much margin the timing tables and
 the delay calculator hold. This release holds its characteriser, its cases and their path decks.
 It simulates the kit's transistor netlists with the kit's tt device models, writes a small Liberty
-of its own for sky130_fd_sc_hd__nor3_4, a221oi_1, inv_1, nand2_1, mux2i_2, fa_1, o2bb2ai_1 and
-ebufn_2, and signs that library off.
+of its own for sky130_fd_sc_hd__nor3_4, a221oi_1, inv_1, nand2_1, mux2i_2, fa_1, o2bb2ai_1,
+ebufn_2 and buf_12, and signs that library off.
 It writes small designs with their SPEF and SDC into `tests/cases`, and times every path of them in
 OpenSTA with the kit's tt Liberty, which gives one stage table per case. Every timed path is then
 simulated in ngspice stage by stage, and OpenSTA's stages are compared with SPICE in
@@ -16,7 +16,7 @@ and timed path.
 ## 1  Set-up and use
 
 Two commands do all set-up on a fresh machine, from the repository's root. The first runs the main
-job on the shipped sample: it characterises the eight cells, assembles `build/lib/tt/chops_tt.lib`,
+job on the shipped sample: it characterises the nine cells, assembles `build/lib/tt/chops_tt.lib`,
 writes the cases, times and simulates them, runs the own calculator, compares OpenSTA with SPICE,
 writes the SDF of SPICE delays and reads it back into OpenSTA, takes the routed fixture of
 section 3 through the same steps, and runs `signoff run signoff/chops.toml`. The second runs the
