@@ -315,13 +315,17 @@ def test_other_output_loads_must_exist():
 def test_own_total_capacitance_needs_every_load():
     net = spef.Net("n1", 0.0, [spef.Connection("u1:Y", "I", "O", INV), spef.Connection("u2:A", "I", "I", INV),
                                spef.Connection("y", "P", "O")], {"u1:Y": 0.5 * FF})
-    record = SimpleNamespace(data={"capacitance": {"A": {"capacitance": 1.5}}})
+    record = SimpleNamespace(data={"capacitance": {"A": {"capacitance": 1.5}}},
+                             blocked_capacitance=lambda pin, state: 0.75)
 
-    def calculator(outputs, found):
+    def calculator(outputs, found, blocked=None):
         return SimpleNamespace(name="c", case=SimpleNamespace(outputs=outputs),
-                               header=SimpleNamespace(capacitance_scale=FF), record=lambda cell: found)
+                               header=SimpleNamespace(capacitance_scale=FF), record=lambda cell: found,
+                               blocked_state=lambda instance, held, port: blocked)
     full = own.Calculator.full_swing(calculator({"y": 2.25 * FF}, record), net, "u1:Y")
     assert full == pytest.approx(4.25 * FF, abs=1e-20)
+    held = own.Calculator.full_swing(calculator({"y": 2.25 * FF}, record, "B=1"), net, "u1:Y")
+    assert held == pytest.approx(3.5 * FF, abs=1e-20)
     with pytest.raises(ReduceError, match="output y has no SDC load"):
         own.Calculator.full_swing(calculator({}, record), net, "u1:Y")
     with pytest.raises(ReduceError, match="gives pin A .* no capacitance"):
