@@ -4,9 +4,9 @@
 chops characterises sky130_fd_sc_hd cells at transistor level in ngspice and
 writes a Liberty library of its own, chops_tt, at the tt corner (25 C, 1.80 V).
 Every cell is simulated from the kit's SPICE netlist with the combined sky130A
-device models of section tt, cut to the devices in use (section 1.7). Thresholds, slew derate, units and the driver
-waveform are read from the header of the kit's tt Liberty, which is read in
-place and never copied. Each figure below names the run that made it.
+device models of section tt, cut to the devices in use (section 1.7).
+Thresholds, slew derate, units and the driver waveform are read from the
+header of the kit's tt Liberty, which is read in place and never copied. Each figure below names the run that made it.
 
 .. list-table:: Runs that made the figures
    :header-rows: 1
@@ -90,6 +90,16 @@ place and never copied. Each figure below names the run that made it.
        steps from ``simulate`` to ``analyse``, once with commit 82bc701 and
        once with the commit that adds this row. Every ngspice process of the
        second case steps was timed. The figures of section 1.7 come from it.
+   * - O
+     - ``python -m chops --workers 2 characterise`` of the eight cells and
+       buf_12 on the commit that adds this row, into a copy of a full build
+       of commit 2248f81, two of eight shared cores, 2026-12-21, then
+       ``liberty``, ``make sample``, every step from ``cases`` to
+       ``analyse`` on the seven cases, and ``signoff run
+       signoff/chops.toml``, which ended SIGNOFF PASS. The case blocked was
+       also run under ``--root`` with S of u2 and A of u7 held at 0, and
+       reduced with the code of commit 2248f81. The figures of sections 1.8
+       and 4.5 come from it.
 
 
 1.1  Method
@@ -122,8 +132,9 @@ point past the bound is left out of the library.
 
 Each point's maximum time step is a fortieth of the shorter of its input ramp
 and its expected output transition, at most 10 ps, and its stop time follows
-from the same figures. The expected output figures come from the kit's tables
-and only size the transient. A transient ends before its stop time once every
+from the same figures. The ramp starts with the transient, from the operating
+point at its first rail (section 1.8). The expected output figures come from
+the kit's tables and only size the transient. A transient ends before its stop time once every
 input rests within 1 % of a rail and the output has passed 97 % of its swing,
 which ngspice checks at every time point, so the settled tail is not
 simulated. On 120 fa_1 points drawn with a fixed seed this took the run from
@@ -189,6 +200,11 @@ The cells of chops_tt and their sweeps are listed below (run F).
      - 5
      - A 7 by 7, TE_B 11 by 10
      - 2,528
+   * - buf_12 (run O)
+     - 1
+     - 1
+     - A 12 by 12
+     - 1,400
 
 The eight cells took 28,953 transient points in run F. Every ngspice
 process holds one cell's circuit and runs its points in turn, so the models
@@ -259,6 +275,12 @@ with its errors (table minus direct run, run F).
      - TE_B, Z falling (three_state_disable)
      - -1.46
      - none
+   * - buf_12 (run O)
+     - 242
+     - 0.65
+     - A, X rising
+     - -2.77
+     - -0.06
 
 ``signoff run signoff/chops.toml`` in run F passed all 263 arc items. The
 worst table lies 0.66 of the bound from signoff's slowest side state
@@ -320,6 +342,11 @@ furthest below, by 38 % to 42 %.
      - 1.33, 3.22
      - 1.33, 3.26
      - 1.82, 4.08
+   * - buf_12 (run O)
+     - A
+     - 8.23
+     - 8.23
+     - 9.19
 
 The capacitance measurement is held to a plain 5 fF capacitor in ngspice,
 which reads 5.000 fF on both edges against a tolerance of 0.01 fF. The delay
@@ -807,6 +834,49 @@ in its transient points (29,384, about 0.12 CPU-seconds each), not in model
 loads, of which it has about 30.
 
 
+1.8  Strong cells and the start of the input ramp
+-------------------------------------------------
+
+buf_12 came into the kit with a routed design, and its characterisation
+stopped after 472 s with ngspice's ``Timestep too small; time = 2e-11,
+timestep = 1.53562e-24: trouble with node "va#branch"``. On the code before
+run O, ``python -m chops --workers 2 characterise buf_12`` stopped the same
+way at its unseen points, after 254 s. The point was A falling at 487.7 ps
+into 1.77 fF, and ``va#branch`` is the current of the input source.
+
+The point's maximum step by the step rule is 1.2285 ps. The circuit rests
+until its ramp starts at 20 ps, so ngspice stepped that lead at the maximum
+step, and its last time point fell at 19.99998 ps, 2e-17 s short of the
+ramp's first corner. ngspice forces a step onto a source's corner, and it
+took one of 2e-17 s. In a step that short the companion currents of the
+input stage's gate charge are large, and the rounding of the source's
+current lies above abstol (1e-14 A). Each failed step is cut to an eighth,
+which makes the rounding larger, until ngspice gives up. The same deck ran
+through with the corner at 20.6 ps or with a 1.0 ps step, and inv_1, buf_4
+and buf_6 ran it through unchanged, while buf_8 and buf_16 stopped like
+buf_12. Any cell meets such a step by chance somewhere on its grids, and only
+the large input stages fail on it, so buf_8 passed on the routed design
+because none of its points met one.
+
+The fix is in the sweep. Every ramp starts with the transient, from the
+operating point at its first rail, so no static lead can end short of a
+corner. The tolerances and the step rule are unchanged. On 294 grid points of
+inv_1, nor3_4 and fa_1, run with the 20 ps lead and without it, the delays
+moved by at most 0.02 ps and the slews by at most 0.10 ps. In run O every
+cell was characterised again, and the worst unseen share of each of the
+eight cells moved by at most 0.01 from run F. The capacitance and receiver
+runs keep their 20 ps lead and ran through on every cell.
+
+buf_12 then took 1,400 transient points, 346 s and 441 CPU-seconds on two
+cores. Its one group needed all three rounds of refinement (3.29, 1.05 and
+0.66 of the bound), and its worst unseen point lies at 0.65 of the bound, so
+it is written to the library. Its pin capacitance is 8.23 fF on both edges,
+against 9.19 fF in the kit. The fastest and slowest corners of its grid agree
+with a run at a tenth of the step within 0.5 ps, and the point above runs
+through with the ramp at time zero and stops again with the 20 ps lead, both
+as tests.
+
+
 2  Cases and OpenSTA stage tables
 =================================
 
@@ -824,8 +894,10 @@ driver, with a near receiver after the first segment and a far one at the
 end. Side inputs are primary inputs held by ``set_case_analysis``, tied to
 the side state that the characteriser recorded as slowest for both output
 edges, and the case step fails when a tie is not, except for the one tie of
-chain_complex that is off the slowest state on purpose. Each held input
-keeps one receiver. The SDC sets a 10 ns virtual clock, zero input and output
+chain_complex that is off the slowest state on purpose and the two receivers
+of blocked whose ties block them. A tie that sensitises no output fails the
+step unless the case lists the receiver as blocked, with its reason. Each
+held input keeps one receiver. The SDC sets a 10 ns virtual clock, zero input and output
 delays, an input transition on every input and 5 fF on every output. The
 cases are listed below.
 
@@ -867,6 +939,12 @@ cases are listed below.
        disabled u9 on it.
      - 13
      - bus_en: 1 kOhm, 20 fF, rooted at u1/Z. bus_data: 500 Ohm, 10 fF.
+   * - blocked
+     - fa_1 A to COUT and o2bb2ai_1 A1_N, each driving an inv_1 and an
+       off-path receiver held blocked: mux2i_2 A0 with A1 and S at 1 on
+       carry, nor3_4 C with A at 1 and B at 0 on oai (section 4.5).
+     - 10
+     - carry and oai: 200 Ohm, 2 fF, the blocked receiver near.
 
 Yosys 0.69 maps adder_rtl onto 32 nand2_1, 23 inv_1, 3 a221oi_1, 1 nor3_4
 and 1 o2bb2ai_1 of the own sample, and the case step fails when it picks a
@@ -1378,9 +1456,10 @@ chained run of each timed path.
 
 Each net is read from the SPEF as an RC tree rooted at the driver pin. A
 receiver is its receiver_capacitance1 for the edge and its input slew up to
-its own threshold and its settled_capacitance2 after it, a disabled
-three-state driver on a bus is its own driver-off split in the state of its
-data pins, and an output port is its SDC load. The pi model follows O'Brien
+its own threshold and its settled_capacitance2 after it, and a receiver that
+its ties block takes both from its model in that state (section 4.5). A
+disabled three-state driver on a bus is its own driver-off split in the state
+of its data pins, and an output port is its SDC load. The pi model follows O'Brien
 and Savarino from the first three moments of the driving-point admittance.
 
 settled_capacitance2 is the charge from the pin's threshold crossing to the
@@ -1605,6 +1684,136 @@ stage table, against a limit of 1 % per element. Both planted faults of the
 reducer are caught in run I: the pi with near and far swapped fails this
 check on the resistive nets, and total capacitance in place of Ceff fails the
 own calculator gate on the R9 stage at 19.87 of the bound.
+
+
+4.5  Blocked receivers
+----------------------
+
+A receiver pin is blocked on a case when the case's ties hold every other
+input of its cell at levels under which no output follows the pin, such as
+mux2i_2 A0 with S at 1 or nor3_4 C with A at 1. The transistors behind such
+a pin no longer move their outputs, so the pin draws less charge than its
+receiver model of section 1.6, which is measured in the pin's slowest
+sensitised state.
+
+``python -m chops blocked`` finds every blocked pin on the nets of the cases
+that the ties do not hold, and measures it in the exact state of its ties:
+receiver_capacitance1, both second-segment values and the full-swing pin
+capacitance, with the deck, output load, sizing and slew index of the pin's
+sensitised receiver run. Only states that a case or design needs are
+measured, so the set grows with the designs and not with the states of the
+cells. Each model is kept in the cell record under the pin's ``blocked``
+entry, with the receivers that need it. The own calculator takes it for a
+blocked pin in the RC tree and in the total capacitance, and fails by name
+where the record lacks it. ``own_nets.csv`` names the model of every
+receiver and ``own.md`` lists the blocked ones. The written Liberty is
+unchanged. Its pin-level receiver_capacitance group has no condition, and a
+timing group's receiver_capacitance belongs to an arc, which a blocked pin
+does not have in that state.
+
+The case blocked (section 2.1) holds one blocked receiver near the driver on
+each of two timed nets. The table below gives their capacitances at their
+slews on the case, from the ramp rerun, against the sensitised model, with
+the charge that each model draws over the swing (run O). In run O the step
+measured 42 transient points of the two states in 13.5 CPU-seconds.
+
+.. list-table:: Blocked receivers against their sensitised models, in fF and fC (run O)
+   :header-rows: 1
+   :widths: 22 8 10 20 20 20
+
+   * - Receiver
+     - Edge
+     - Slew (ps)
+     - Up to the threshold, blocked / sensitised
+     - After the threshold, blocked / sensitised
+     - Charge, blocked / sensitised
+   * - mux2i_2 u2/A0 (A1=1 S=1)
+     - rise
+     - 79.95
+     - 2.02 / 3.66
+     - 3.14 / 4.57
+     - 4.65 / 7.40
+   * - mux2i_2 u2/A0 (A1=1 S=1)
+     - fall
+     - 69.31
+     - 2.94 / 3.17
+     - 2.02 / 5.05
+     - 4.47 / 7.40
+   * - nor3_4 u7/C (A=1 B=0)
+     - rise
+     - 121.43
+     - 4.39 / 7.41
+     - 5.95 / 9.04
+     - 9.31 / 14.81
+   * - nor3_4 u7/C (A=1 B=0)
+     - fall
+     - 85.27
+     - 6.36 / 6.39
+     - 3.91 / 10.06
+     - 9.25 / 14.80
+
+The second segment is the settled value that the own calculator uses. A
+blocked pin draws 37 to 40 % less charge over the swing. Before its
+threshold it draws 45 % less on a rising edge of mux2i_2 A0 and 41 % less on
+one of nor3_4 C, which is what loads a rising driver, and 7 % and 0.5 % less
+on a falling edge. The full-swing pin capacitance is 2.58 fF blocked against
+4.11 fF for mux2i_2 A0, and 5.17 fF against 8.23 fF for nor3_4 C.
+
+The table below gives the stage delays of the two drivers with each model,
+beside the ramp rerun of the case and of the same case with S of u2 and A of
+u7 held at 0, so that both pins are sensitised in SPICE.
+
+.. list-table:: Stage delays of the blocked nets in ps, share of the bound in brackets (run O)
+   :header-rows: 1
+   :widths: 22 10 14 16 16 22
+
+   * - Stage
+     - Output
+     - Ramp rerun
+     - Own, blocked model
+     - Own, sensitised model
+     - Ramp rerun, pin sensitised
+   * - fa_1 u1 A to COUT, net carry
+     - rise
+     - 151.84
+     - 151.26 (0.08)
+     - 164.19 (1.63)
+     - 164.63
+   * - fa_1 u1 A to COUT, net carry
+     - fall
+     - 313.13
+     - 310.97 (0.14)
+     - 312.58 (0.04)
+     - 314.56
+   * - o2bb2ai_1 u6 A1_N to Y, net oai
+     - rise
+     - 134.50
+     - 133.63 (0.13)
+     - 157.13 (3.37)
+     - 159.44
+   * - o2bb2ai_1 u6 A1_N to Y, net oai
+     - fall
+     - 156.83
+     - 156.39 (0.06)
+     - 156.69 (0.02)
+     - 156.94
+
+With the sensitised model the own calculator of commit 2248f81 missed both
+rising stages, at 1.63 and 3.37 of the bound, and the path to y_oai falling
+by +16.09 %, as on the held-out design of the issue. With the blocked model
+its worst share on the case is 0.13 on cell rise and 0.26 on cell fall (an
+inv_1 stage that no blocked pin loads), and its worst path lies at -4.06 %.
+The sensitised SPICE run lands within 0.44 and 2.31 ps of the sensitised
+model's figures, so the load of the blocked pin, not the calculator, made the
+miss. The falling stages move little, because a falling edge of either pin
+draws nearly the same charge up to its threshold in both states, and most
+of the charge after it comes once the driver has crossed. Giving u2 or u7 its
+sensitised model again fails the gate on that net's rising stage, as a test.
+
+In the other six cases no receiver is blocked by its ties. adder_rtl holds no
+ties, and in its ramp reruns none of its 127 receivers is held blocked by the
+levels of its path either, so the ties cover every blocked pin of the seven
+cases.
 
 
 5  Analysis
