@@ -100,7 +100,7 @@ def _mux(tie, listed):
 
 def _mux_record(tmp_path):
     group = {"pin": "A0", "output": "Y", "sense": "negative_unate", "states": ["A1=0 S=0", "A1=1 S=0"],
-             "tables": {"rise": {"slowest": "A1=0 S=0"}, "fall": {"slowest": "A1=0 S=0"}}}
+             "tables": {"rise": {"slowest": "A1=0 S=0"}, "fall": {"slowest": "A1=1 S=0"}}}
     (tmp_path / "mux2i_2.json").write_text(json.dumps({"groups": [group]}))
     return tmp_path
 
