@@ -1002,3 +1002,118 @@ change itself are given in the table below.
      - None. chain_complex gets one SDF per path, and the figures that
        moved are named in section 1.7 of the datasheet.
      - The SDF round trip of the main job
+
+
+1.13  Findings of the routed design
+-----------------------------------
+
+Three designs that no test knew were run as a new user would: an
+eight-stage chain with constant side inputs, a routed design from the
+OpenROAD flow, and the cases of the earlier sections under other names. The
+findings are given in the table below.
+
+.. list-table:: Findings of the routed design
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The strict SDC reader refused ``[get_ports in]`` without braces,
+       ``set_case_analysis`` on a pin and the flow's ``current_design``.
+     - high
+     - The SDCs are read by OpenSTA and written back by ``write_sdc``, whose
+       canonical form the reader parses. An SDC that OpenSTA refuses fails
+       with OpenSTA's message.
+     - tests/test_forms.py
+   * - D2
+     - OpenSTA keeps SDC values in single precision, so ``write_sdc``
+       prints a 1.5 ns transition as 1.49999998 ns.
+     - low
+     - Values are read to six significant digits.
+     - tests/test_forms.py, braced and braceless SDCs give one stage table
+   * - D3
+     - Netlist constants and tie cells stopped the path decks (``pin U2/B is
+       tied to the constant 1``), and a tie port needed a transition of its
+       own that leaked into the stage table's slews (+9.67 ps).
+     - high
+     - ``1'b0``, ``1'b1``, conb_1 outputs and case analysis on pins hold a
+       pin in every step alike, as a source at the rail in the decks.
+     - tests/test_forms.py, pin case analysis, netlist constants and conb_1
+       give equal decks
+   * - D4
+     - The flow's SPEF stopped at ``*NAME_MAP``, and its coupling
+       capacitors were not read.
+     - high
+     - Name maps, ports, units and coupling capacitors are read. A coupling
+       capacitor goes to the other net's node, held at a rail where that net
+       is not in the deck, and the own calculator counts it to ground.
+     - tests/test_coupling.py, ln 2 times R times Cc (3.466 ps) in ngspice
+       within 0.05 ps, and the same delay at either rail
+   * - D5
+     - compare failed on a user design's order misses because they were not
+       rows of the project's own list, and analyse stopped at 0 held-out
+       stages on one case.
+     - medium
+     - A design outside tests/cases keeps its list in its own folder. The
+       regression's held-out side is every second case name in sorted order,
+       and a set too small to fit is reported with its counts and not
+       fitted.
+     - tests/test_user_design.py
+   * - D6
+     - The flow's synthesis stops with ABC status B on a library without a
+       buffer.
+     - low
+     - The fixture's netlist is mapped onto the own Liberty first and handed
+       to the flow, as its README gives.
+     - The fixture in the main job
+
+
+1.14  Findings of the blocked receivers
+---------------------------------------
+
+A held-out design of eleven single stages on random lines missed the own
+calculator's bound on two cell arcs, and a routed design brought cells that
+had not been characterised. The findings are given in the table below.
+
+.. list-table:: Findings of the blocked receivers
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A receiver whose other inputs block it draws less charge than its
+       sensitised model. On the blocked case, fa_1 u1 A to COUT rising read
+       164.19 ps with the sensitised model of its mux2i_2 A0 receiver
+       against 151.84 ps in the ramp rerun (1.63 of the bound), and
+       o2bb2ai_1 u6 Y rising 157.13 against 134.50 ps (3.37).
+     - high
+     - A pin that the design's ties block gets a receiver model measured in
+       that state, kept in the cell record and named in the own report.
+     - tests/test_blocked.py, the blocked and sensitised models swapped on
+       each net fail the gate on that stage
+   * - B2
+     - buf_12 stopped with ``Timestep too small`` on ``va#branch``: the
+       static lead before the ramp was stepped at 1.2285 ps and ended
+       2e-17 s short of the ramp's first corner, and the forced step onto it
+       was too short for the rounding of the input current.
+     - high
+     - Sweep ramps start with the transient, from the operating point at
+       the first rail.
+     - tests/test_step_rule.py, buf_12's failing point and its grid corners
+       at a tenth of the step
+   * - B3
+     - ``make cell`` writes a cell's record again without its blocked
+       models.
+     - low
+     - None. The own calculator fails by name until ``python -m chops
+       blocked`` has run, which the main job runs after the cases.
+     - tests/test_blocked.py, a record without its blocked model fails by
+       name
