@@ -72,8 +72,7 @@ def _cases(arguments):
             raise case_folder.CaseError(f"{name} under {arguments.root} is a case folder that chops does not "
                                         "generate; the steps from stages on read it as it is")
     written = write_all(arguments.cases, arguments.root, f"{arguments.build}/cases", arguments.corner)
-    for name, (design, added) in written.items():
-        case = CASES[name]
+    for name, (design, added, case, fixes) in written.items():
         judged, exempt = ties.check(case, design, f"{arguments.build}/cells")
         off = f", {len(exempt)} off it on purpose" if exempt else ""
         print(f"{name:12s} {len(design.instances):3d} cells ({len(added)} near loads), {len(design.nets):3d} nets, "
@@ -82,6 +81,11 @@ def _cases(arguments):
             print(f"{'':12s} {instance} {pin} tied to {label}, off the slowest state: {case.off_slowest[instance]}")
         for instance, pin, label in ties.blocked(case, design):
             print(f"{'':12s} {instance} {pin} blocked by {label}: {case.blocked[instance]}")
+
+        if case.within_rules:
+            print(f"{'':12s} within the kit's max_transition and max_capacitance after {len(fixes)} fix-ups")
+        for line in fixes:
+            print(f"{'':12s} {line}")
 
 
 def _blocked(arguments):

@@ -2,6 +2,8 @@
 # definitions.py    Case designs, lines and constraints
 # ----------------------------------------------------------------------------
 
+import math
+import random
 from dataclasses import dataclass, field
 
 PS = 1e-12
@@ -51,6 +53,9 @@ class Case:
     off_slowest: dict = field(default_factory=dict)
     blocked: dict = field(default_factory=dict)
     false_paths: tuple = ()
+
+    # A drawn case is kept within the kit's max_transition and max_capacitance by the generator
+    within_rules: bool = False
 
     @property
     def structural(self):
@@ -329,5 +334,110 @@ BLOCKED = Case(
 )
 
 
+# ----------------------------------------------------------------------------
+# random_mix
+# ----------------------------------------------------------------------------
+
+# Switching pin, output and side ties of each characterised cell on the side state that the
+# characteriser records as slowest for both output edges; the cases step checks every tie
+# against build/cells. Pins with no such state are not drawn.
+SLOWEST = {
+    "nor3_4":    (("A", "Y", {"B": 0, "C": 0}), ("B", "Y", {"A": 0, "C": 0}), ("C", "Y", {"A": 0, "B": 0})),
+    "a221oi_1":  (("B1", "Y", {"A1": 1, "A2": 0, "B2": 1, "C1": 0}),
+                  ("B2", "Y", {"A1": 1, "A2": 0, "B1": 1, "C1": 0}),
+                  ("C1", "Y", {"A1": 1, "A2": 0, "B1": 1, "B2": 0})),
+    "inv_1":     (("A", "Y", {}),),
+    "nand2_1":   (("A", "Y", {"B": 1}), ("B", "Y", {"A": 1})),
+    "mux2i_2":   (("S", "Y", {"A0": 0, "A1": 1}), ("S", "Y", {"A0": 1, "A1": 0})),
+    "fa_1":      (("A", "SUM", {"B": 0, "CIN": 1}), ("A", "COUT", {"B": 0, "CIN": 1}),
+                  ("CIN", "SUM", {"A": 0, "B": 1}), ("CIN", "COUT", {"A": 0, "B": 1})),
+    "o2bb2ai_1": (("A1_N", "Y", {"A2_N": 1, "B1": 1, "B2": 0}), ("A2_N", "Y", {"A1_N": 1, "B1": 1, "B2": 0})),
+    "ebufn_2":   (("A", "Z", {"TE_B": 0}),),
+}
+
+# Draw of random_mix
+RANDOM_SEED      = 29
+RANDOM_CHAINS    = 28
+RANDOM_LENGTHS   = (2, 4)
+RANDOM_FANOUTS   = {2: 6, 3: 3, 4: 1}
+RANDOM_OHMS      = (50.0, 5000.0)
+RANDOM_FARADS    = (2 * FF, 60 * FF)
+RANDOM_SEGMENTS  = (2, 4)
+RANDOM_SLEWS     = (50 * PS, 500 * PS)
+RANDOM_LOAD      = 5 * FF
+
+
+def tie_port(instance, pin):
+    return f"t_{instance}_{pin.lower()}"
+
+
+def tied_cell(name, cell_name, arc, net, output=None):
+    """An instance switching on one pin, its side pins on tie ports; returns it and its ties."""
+    pin, out, side = arc
+    pins = {pin: net} | {other: tie_port(name, other) for other in side}
+    if output is not None:
+        pins[out] = output
+    return cell(name, cell_name, **pins), {tie_port(name, other): level for other, level in side.items()}
+
+
+def _log_uniform(draw, low, high):
+    return math.exp(draw.uniform(math.log(low), math.log(high)))
+
+
+def random_line(draw, receivers):
+    """A line from the ranges of the other cases, log-uniform in resistance and capacitance, with
+    its receivers in a drawn order."""
+    ohms = round(_log_uniform(draw, *RANDOM_OHMS))
+    farads = round(_log_uniform(draw, RANDOM_FARADS[0] / FF, RANDOM_FARADS[1] / FF), 1) * FF
+    segments = draw.randint(*RANDOM_SEGMENTS)
+    order = list(receivers)
+    draw.shuffle(order)
+    return Line(float(ohms), farads, segments, tuple(order))
+
+
+def random_mix(seed=RANDOM_SEED):
+    """Chains of drawn cells from one input each to one output each. Every net is a drawn line
+    with a drawn fanout, its further receivers being drawn cells whose outputs are left open."""
+    draw = random.Random(seed)
+    cells = sorted(SLOWEST)
+    fanouts, weights = zip(*sorted(RANDOM_FANOUTS.items()))
+    inputs, outputs, ties, instances, lines = {}, {}, {}, [], {}
+
+    def place(name, net, output=None):
+        cell_name = draw.choice(cells)
+        arc = draw.choice(SLOWEST[cell_name])
+        instance, held = tied_cell(name, cell_name, arc, net, output)
+        instances.append(instance)
+        ties.update(held)
+        return f"{name}/{arc[0]}"
+
+    for chain in range(1, RANDOM_CHAINS + 1):
+        length = draw.randint(*RANDOM_LENGTHS)
+        net = f"in{chain}"
+        inputs[net] = round(_log_uniform(draw, RANDOM_SLEWS[0] / PS, RANDOM_SLEWS[1] / PS)) * PS
+        for position in range(1, length + 2):
+            last = position > length
+            following = f"out{chain}" if position == length else f"n{chain}_{position}"
+            receivers = [f"out{chain}"] if last else [place(f"c{chain}_{position}", net, following)]
+            fanout = draw.choices(fanouts, weights)[0]
+            receivers += [place(f"l{chain}_{position}_{number}", net) for number in range(1, fanout)]
+            lines[net] = random_line(draw, receivers)
+            if last:
+                outputs[net] = RANDOM_LOAD
+                break
+            net = following
+
+    return Case(
+        name="random_mix",
+        inputs=inputs,
+        ties=ties,
+        outputs=outputs,
+        line=Line(100.0, 3 * FF),
+        instances=tuple(instances),
+        lines=lines,
+        within_rules=True,
+    )
+
+
 CASES = {case.name: case for case in (CHAIN_BASIC, RESISTIVE, ADDER_RTL, CHAIN_COMPLEX, tristate(0), tristate(1),
-                                      BLOCKED)}
+                                      BLOCKED, random_mix())}
