@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from chops.reduce import consistency, gates
+from chops.reduce import ceff, consistency, gates
 from chops.reduce.own import Calculator, unseen
 from chops.reduce.tree import ReduceError
 
@@ -243,3 +243,45 @@ def test_garbled_stage_figure_and_missing_record_fail_by_name(tmp_path):
     calculator = Calculator("resistive", root=Path(__file__).parent / "cases", build=tmp_path)
     with pytest.raises(RecordError, match="no characterisation of sky130_fd_sc_hd__nor3_4"):
         calculator.stage("u1", "C", "Y", "fall", "A=0 B=0", 50.0 * PS)
+
+
+# ----------------------------------------------------------------------------
+# Slews and loads past the own tables
+# ----------------------------------------------------------------------------
+
+# The nor3_4 C table runs from 0.01 to 1.5 ns and from 0.0005 to 0.153819 pF; a measured slew may
+# pass its last point by 0.1 %
+@pytest.mark.parametrize("slew, message", [
+    (1.5016e-9, r"input slew 1\.5016 ns lies past the table \(0\.01 to 1\.5\)"),
+    (0.00999e-9, r"input slew 0\.00999 ns lies past the table \(0\.01 to 1\.5\)"),
+    (float("nan"), r"input slew nan ns lies past the table"),
+])
+def test_the_own_calculator_refuses_an_input_slew_past_its_table_by_stage(resistive, slew, message):
+    with pytest.raises(ceff.CeffError, match=r"^resistive u1 C->Y fall: " + message):
+        resistive.stage("u1", "C", "Y", "fall", "A=0 B=0", slew)
+
+
+def test_an_input_slew_just_inside_the_table_is_timed(resistive):
+    figures = resistive.stage("u1", "C", "Y", "fall", "A=0 B=0", 1.5014e-9)
+    assert figures.delay > 0.0 and figures.ceff < figures.total_c
+
+
+def _planted(tmp_path, extra_ff):
+    folder = tmp_path / "resistive"
+    shutil.copytree(Path(__file__).parent / "cases" / "resistive", folder)
+    path = folder / "resistive.spef"
+    text = path.read_text().replace("*D_NET r9 60\n", f"*D_NET r9 {60 + extra_ff:g}\n")
+    path.write_text(text.replace("1 u1:Y 7.5\n", f"1 u1:Y {7.5 + extra_ff:g}\n"))
+    return Calculator("resistive", root=tmp_path, build=RECORDS)
+
+
+def test_the_own_calculator_refuses_a_load_past_its_table_by_stage(tmp_path):
+    calculator = _planted(tmp_path, 200.0)
+    with pytest.raises(ceff.CeffError, match=r"^resistive u1 C->Y fall: Ceff 0\.2\d+ pF lies past the table "
+                                             r"\(0\.0005 to 0\.153819\)"):
+        calculator.stage("u1", "C", "Y", "fall", "A=0 B=0", 50.0 * PS)
+
+
+def test_a_planted_load_inside_the_table_is_timed(tmp_path):
+    figures = _planted(tmp_path, 60.0).stage("u1", "C", "Y", "fall", "A=0 B=0", 50.0 * PS)
+    assert 60 * FF < figures.ceff < 0.153819e-12
