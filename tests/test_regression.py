@@ -67,6 +67,27 @@ def test_cases_stay_whole_on_one_side():
     assert len(training) == 120 and len(held) == 40
 
 
+# The six committed cases and random_mix: random_mix is not held out, so it trains whole
+SEVEN = ("chain_basic", "resistive", "adder_rtl", "chain_complex", "tristate_a0", "tristate_a1", "random_mix")
+
+
+def test_random_mix_trains_whole_and_the_report_counts_each_side_by_case(tmp_path):
+    rows = synthetic("kit_offset", training=0, held=0)
+    counts = {"chain_basic": 8, "resistive": 16, "adder_rtl": 67, "chain_complex": 14, "tristate_a0": 7,
+              "tristate_a1": 7, "random_mix": 182}
+    base = synthetic("kit_offset", training=sum(counts.values()), held=0)
+    for row, case in zip(base, [name for name in SEVEN for _ in range(counts[name])]):
+        rows.append(row | {"case": case})
+    training, held = regression.split(rows)
+    assert {row["case"] for row in training} == set(SEVEN) - set(HELD_OUT)
+    assert len(training) == 270 and len(held) == 31
+    summary = regression.report(rows, tmp_path)
+    assert summary[0] == ("regression: 270 training stages (adder_rtl 67, chain_complex 14, random_mix 182, "
+                          "tristate_a0 7), 31 held out (chain_basic 8, resistive 16, tristate_a1 7)")
+    assert summary[1].startswith("held-out R^2 ") and " boosted, " in summary[1] and summary[1].endswith(" linear")
+    assert all(f"{name} " in summary[2] and " +- " in summary[2] for name in FEATURES)
+
+
 def test_report_writes_both_fits_and_the_ranking(tmp_path):
     summary = regression.report(synthetic("kit_offset"), tmp_path)
     text = (tmp_path / "regression.txt").read_text()

@@ -298,7 +298,10 @@ def fit(rows, held=HELD_OUT, given=None, features=FEATURES):
 # ----------------------------------------------------------------------------
 
 def _cases(rows):
-    return ", ".join(sorted({row["case"] for row in rows})) or "none"
+    counts = {}
+    for row in rows:
+        counts[row["case"]] = counts.get(row["case"], 0) + 1
+    return ", ".join(f"{name} {count}" for name, count in sorted(counts.items())) or "none"
 
 
 def report(rows, folder, held_cases=HELD_OUT, given=None, features=FEATURES):
