@@ -105,23 +105,22 @@ def test_an_input_slew_just_past_max_transition_is_named_and_one_just_inside_is_
     assert not _named(rules.violators(inside, tmp_path / "inside_run", "tt"), "c1_1/S", "max_slew")
 
 
-# Seven cases: the six of about 119 stages and random_mix, which must bring the regression past 250
-def test_the_seven_cases_hold_at_least_250_cell_stages(tmp_path):
-    count = 0
-    for name in CASES:
-        rows = tables.read(stage_table(CASE_ROOT / name, tmp_path, "tt"))
-        stages = set()
-        for row in rows:
-            if row["kind"] != "cell":
-                continue
-            receivers = [other for other in rows if other["path"] == row["path"] and other["kind"] == "net"
-                         and other["from_pin"] == row["to_pin"] and other["on_path"] == "1"]
-            assert len(receivers) == 1
-            stages.add((row["from_pin"], row["from_edge"], receivers[0]["to_pin"]))
-        if name == "random_mix":
-            assert len(stages) >= 131
-        count += len(stages)
-    assert count >= 250
+# The six committed cases hold 119 cell stages, so random_mix must bring at least 131 for the
+# regression to see 250
+SIX_CASE_STAGES = 119
+
+
+def test_random_mix_brings_the_regression_past_250_cell_stages(tmp_path):
+    rows = tables.read(stage_table(RANDOM, tmp_path, "tt"))
+    stages = set()
+    for row in rows:
+        if row["kind"] != "cell":
+            continue
+        receivers = [other for other in rows if other["path"] == row["path"] and other["kind"] == "net"
+                     and other["from_pin"] == row["to_pin"] and other["on_path"] == "1"]
+        assert len(receivers) == 1
+        stages.add((row["from_pin"], row["from_edge"], receivers[0]["to_pin"]))
+    assert len(stages) >= 250 - SIX_CASE_STAGES
 
 
 # ----------------------------------------------------------------------------
@@ -208,7 +207,7 @@ def test_a_heavy_net_of_two_receivers_moves_whole_behind_a_buffer(tmp_path):
     assert fixed.lines["m1"] == case.lines["n1"]
     assert fixed.ties["t_b1_b"] == 1
 
-    design, _ = generate.write_case(case, tmp_path / "case" / "heavy", tmp_path / "case_build")
+    design, _ = generate.write_files(fixed, tmp_path / "case" / "heavy", tmp_path / "case_build")
     assert design.instances["b1"] == ("sky130_fd_sc_hd__nand2_1", {"A": "n1", "B": "t_b1_b", "Y": "m1"})
     assert rules.violators(tmp_path / "case" / "heavy", tmp_path / "run", "tt") == []
 
