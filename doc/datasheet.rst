@@ -100,6 +100,14 @@ header of the kit's tt Liberty, which is read in place and never copied. Each fi
        also run under ``--root`` with S of u2 and A of u7 held at 0, and
        reduced with the code of commit 2248f81. The figures of sections 1.8
        and 4.5 come from it.
+   * - P
+     - ``python -m chops --workers 2`` with ``cases``, ``stages``,
+       ``simulate``, ``rerun``, ``reduce``, ``playback``, ``second``,
+       ``compare``, ``annotate`` and ``analyse`` of the seven cases, on the
+       commit that adds this row with the cell records of an earlier full
+       build of the eight cells, under ``taskset -c 6,7``, 2026-12-21. The
+       figures of section 2.4 and those of section 5 that name it come from
+       it.
 
 
 1.1  Method
@@ -945,6 +953,11 @@ cases are listed below.
        carry, nor3_4 C with A at 1 and B at 0 on oai (section 4.5).
      - 10
      - carry and oai: 200 Ohm, 2 fF, the blocked receiver near.
+   * - random_mix
+     - 28 chains of two to four cells drawn from the eight, each from its
+       own input to its own output (section 2.4)
+     - 269
+     - every line drawn from 50 Ohm to 5 kOhm and 2 fF to 60 fF
 
 Yosys 0.69 maps adder_rtl onto 32 nand2_1, 23 inv_1, 3 a221oi_1, 1 nor3_4
 and 1 o2bb2ai_1 of the own sample, and the case step fails when it picks a
@@ -1090,6 +1103,87 @@ a slew of 0 ps.
      - +0.92 (u1/TE_B falling)
 
 The largest shift of an endpoint arrival is +3.50 ps, at chain_basic y.
+
+
+2.4  The drawn case
+-------------------
+
+random_mix is drawn in the generator from a seed written in its code (29).
+It holds 28 chains, each from its own input port through two to four cells
+to its own output port. Every cell switches on one input, drawn with the cell
+from the pins whose recorded slowest side state is the slowest for both
+output edges, and its other inputs are held on ports at that state. Every net
+is a line drawn log-uniform over 50 Ohm to 5 kOhm and 2 fF to 60 fF, in two to
+four segments, with one to three further receivers drawn the same way in a
+drawn order along it. The outputs of those receivers are left open. Input
+transitions are drawn log-uniform over 50 to 500 ps, and each output carries
+5 fF.
+
+The generator then holds the case to the kit's max_transition and
+max_capacitance. It writes the case, times it in OpenSTA on the kit's tt
+Liberty and reads ``report_check_types -max_slew -max_capacitance
+-violators``. Each net that holds a named pin gets a nand2_1 buffer with B
+held at 1. In a net of three or more receivers the driver keeps the near
+half of them and the buffer, which sits at the end of the driver's share of
+the line, and the buffer takes the far half on the rest. A net of two
+receivers moves whole behind the buffer, and its driver is left with the
+buffer and an inv_1 load on a 50 Ohm, 2 fF stub. A net whose driver's input
+net is named as well waits for that net. The case is timed again after each
+pass until no pin is named, and the written files are timed once more and
+refused with every pin past a limit named. OpenSTA 3.1.0 leaves a
+capacitance slack within 1 fF of zero out of its violators, so the worst
+driver's capacitance is read as well and held to its limit exactly. The
+generator holds only random_mix to these limits. chain_basic's 1.5 ns input
+reaches u1/C at 1.5007 ns, as its slow stage needs.
+
+.. list-table:: Fix-ups of random_mix
+   :header-rows: 1
+   :widths: 12 34 54
+
+   * - Buffer
+     - Fix-up
+     - Pins that OpenSTA named
+   * - b1
+     - takes net n23_1 whole
+     - c23_2/A1_N and l23_2_1/S at 1.608 ns
+   * - b2
+     - takes net out18 whole
+     - l18_4_1/B at 1.557 ns
+   * - b3
+     - takes net out24 whole
+     - c24_4/Y at 60.29 fF against 54.94 fF and 1.893 ns against
+       1.752 ns, l24_5_1/A at 1.894 ns
+
+.. list-table:: random_mix through every step (run P)
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Value
+   * - Instances
+     - 269: 88 chain cells, 175 further receivers, three buffers and their
+       stub loads. By cell 44 inv_1, 39 a221oi_1, 38 nand2_1, 37 mux2i_2,
+       33 ebufn_2, 30 fa_1, 25 o2bb2ai_1, 23 nor3_4.
+   * - Held side inputs
+     - 482 ports, each on the slowest recorded state
+   * - Timed paths
+     - 56, with 182 cell arcs and 594 net arcs (356 off the path)
+   * - Kit median
+     - 15.90 % over 182 stages (seven cases 13.54 % over 301)
+   * - Own calculator
+     - every stage unseen. Worst share cell rise 0.66 (c21_2 A to SUM),
+       cell fall 0.58 (c20_4 C1 to Y), no three-state arc. Worst path
+       -3.13 % (out17 falling).
+   * - Pi playback
+     - worst -14.67 ps, 0.49 of the bound (c16_1 B2 rising)
+   * - SDF round trip
+     - one SDF, 776 arrivals, worst +0.0018 ps against 0.006 ps
+   * - Case-analysis leak
+     - delay worst +99.08 ps (c10_3/A rising), slew worst +478.70 ps
+       (c4_2/A2_N rising)
+   * - Misses
+     - 49 OpenSTA stages past 25 %, which section 5.2 lists, and 50 nets
+       out of near-to-far order, each on the pending list with its figure
 
 
 3  Timed paths in ngspice
@@ -1948,6 +2042,12 @@ or the SDF round trip. The OpenSTA stages past 25 % are given below. The
 other 34 misses are the net pairs of section 3.2 whose far receiver is not
 slower, by at most 0.62 ps (tristate_a0 bus_en).
 
+With random_mix, run P has 162 misses: 62 OpenSTA stages past 25 % (49 of
+random_mix, the worst c2_2 S to Y at +63.4 %) and 100 net pairs out of
+near-to-far order (66 of random_mix on 50 nets, the largest 0.65 ps at in16).
+None is of the own calculator, the timed paths, the pi playback or the SDF
+round trip.
+
 .. list-table:: OpenSTA stages with the kit tables past 25 % (run M, ps)
    :header-rows: 1
    :widths: 14 8 28 12 10 10 18
@@ -2065,11 +2165,13 @@ larger of the own delay and 40 ps. chain_basic, resistive and tristate_a1 are
 held out whole and every other case trains, so no path has stages on both
 sides. Causes are ranked by permutation importance on the held-out stages
 (30 repeats, fixed seed), and a linear model on standardised features is
-fitted beside it as a check. On the six cases of run M, 88 stages train and
-31 are held out. The held-out R^2 is 0.707 for the boosted model and 0.246 for
-the linear one, and the ranking is given below.
+fitted beside it as a check. On the seven cases of run P, 270 stages train
+(adder_rtl 67, chain_complex 14, random_mix 182, tristate_a0 7) and 31 are
+held out (chain_basic 8, resistive 16, tristate_a1 7). The held-out R^2 is
+0.750 for the boosted model and 0.737 for the linear one, against 0.707 and
+0.246 on the six cases of run M, and the ranking is given below.
 
-.. list-table:: Permutation importance on the held-out stages (run M)
+.. list-table:: Permutation importance on the held-out stages (run P)
    :header-rows: 1
    :widths: 8 24 20 20 28
 
@@ -2080,41 +2182,40 @@ the linear one, and the ranking is given below.
      - Linear coefficient
    * - 1
      - kit_offset
-     - 0.853
-     - 0.215
-     - +0.126
+     - 0.953
+     - 0.223
+     - +0.131
    * - 2
      - tail_ps
-     - 0.171
-     - 0.048
-     - -0.040
+     - 0.082
+     - 0.044
+     - -0.035
    * - 3
-     - input_slew_ps
-     - 0.022
-     - 0.008
-     - +0.025
-   * - 4
      - shielding
-     - 0.019
-     - 0.008
-     - +0.019
-   * - 5
-     - slew_ratio
-     - 0.012
-     - 0.020
-     - -0.042
-   * - 6
+     - 0.065
+     - 0.021
+     - +0.014
+   * - 4
      - load_ff
-     - -0.017
-     - 0.013
-     - -0.004
+     - 0.029
+     - 0.023
+     - -0.002
+   * - 5
+     - input_slew_ps
+     - 0.009
+     - 0.012
+     - +0.001
+   * - 6
+     - slew_ratio
+     - 0.003
+     - 0.012
+     - -0.003
    * - 7
      - leak_delay_ps
-     - -0.027
-     - 0.011
-     - +0.011
+     - -0.005
+     - 0.004
+     - +0.030
 
-On these stages the kit table's offset from the own table explains most of
-the held-out error. The specification's random case, which would give the
-regression over 250 stages, is not in the generator yet and stands on the
-pending list.
+The kit table's offset from the own table explains most of the held-out
+error on the seven cases as on the six. Below the first three, each
+importance lies within two spreads of zero.

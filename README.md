@@ -63,7 +63,7 @@ library.
 |---|---|---|
 | Characterise | `python -m chops characterise CELL...` | `build/cells/CELL.json` with every side state's tables and driver crossings, and every pin's capacitance and receiver model |
 | Assemble | `python -m chops liberty CELL...` | `build/lib/tt/chops_tt.lib` and `left_out.txt`; fails when a left-out cell is not on the pending list with its measured error, or a kit arc of a written cell is missing |
-| Cases | `python -m chops cases [CASE...]` | `tests/cases/CASE/{design.v, netlist.v, CASE.spef, CASE.sdc}` |
+| Cases | `python -m chops cases [CASE...]` | `tests/cases/CASE/{design.v, netlist.v, CASE.spef, CASE.sdc}`; fails when a pin of the drawn case random_mix stays past the kit's max_transition or max_capacitance |
 | Blocked receivers | `python -m chops blocked [CASE...]` | the receiver model of every pin that a case's ties block, in the state of its ties, added to `build/cells/CELL.json` |
 | Stage tables | `python -m chops stages [CASE...]` | `build/cases/CASE/sta_stages.csv` |
 | Path decks | `python -m chops simulate [CASE...]` | `build/cases/CASE/spice_stages.csv` and `side_states.csv` |
