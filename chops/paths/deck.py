@@ -474,20 +474,29 @@ def read_waves(job):
     return waves
 
 
-def case_jobs(copies, folder, name, step, stop, write):
-    """One job of each deck of a case step, every deck in a run folder of its own; write gives the
-    text and waveform files of a deck from its copies and folder."""
+def case_jobs(copies, folder, name, timing, write):
+    """One job of each deck of a case step, every deck in a run folder of its own. Copies go into
+    decks in the order of their own step and stop time, so that a deck of slow stages is not run at
+    the step of the fastest; timing gives the step and stop time of a list of copies, and write the
+    text and waveform files of a deck from its copies, folder, step and stop time."""
     folder = Path(folder)
     for stale in folder.glob("deck_*"):
         shutil.rmtree(stale)
     found = []
-    for number, chosen in enumerate(split(copies)):
+    ordered = sorted(copies, key=lambda copy: timing([copy]))
+    for number, chosen in enumerate(split(ordered)):
         place = folder / f"deck_{number:02d}"
         place.mkdir(parents=True)
-        text, outputs = write(chosen, place)
+        step, stop = timing(chosen)
+        text, outputs = write(chosen, place, step, stop)
         found.append({"text": text, "folder": str(place), "name": f"{name}_{number:02d}", "outputs": outputs,
                       "step": step, "stop": stop, "copies": chosen})
     return found
+
+
+def in_order(decks):
+    """(copy, deck) of every copy of a case step, in the order in which the copies were made."""
+    return sorted(((copy, job) for job in decks for copy in job["copies"]), key=lambda pair: pair[0].index)
 
 
 def run_all(decks, workers=None, label="decks"):

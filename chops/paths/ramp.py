@@ -283,27 +283,32 @@ def prepare_rerun(job):
                           recorded.get(stage["path"], {}))
               for index, stage in enumerate(unique)]
 
-    # Step from the fastest slew of the stages, stop from their slowest ramp and delay
-    def figure(row, column):
-        return tables.number(row, column, DeckError, f"path {row['path']} row {row['row']}")
-
-    slews = [stage["slew_ps"] for stage in unique] + [figure(net["chained"], "slew_ps")
-                                                     for stage in unique for net in stage["nets"]]
-    span = max(header.slew_span(edge) for edge in ("rise", "fall"))
-    step = step_for(min(slews) * 1e-12 * header.slew_derate / span)
-    longest = max(stage["slew_ps"] * header.slew_derate / min(header.slew_span(edge) for edge in ("rise", "fall"))
-                  + 3.0 * max(abs(figure(stage["chained"], "delay_ps")), figure(stage["chained"], "slew_ps"))
-                  for stage in unique)
-    stop = deck.LEAD + longest * 1e-12 + deck.SETTLE
-
     for copy, stage in zip(copies, unique):
         copy.rows = [stage["row"]] + stage["nets"]
     used = sorted({cell for cell, _ in design.instances.values()})
     models = models_file(corner, used, build)
-    decks = deck.case_jobs(copies, work, f"{name}_ramp", step, stop,
-                           lambda chosen, place: deck.render(case, chosen, header, corner, step, stop, place, models))
-    return {"name": name, "folder": folder, "corner": corner, "header": header, "step": step, "stamp": stamp,
+    decks = deck.case_jobs(copies, work, f"{name}_ramp",
+                           lambda chosen: ramp_timing([unique[copy.index] for copy in chosen], header),
+                           lambda chosen, place, step, stop: deck.render(case, chosen, header, corner, step, stop,
+                                                                         place, models))
+    return {"name": name, "folder": folder, "corner": corner, "header": header, "stamp": stamp,
             "unique": unique, "found": found, "parasitics": parasitics, "design": design, "decks": decks}
+
+
+def ramp_timing(chosen, header):
+    """Step of a deck of stages from their fastest slew, and stop time from their slowest ramp and
+    delay."""
+    def figure(row, column):
+        return tables.number(row, column, DeckError, f"path {row['path']} row {row['row']}")
+
+    slews = [stage["slew_ps"] for stage in chosen] + [figure(net["chained"], "slew_ps")
+                                                     for stage in chosen for net in stage["nets"]]
+    span = max(header.slew_span(edge) for edge in ("rise", "fall"))
+    step = step_for(min(slews) * 1e-12 * header.slew_derate / span)
+    longest = max(stage["slew_ps"] * header.slew_derate / min(header.slew_span(edge) for edge in ("rise", "fall"))
+                  + 3.0 * max(abs(figure(stage["chained"], "delay_ps")), figure(stage["chained"], "slew_ps"))
+                  for stage in chosen)
+    return step, deck.LEAD + longest * 1e-12 + deck.SETTLE
 
 
 def finish_rerun(state):
@@ -352,7 +357,8 @@ def finish_rerun(state):
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
         writer.writeheader()
         writer.writerows(table)
-    return str(target), len(unique), len(table), state["step"], enable_pins(state["design"], state["corner"])
+    return (str(target), len(unique), len(table), min(job["step"] for job in state["decks"]),
+            enable_pins(state["design"], state["corner"]))
 
 
 def rerun_case(job):

@@ -149,13 +149,13 @@ def prepare_case(job):
         return states.missing
     records.require(states.missing, build)
 
-    step, stop = deck.timing(paths, header)
     used = sorted({cell for cell, _ in design.instances.values()})
     models = models_file(corner, used, build)
-    decks = deck.case_jobs(copies, work, f"{name}_paths", step, stop,
-                           lambda chosen, place: deck.render(case, chosen, header, corner, step, stop, place, models))
-    return {"name": name, "case": case, "folder": folder, "corner": corner, "header": header, "step": step,
-            "decks": decks}
+    decks = deck.case_jobs(copies, work, f"{name}_paths",
+                           lambda chosen: deck.timing({copy.path: paths[copy.path] for copy in chosen}, header),
+                           lambda chosen, place, step, stop: deck.render(case, chosen, header, corner, step, stop,
+                                                                         place, models))
+    return {"name": name, "case": case, "folder": folder, "corner": corner, "header": header, "decks": decks}
 
 
 def finish_case(state):
@@ -163,19 +163,19 @@ def finish_case(state):
     name, case, folder, header = state["name"], state["case"], state["folder"], state["header"]
     vdd = kit.corner(state["corner"]).vdd
     table, failures, copies = [], [], []
-    stamp = {"case": name, "spef_sha256": digest(case.spef), "step_ps": f"{state['step'] / 1e-12:.4f}"}
-    for job in state["decks"]:
-        waves = deck.read_waves(job)
-        for copy in job["copies"]:
-            copies.append(copy)
-            results, missed = measure_copy(copy, waves, header, vdd)
-            failures += missed
-            for row, values in results:
-                entry = {column: "" for column in COLUMNS}
-                entry |= {key: row[key] for key in ("path", "row", "kind", "on_path", "instance", "net", "from_pin",
-                                                     "to_pin", "from_edge", "to_edge")}
-                entry |= {key: f"{value:.4f}" if isinstance(value, float) else value for key, value in values.items()}
-                table.append(entry | stamp)
+    sha = digest(case.spef)
+    waves = {job["name"]: deck.read_waves(job) for job in state["decks"]}
+    for copy, job in deck.in_order(state["decks"]):
+        copies.append(copy)
+        stamp = {"case": name, "spef_sha256": sha, "step_ps": f"{job['step'] / 1e-12:.4f}"}
+        results, missed = measure_copy(copy, waves[job["name"]], header, vdd)
+        failures += missed
+        for row, values in results:
+            entry = {column: "" for column in COLUMNS}
+            entry |= {key: row[key] for key in ("path", "row", "kind", "on_path", "instance", "net", "from_pin",
+                                                 "to_pin", "from_edge", "to_edge")}
+            entry |= {key: f"{value:.4f}" if isinstance(value, float) else value for key, value in values.items()}
+            table.append(entry | stamp)
     if failures:
         named = "; ".join(f"{path} {row['from_pin']} -> {row['to_pin']}: {error}" for path, row, error in failures)
         raise runner.SimulationError(f"case {name}: {len(failures)} rows could not be measured: {named}")
@@ -196,7 +196,7 @@ def finish_case(state):
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
         writer.writeheader()
         writer.writerows(table)
-    return str(target), len(copies), len(table), state["step"], len(state["decks"])
+    return str(target), len(copies), len(table), min(job["step"] for job in state["decks"]), len(state["decks"])
 
 
 def simulate_case(job):

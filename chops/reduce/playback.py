@@ -30,6 +30,8 @@ class Copy:
     lines: list = field(default_factory=list)
     key: tuple = ()
     probes: tuple = ()
+    ramp: float = 0.0
+    longest: float = 0.0
 
 
 def stage_copy(number, variant, calculator, row, figures, other_loads):
@@ -137,30 +139,31 @@ def prepare_playback(job):
     if not stages:
         raise ReduceError(f"{name}: ramp_stages.csv holds no cell rows")
     copies, measured = [], []
-    longest, fastest = 0.0, None
     for number, row in sorted(stages.items(), key=lambda item: int(item[0])):
         instance, pin = split_pin(row["from_pin"])
         output = split_pin(row["to_pin"])[1]
         slew = float(row["input_slew_ps"]) * PS
         figures = calculator.stage(instance, pin, output, row["to_edge"], row["side_state"], slew)
+        ramp_time = calculator.header.ramp_time(slew / calculator.header.time_scale, row["from_edge"]) \
+            * calculator.header.time_scale
         for variant in ("pi", "ceff"):
             copy, vectors = stage_copy(number, variant, calculator, row, figures, others)
             copy.key, copy.probes = (number, variant), vectors
+            copy.ramp, copy.longest = ramp_time, ramp_time + 3.0 * max(abs(figures.delay), figures.out_slew)
             copies.append(copy)
         measured.append((number, row, figures))
-        ramp_time = calculator.header.ramp_time(slew / calculator.header.time_scale, row["from_edge"]) \
-            * calculator.header.time_scale
-        longest = max(longest, ramp_time + 3.0 * max(abs(figures.delay), figures.out_slew))
-        fastest = ramp_time if fastest is None else min(fastest, ramp_time)
 
-    step = step_for(fastest)
-    stop = LEAD + longest + SETTLE
+    # Step from the fastest ramp of a deck's stages, stop from their slowest ramp and delay
+    def timing(chosen):
+        return (step_for(min(copy.ramp for copy in chosen)),
+                LEAD + max(copy.longest for copy in chosen) + SETTLE)
+
     data = kit.corner(corner)
     cells = sorted({connection.cell for net in calculator.spef.nets.values() for connection in net.connections
                     if connection.cell})
     models = models_file(corner, cells, build)
 
-    def write(chosen, place):
+    def write(chosen, place, step, stop):
         vectors = [vector for copy in chosen for vector in copy.probes]
         outputs = [(str(place.resolve() / f"wave_{number // VECTORS_PER_FILE:03d}.dat"),
                     vectors[number:number + VECTORS_PER_FILE])
@@ -170,7 +173,7 @@ def prepare_playback(job):
                              step=f"{step:.4e}", stop=f"{stop:.4e}", outputs=outputs)
         return text, outputs
 
-    decks = case_jobs(copies, folder / "playback", f"{name}_playback", step, stop, write)
+    decks = case_jobs(copies, folder / "playback", f"{name}_playback", timing, write)
     return {"name": name, "folder": folder, "calculator": calculator, "measured": measured, "decks": decks}
 
 
