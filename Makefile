@@ -64,7 +64,7 @@ rerun: setup
 
 # Pi models, Ceff and own delays against the ramp reruns and chained runs, and pi playback
 reduce: setup
-	$(RUN) -m chops --corner $(CORNER) reduce
+	$(RUN) -m chops $(JOBS) --corner $(CORNER) reduce
 
 playback: setup
 	$(RUN) -m chops $(JOBS) --corner $(CORNER) playback
@@ -86,7 +86,7 @@ fixture: setup
 	$(RUN) -m chops --corner $(CORNER) stages $(FIXTURE) $(FIXROOT)
 	$(RUN) -m chops $(JOBS) --corner $(CORNER) simulate $(FIXTURE) $(FIXROOT)
 	$(RUN) -m chops $(JOBS) --corner $(CORNER) rerun $(FIXTURE) $(FIXROOT)
-	$(RUN) -m chops --corner $(CORNER) reduce $(FIXTURE) $(FIXROOT)
+	$(RUN) -m chops $(JOBS) --corner $(CORNER) reduce $(FIXTURE) $(FIXROOT)
 	$(RUN) -m chops $(JOBS) --corner $(CORNER) playback $(FIXTURE) $(FIXROOT)
 	$(RUN) -m chops --corner $(CORNER) compare $(FIXTURE) $(FIXROOT)
 	$(RUN) -m chops --corner $(CORNER) annotate $(FIXTURE) $(FIXROOT)

@@ -6,7 +6,7 @@ import argparse
 import sys
 import time
 
-from chops import kit, pending, tables
+from chops import jobs, kit, pending, tables
 from chops.cases import folder as case_folder
 from chops.cases.netlist import NetlistError
 from chops.cases.ties import TieError
@@ -239,17 +239,17 @@ def _reduce(arguments):
     names = case_folder.names(arguments.root, arguments.cases)
     _require_records(names, arguments)
     failed = 0
-    checks = []
-    for name in names:
-        checks += consistency.check_case(name, arguments.root, arguments.build, arguments.corner)
+    work = [{"case": name, "root": arguments.root, "build": arguments.build, "corner": arguments.corner}
+            for name in names]
+    reduced = jobs.run_all(own.reduce_case, work, arguments.workers, label="own calculator")
+    checks = [row for found, _, _, _ in reduced for row in found]
     for row in consistency.misses(checks):
         print(f"chops: error: pi of net {row['net']} from {row['driver']} ({row['case']}, {row['edge']}) differs "
               f"from report_dcalc by {row['worst']:.2%} in {row['element']}", file=sys.stderr)
         failed = 1
 
     cells, nets, paths = [], [], []
-    for name in names:
-        stage_rows, net_rows, path_rows = own.own_case(name, arguments.root, arguments.build, arguments.corner)
+    for name, (_, stage_rows, net_rows, path_rows) in zip(names, reduced):
         report.annotate(stage_rows, path_rows)
         folder = Path(arguments.build) / "cases" / name
         report.write_csv(folder / "own_stages.csv", report.STAGE_COLUMNS, stage_rows)

@@ -15,6 +15,7 @@ from chops.characterise.record import CellRecord, RecordError
 from chops.liberty.reader import read_header
 from chops.paths.simulate import by_path, digest, read_table
 from chops.reduce import ceff as calc
+from chops.reduce import consistency
 from chops.reduce.tree import Load, ReduceError, build, pi_model
 
 PS = 1e-12
@@ -356,3 +357,10 @@ def own_case(case, root="tests/cases", build="build", corner="tt"):
     except RecordError as error:
         raise ReduceError(f"{case}: {error}") from None
     return cells, nets, paths
+
+
+def reduce_case(job):
+    """Pi consistency and own calculator of one case, run as a job."""
+    name, root, build, corner = job["case"], job["root"], job["build"], job["corner"]
+    checks = consistency.check_case(name, root, build, corner)
+    return (checks, *own_case(name, root, build, corner))
