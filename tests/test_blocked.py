@@ -141,8 +141,11 @@ def test_the_blocked_case_lists_both_receivers_with_reasons():
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def calculator():
-    return own.Calculator("blocked", root=CASES_ROOT, build=RECORDS)
+def calculator(tmp_path_factory):
+    # The calculator writes the case's settings into its build folder, so it gets a copy of the records
+    build = tmp_path_factory.mktemp("records")
+    shutil.copytree(RECORDS / "cells", build / "cells")
+    return own.Calculator("blocked", root=CASES_ROOT, build=build)
 
 
 def _stages(calculator):

@@ -272,7 +272,7 @@ def _planted(tmp_path, extra_ff):
     path = folder / "resistive.spef"
     text = path.read_text().replace("*D_NET r9 60\n", f"*D_NET r9 {60 + extra_ff:g}\n")
     path.write_text(text.replace("1 u1:Y 7.5\n", f"1 u1:Y {7.5 + extra_ff:g}\n"))
-    return Calculator("resistive", root=tmp_path, build=RECORDS)
+    return Calculator("resistive", root=tmp_path, build=_records(tmp_path / "build"))
 
 
 def test_the_own_calculator_refuses_a_load_past_its_table_by_stage(tmp_path):
