@@ -1117,3 +1117,49 @@ had not been characterised. The findings are given in the table below.
        blocked`` has run, which the main job runs after the cases.
      - tests/test_blocked.py, a record without its blocked model fails by
        name
+
+
+1.15  Findings of the drawn case
+--------------------------------
+
+The drawn case random_mix brings the regression to more stages than the
+hand-written cases can. Its findings are given in the table below.
+
+.. list-table:: Findings of the drawn case
+   :header-rows: 1
+   :widths: 5 33 8 29 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A first draw (seed 19, 176 cells) stopped the own calculator at
+       c1_5 A, whose chained input slew of 1.530 ns lies past the 1.5 ns
+       end of the own tables: a221oi_1 c1_4 drove 49.6 fF against its kit
+       max_capacitance of 54.9 fF with the wire.
+     - high
+     - The generator times the drawn case in OpenSTA on the kit Liberty and
+       moves a named net behind a nand2_1 buffer, or splits its fanout,
+       until no pin is past the kit's max_transition or max_capacitance.
+       The seed is never changed.
+     - tests/test_rules.py, the committed case without violators and a
+       planted heavy load refused with its pin named
+   * - G2
+     - OpenSTA 3.1.0's ``report_check_types -violators`` leaves out a
+       capacitance slack within 1 fF of zero.
+     - medium
+     - The worst driver's capacitance is read as well and held to its
+       limit exactly.
+     - tests/test_rules.py, a load 0.01 fF past and inside the limit
+   * - G3
+     - Long drawn chains (six of 10 to 16 cells) took 865 s of path decks
+       and 252 s of ramp reruns on two cores, and with one step and stop
+       time for a whole case the fastest edge set a 1.25 ps step for all
+       182 stages of the short chains.
+     - high
+     - Short chains of two to four cells, and every deck of a case step at
+       the step and stop time of its own stages, the stages sorted by their
+       own timing before the split.
+     - The main job's step times (datasheet section 2.4)
