@@ -100,14 +100,12 @@ header of the kit's tt Liberty, which is read in place and never copied. Each fi
        also run under ``--root`` with S of u2 and A of u7 held at 0, and
        reduced with the code of commit 2248f81. The figures of sections 1.8
        and 4.5 come from it.
-   * - P
-     - ``python -m chops --workers 2`` with ``cases``, ``stages``,
-       ``simulate``, ``rerun``, ``reduce``, ``playback``, ``second``,
-       ``compare``, ``annotate`` and ``analyse`` of the seven cases, on the
-       commit that adds this row with the cell records of an earlier full
-       build of the eight cells, under ``taskset -c 6,7``, 2026-12-21. The
-       figures of section 2.4 and those of section 5 that name it come from
-       it.
+   * - Q
+     - ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean
+       clone of commit bb989d4 with the eight cases and the routed fixture,
+       two cores of a host whose other six ran other ngspice work,
+       2026-12-21. It took 3,869 s and ended SIGNOFF PASS. The figures of
+       section 2.4 and those of section 5 that name it come from it.
 
 
 1.1  Method
@@ -1154,7 +1152,7 @@ reaches u1/C at 1.5007 ns, as its slow stage needs.
      - c24_4/Y at 60.29 fF against 54.94 fF and 1.893 ns against
        1.752 ns, l24_5_1/A at 1.894 ns
 
-.. list-table:: random_mix through every step (run P)
+.. list-table:: random_mix through every step (run Q)
    :header-rows: 1
    :widths: 30 70
 
@@ -1169,21 +1167,23 @@ reaches u1/C at 1.5007 ns, as its slow stage needs.
    * - Timed paths
      - 56, with 182 cell arcs and 594 net arcs (356 off the path)
    * - Kit median
-     - 15.90 % over 182 stages (seven cases 13.54 % over 301)
+     - 15.90 % over 182 stages (the eight cases and the fixture 12.91 %
+       over 376)
    * - Own calculator
      - every stage unseen. Worst share cell rise 0.66 (c21_2 A to SUM),
-       cell fall 0.58 (c20_4 C1 to Y), no three-state arc. Worst path
+       cell fall 0.59 (c20_4 C1 to Y), no three-state arc. Worst path
        -3.13 % (out17 falling).
    * - Pi playback
-     - worst -14.67 ps, 0.49 of the bound (c16_1 B2 rising)
+     - worst -14.70 ps, 0.49 of the bound (c16_1 B2 rising)
    * - SDF round trip
-     - one SDF, 776 arrivals, worst +0.0018 ps against 0.006 ps
+     - one SDF, 776 arrivals, worst +0.0025 ps against 0.011 ps
    * - Case-analysis leak
      - delay worst +99.08 ps (c10_3/A rising), slew worst +478.70 ps
        (c4_2/A2_N rising)
    * - Misses
-     - 49 OpenSTA stages past 25 %, which section 5.2 lists, and 50 nets
-       out of near-to-far order, each on the pending list with its figure
+     - 49 OpenSTA stages past 25 %, which section 5.2 lists, and 69 net
+       pairs out of near-to-far order, each net on the pending list with
+       its figure
 
 
 3  Timed paths in ngspice
@@ -2042,11 +2042,11 @@ or the SDF round trip. The OpenSTA stages past 25 % are given below. The
 other 34 misses are the net pairs of section 3.2 whose far receiver is not
 slower, by at most 0.62 ps (tristate_a0 bus_en).
 
-With random_mix, run P has 162 misses: 62 OpenSTA stages past 25 % (49 of
-random_mix, the worst c2_2 S to Y at +63.4 %) and 100 net pairs out of
-near-to-far order (66 of random_mix on 50 nets, the largest 0.65 ps at in16).
-None is of the own calculator, the timed paths, the pi playback or the SDF
-round trip.
+With random_mix and the blocked case, run Q has 175 misses: 66 OpenSTA
+stages past 25 % (49 of random_mix, the worst c2_2 S to Y at +63.4 %) and 109
+net pairs out of near-to-far order (69 of random_mix, the largest 0.84 ps at
+n25_1). None is of the own calculator, the timed paths, the pi playback or the
+SDF round trip.
 
 .. list-table:: OpenSTA stages with the kit tables past 25 % (run M, ps)
    :header-rows: 1
@@ -2161,17 +2161,18 @@ the chained input slew, the own total capacitance, the wire shielding
 (1 minus the own Ceff over that capacitance), the input-to-output slew ratio,
 the waveform tail, the case-analysis leak, and the kit table's offset from the
 own table at OpenSTA's input slew and Ceff, taken as (kit - own) over the
-larger of the own delay and 40 ps. chain_basic, resistive and tristate_a1 are
-held out whole and every other case trains, so no path has stages on both
-sides. Causes are ranked by permutation importance on the held-out stages
-(30 repeats, fixed seed), and a linear model on standardised features is
-fitted beside it as a check. On the seven cases of run P, 270 stages train
-(adder_rtl 67, chain_complex 14, random_mix 182, tristate_a0 7) and 31 are
-held out (chain_basic 8, resistive 16, tristate_a1 7). The held-out R^2 is
-0.750 for the boosted model and 0.737 for the linear one, against 0.707 and
-0.246 on the six cases of run M, and the ranking is given below.
+larger of the own delay and 40 ps. Every second case of those given, in
+sorted order from the second, is held out whole and every other case trains,
+so no path has stages on both sides. Causes are ranked by permutation
+importance on the held-out stages (30 repeats, fixed seed), and a linear
+model on standardised features is fitted beside it as a check. On the eight
+cases of run Q, 264 stages train (adder_rtl 67, chain_basic 8, random_mix
+182, tristate_a0 7) and 45 are held out (blocked 8, chain_complex 14,
+resistive 16, tristate_a1 7). The held-out R^2 is 0.811 for the boosted
+model and 0.793 for the linear one, against 0.707 and 0.246 on the six cases
+of run M, and the ranking is given below.
 
-.. list-table:: Permutation importance on the held-out stages (run P)
+.. list-table:: Permutation importance on the held-out stages (run Q)
    :header-rows: 1
    :widths: 8 24 20 20 28
 
@@ -2182,40 +2183,41 @@ held out (chain_basic 8, resistive 16, tristate_a1 7). The held-out R^2 is
      - Linear coefficient
    * - 1
      - kit_offset
-     - 0.953
-     - 0.223
-     - +0.131
+     - 1.204
+     - 0.196
+     - +0.126
    * - 2
-     - tail_ps
-     - 0.082
-     - 0.044
-     - -0.035
+     - leak_delay_ps
+     - 0.057
+     - 0.013
+     - +0.029
    * - 3
-     - shielding
-     - 0.065
-     - 0.021
-     - +0.014
+     - tail_ps
+     - 0.049
+     - 0.028
+     - -0.035
    * - 4
      - load_ff
-     - 0.029
-     - 0.023
-     - -0.002
+     - 0.034
+     - 0.019
+     - -0.001
    * - 5
-     - input_slew_ps
-     - 0.009
-     - 0.012
-     - +0.001
+     - shielding
+     - 0.018
+     - 0.018
+     - +0.013
    * - 6
      - slew_ratio
-     - 0.003
-     - 0.012
-     - -0.003
+     - 0.005
+     - 0.007
+     - +0.001
    * - 7
-     - leak_delay_ps
-     - -0.005
-     - 0.004
-     - +0.030
+     - input_slew_ps
+     - 0.005
+     - 0.006
+     - +0.002
 
 The kit table's offset from the own table explains most of the held-out
-error on the seven cases as on the six. Below the first three, each
-importance lies within two spreads of zero.
+error on the eight cases as on the six. The case-analysis leak ranks second
+now that the blocked case, whose leak reaches +31.28 ps, is held out. Below
+the first two, each importance lies within two spreads of zero.

@@ -159,8 +159,8 @@ reduced, rerun, played back or annotated into the build folder, each step's rows
 of the ones it wrote before. `analyse` runs on any set of cases. The histograms of each case go
 beside those of every other, and the figures over any set other than the committed cases go into
 `build/reports/sets/NAME+NAME`. Its regression holds out every second case of those given, in
-sorted order from the second, which holds out `chain_basic`, `resistive` and `tristate_a1` of the
-committed cases. With fewer than 20 training or 10 held-out stages the regression is not fitted,
+sorted order from the second, which holds out `blocked`, `chain_complex`, `resistive` and
+`tristate_a1` of the eight committed cases. With fewer than 20 training or 10 held-out stages the regression is not fitted,
 and the report says so with the cases given.
 
 A receiver pin whose other inputs the design holds so that no output of its cell follows it is
