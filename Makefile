@@ -4,7 +4,8 @@
 
 PYTHON  ?= python3.11
 VENV    := .venv
-RUN     := $(VENV)/bin/python
+TIMER   ?=
+RUN     := $(TIMER) $(VENV)/bin/python
 CORNER  ?= tt
 CELLS   ?= nor3_4 a221oi_1 inv_1 nand2_1 mux2i_2 fa_1 o2bb2ai_1 ebufn_2 buf_12
 WORKERS ?=
@@ -97,7 +98,7 @@ sample:
 	cp build/lib/$(CORNER)/chops_$(CORNER).lib liberty/chops_$(CORNER).lib
 
 signoff:
-	signoff run signoff/chops.toml
+	$(TIMER) signoff run signoff/chops.toml
 
 clean:
 	rm -rf build
