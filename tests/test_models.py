@@ -7,7 +7,9 @@ import dataclasses
 import hashlib
 import re
 import shutil
-from concurrent.futures import ProcessPoolExecutor
+import os
+import threading
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 from unittest import mock
 
@@ -435,6 +437,24 @@ def test_missing_kit_file_fails_in_one_line(made_up_kit, tmp_path, name):
     with pytest.raises(kit.KitError) as failure:
         models_file("tt", ["nokit_1"], tmp_path / "build")
     assert str(missing) in str(failure.value) and "\n" not in str(failure.value)
+
+
+def test_two_threads_making_one_file_both_get_it(made_up_kit, tmp_path, monkeypatch):
+    """Both threads write their scratch file before either moves it into place."""
+    from chops.spice import models
+
+    barrier = threading.Barrier(2, timeout=60)
+    moved = os.replace
+
+    def replace(source, target):
+        barrier.wait()
+        moved(source, target)
+
+    monkeypatch.setattr(models.os, "replace", replace)
+    with ThreadPoolExecutor(2) as threads:
+        found = list(threads.map(lambda _: models_file("tt", ["nokit_1"], tmp_path / "build"), range(2)))
+    assert found[0] == found[1] and "nokit_pair" in found[0].read_text()
+    assert sorted(path.name for path in found[0].parent.iterdir()) == [found[0].name]
 
 
 def test_made_up_corner_fails(made_up_kit, tmp_path):

@@ -5,6 +5,7 @@
 import hashlib
 import os
 import re
+import threading
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -279,7 +280,9 @@ def models_file(corner_name, cells, build="build", netlist=None):
               f"* devices {' '.join(devices)}"]
     header += [f"* kit {file.resolve().relative_to(root)} {_digest(file)}" for file in files]
     path.parent.mkdir(parents=True, exist_ok=True)
-    scratch = path.with_suffix(f".{os.getpid()}.tmp")
+    # Cells characterise in threads of one process, and two cells of one device set make the same
+    # file, so each thread writes a scratch file of its own
+    scratch = path.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
     scratch.write_text("\n".join(header) + "\n" + text)
     os.replace(scratch, path)
     return path
