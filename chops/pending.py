@@ -9,10 +9,13 @@ PREFIXES = ("cells", "corners", "steps", "checks", "faults", "netlists", "paths"
 PROJECT_KEY = re.compile(r"(?P<prefix>[a-z]+)/[A-Za-z0-9_.*/\[\]-]+")
 
 # signoff's own keys, NAME:CHECK or NAME:CHECK:ITEM, by the checks of a models configuration.
-# arcs and reference are the accuracy gates of the written library, so they never stand here.
+# arcs and reference are the accuracy gates of the written library, so they never stand here for a
+# miss; a row of theirs stands only where signoff itself cannot judge the library, and its reason
+# then starts with TOOL and says what was seen, while the project's own check stands in.
 SIGNOFF_KEY = re.compile(r"(?P<name>[a-z0-9_*-]+):(?P<check>[a-z]+)(:(?P<item>\S+))?")
 SIGNOFF_CHECKS = ("lock", "logic", "liberty", "rebuilt", "goals", "faults")
 SIGNOFF_GATES = ("arcs", "reference")
+TOOL = "tool:"
 
 # Accuracy gates never stand on the pending list, whatever the prefix
 GATE = re.compile(r"gate|kit[-_]median|unseen|timed[-_]path", re.I)
@@ -53,10 +56,18 @@ def kind(key):
     return None
 
 
+def tool_row(key, reason):
+    """A row of a signoff gate check whose reason says that signoff itself is at fault."""
+    match = SIGNOFF_KEY.fullmatch(key)
+    return bool(match) and match["check"] in SIGNOFF_GATES and reason.startswith(TOOL)
+
+
 def gates(rows):
-    """Rows that may not stand: a key that names an accuracy gate or a signoff gate check, and any
-    key outside the project's prefixes and signoff's own checks."""
-    return [(key, reason) for key, reason in rows if GATE.search(key) or kind(key) is None]
+    """Rows that may not stand: a key that names an accuracy gate or a signoff gate check, unless
+    its reason lays the fault on signoff, and any key outside the project's prefixes and signoff's
+    own checks."""
+    return [(key, reason) for key, reason in rows
+            if GATE.search(key) or (kind(key) is None and not tool_row(key, reason))]
 
 
 def figure(key, reason):

@@ -388,7 +388,8 @@ table below with their measured cases.
 --------------------------------------
 
 Characterising mux2i_2, fa_1, o2bb2ai_1 and ebufn_2 showed four more faults of
-the plan. They are given in the table below with their measured cases.
+the plan, and reading the ebufn_2 tables in OpenSTA a fifth. They are given in
+the table below with their measured cases.
 
 .. list-table:: Findings of the second four cells
    :header-rows: 1
@@ -441,6 +442,12 @@ the plan. They are given in the table below with their measured cases.
      - Every output of the cell carries the point's load in the sweep deck,
        as it does in the capacitance deck.
      - signoff's arcs check on fa_1 in every CI run.
+   * - G5
+     - ebufn_2 decks loaded Z with the index, but OpenSTA adds Z's declared
+       capacitance: 131.04 ps against 102.32 ps into one inv_1.
+     - high
+     - Decks load Z with the index less Z's own capacitance of the edge.
+     - tests/test_three_state_load.py
 
 
 1.6  Findings of the redesigned reducer

@@ -71,8 +71,10 @@ def sweep_setups(corner):
         state = states[0]
         slews, loads = info.index[state.pin, state.output]
         pulled = tuple(pin.name for pin in info.outputs if pin.three_state)
+        # Both model files load a three-state output alike, at its index as the deck's load
         setup = sweep.Setup(name, corner, header, inputs, kit.subckt_ports(name), info.tables, pulled,
-                            tuple(pin.name for pin in info.outputs))
+                            tuple(pin.name for pin in info.outputs),
+                            own={(pin, edge): 0.0 for pin in pulled for edge in ("rise", "fall")})
         points = [sweep.Point(state.pin, state.output, state.side, state.input_edge(edge), edge,
                               float(slews[len(slews) // 2]), float(loads[len(loads) // 2]), state.timing_type)
                   for edge in ("rise", "fall")]

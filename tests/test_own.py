@@ -3,14 +3,18 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import json
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
+from chops.characterise.record import RecordError
 from chops.reduce import ceff, consistency, gates
 from chops.reduce.own import Calculator, unseen
-from chops.reduce.tree import ReduceError
+from chops.reduce.playback import external
+from chops.reduce.tree import ReduceError, build, pi_model
 
 RECORDS = Path(__file__).parent / "cases" / "records"
 FIXTURE = Path(__file__).parent / "fixtures" / "sta" / "resistive_pi.csv"
@@ -285,3 +289,61 @@ def test_the_own_calculator_refuses_a_load_past_its_table_by_stage(tmp_path):
 def test_a_planted_load_inside_the_table_is_timed(tmp_path):
     figures = _planted(tmp_path, 60.0).stage("u1", "C", "Y", "fall", "A=0 B=0", 50.0 * PS)
     assert 60 * FF < figures.ceff < 0.153819e-12
+
+
+# ----------------------------------------------------------------------------
+# A three-state driver: its tables are indexed by the total on Z with Z's own capacitance
+# ----------------------------------------------------------------------------
+
+EBUFN = "sky130_fd_sc_hd__ebufn_2"
+
+
+def _tristate(tmp_path, own=True):
+    build = _records(tmp_path)
+    if not own:
+        path = build / "cells" / "ebufn_2.json"
+        data = json.loads(path.read_text())
+        del data["own_capacitance"]
+        path.write_text(json.dumps(data))
+    return Calculator("tristate_a0", root=Path(__file__).parent / "cases", build=build)
+
+
+def test_a_three_state_driver_holds_its_own_capacitance_at_the_root(tmp_path):
+    calculator = _tristate(tmp_path)
+    record = calculator.record(EBUFN)
+    own = {edge: record.own("Z", edge) * 1e-12 for edge in ("rise", "fall")}
+    assert 1 * FF < own["fall"] < own["rise"] - 0.1 * FF < 10 * FF
+    net = calculator.spef.nets[calculator.net_of("u8:Z")]
+    for edge in ("rise", "fall"):
+        figures = calculator.stage("u8", "A", "Z", edge, "TE_B=0", 100 * PS)
+        assert figures.own == pytest.approx(own[edge], abs=1e-6 * FF)
+        assert figures.total_c == pytest.approx(calculator.full_swing(net, "u8:Z") + own[edge], abs=1e-6 * FF)
+        # A capacitance at the root adds to the pi's C1 alone
+        loads = calculator.loads(net, "u8:Z", edge, figures.net_slews)
+        with_own = pi_model(*build("bus_data", net, "u8:Z", loads, own[edge]).moments())
+        without = pi_model(*build("bus_data", net, "u8:Z", loads).moments())
+        assert with_own[0] - without[0] == pytest.approx(own[edge], abs=1e-6 * FF)
+        assert with_own[1] == pytest.approx(without[1], abs=1e-6)
+        assert with_own[2] == pytest.approx(without[2], abs=1e-6 * FF)
+        assert figures.pi[0] == pytest.approx(with_own[0], abs=0.01 * FF)
+
+
+def test_a_three_state_record_without_its_own_capacitance_fails(tmp_path):
+    calculator = _tristate(tmp_path, own=False)
+    with pytest.raises(RecordError, match="gives no own rise capacitance"):
+        calculator.stage("u8", "A", "Z", "rise", "TE_B=0", 100 * PS)
+
+
+def test_a_negative_own_capacitance_fails(tmp_path):
+    calculator = _tristate(tmp_path)
+    net = calculator.spef.nets[calculator.net_of("u8:Z")]
+    with pytest.raises(ReduceError, match="is not a capacitance"):
+        build("bus_data", net, "u8:Z", [], -1 * FF)
+
+
+def test_playback_loads_the_transistors_with_the_pin_less_its_own_capacitance():
+    figures = SimpleNamespace(name="tristate_a0 u8 A->Z rise", own=3.1 * FF)
+    assert external(10.0 * FF, figures, "Ceff") == pytest.approx(6.9 * FF, abs=1e-6 * FF)
+    assert external(3.1 * FF, figures, "pi C1") == pytest.approx(0.0, abs=1e-6 * FF)
+    with pytest.raises(ReduceError, match="pi C1 .* lies below the driver's own capacitance"):
+        external(3.0 * FF, figures, "pi C1")

@@ -56,6 +56,19 @@ def test_keys_outside_the_known_forms_are_refused(key):
     assert pending.gates([(key, "missed by 1.2 ps")]) == [(key, "missed by 1.2 ps")]
 
 
+# A signoff gate check stands only where signoff itself is at fault, with the reason saying so
+@pytest.mark.parametrize("key", ["chops:arcs:sky130_fd_sc_hd__ebufn_2/tt/*", "chops:reference"])
+def test_a_signoff_gate_row_stands_only_as_a_tool_fault(key):
+    assert pending.gates([(key, "tool: signoff loads the index as the external load")]) == []
+    for reason in ("missed by 1.2 ps", "the tool: signoff loads the index", "Tool: signoff loads the index"):
+        assert pending.gates([(key, reason)]) == [(key, reason)]
+
+
+def test_a_tool_reason_does_not_let_an_own_gate_stand():
+    for key in ("gates/unseen", "kit_median", "chops:goals:kit_median_error_tt_pct"):
+        assert pending.gates([(key, "tool: signoff")]) == [(key, "tool: signoff")]
+
+
 @pytest.mark.parametrize("key", ["cells/inv_2", "corners/ss", "steps/sdf", "checks/opensta-sdf", "faults/x",
                                  "netlists/magic-extracted", "paths/write-path-spice", "playback/resistive/r9",
                                  "chops:liberty:sky130_fd_sc_hd__inv_2/tt/present", "chops:liberty:ss/present"])

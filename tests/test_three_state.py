@@ -10,7 +10,7 @@ from chops import kit
 from chops.characterise import capacitance
 from chops.characterise.capacitance import CapPoint
 from chops.characterise.sidestates import DISABLE, ENABLE
-from chops.characterise.sweep import PULL_OHMS, Point, Setup, simulate
+from chops.characterise.sweep import PULL_OHMS, Point, Setup, render_points, simulate
 from chops.liberty.reader import read_cells, read_header
 from chops.spice import measure, runner
 from chops.spice.models import models_file
@@ -21,10 +21,15 @@ FF = 1e-15
 VDD = 1.8
 
 
-def _setup():
+# Own capacitance of Z taken off each index for the deck's load, unequal by edge
+OWN = {("Z", "rise"): 0.0031, ("Z", "fall"): 0.0027}
+
+
+def _setup(own=OWN):
     liberty = kit.kit_liberty("tt")
     info = read_cells(liberty, [CELL])[CELL]
-    return Setup(CELL, "tt", read_header(liberty), ["A", "TE_B"], kit.subckt_ports(CELL), info.tables, ("Z",))
+    return Setup(CELL, "tt", read_header(liberty), ["A", "TE_B"], kit.subckt_ports(CELL), info.tables, ("Z",),
+                 own=dict(own))
 
 
 # Enable: TE_B falls with A at 1, and Z must start from 0 V held there before the driver turns on
@@ -76,13 +81,42 @@ def test_release_against_ngspice_measures(tmp_path):
     point = Point("TE_B", "Z", (("A", 0),), "rise", "rise", slew, load, DISABLE)
     (result,) = simulate({"setup": setup, "points": [point], "folder": str(tmp_path / "run"), "name": "release"})
     ramp = setup.header.ramp_time(slew, "rise") * setup.header.time_scale
+    # The table's index is the total on Z, so the second deck loads Z with it less Z's own rise figure
+    external = (load - OWN["Z", "rise"]) * 1e-12
     deck = RELEASE.format(models=models_file("tt", [CELL]), netlist=kit.cell_netlist(), options=runner.OPTIONS,
-                          end=20e-12 + ramp, cell=CELL, load=load * 1e-12, pull=PULL_OHMS)
+                          end=20e-12 + ramp, cell=CELL, load=external, pull=PULL_OHMS)
     text = runner.run(deck, tmp_path / "second", "release")
     second = [float(line.split()[1]) for line in text.splitlines() if line.startswith("chops-release")]
     assert len(second) == 1
     assert result["delay"] * 1e-9 == pytest.approx(second[0], abs=0.5 * PS)
     assert 5 * PS < second[0] < 200 * PS
+
+
+# The deck's load of a three-state point: its index less Z's own capacitance of the output edge
+def test_deck_load_is_the_index_less_the_own_capacitance_of_the_edge():
+    setup = _setup()
+    for edge, own in (("rise", 0.0031), ("fall", 0.0027)):
+        point = Point("A", "Z", (("TE_B", 0),), edge, edge, 0.1, 0.01)
+        assert setup.external(point) == pytest.approx(0.01 - own, abs=1e-9)
+    swapped = _setup({("Z", "rise"): 0.0027, ("Z", "fall"): 0.0031})
+    rising = Point("A", "Z", (("TE_B", 0),), "rise", "rise", 0.1, 0.01)
+    assert swapped.external(rising) == pytest.approx(0.0073, abs=1e-9)
+    lines = render_points(setup, [(rising,)], "/tmp/unused")
+    assert any("6.900000e-15" in line for line in lines), lines
+
+
+def test_index_just_below_the_own_capacitance_fails():
+    setup = _setup()
+    assert setup.external(Point("A", "Z", (("TE_B", 0),), "fall", "fall", 0.1, 0.0027)) == pytest.approx(
+        0.0, abs=1e-12)
+    with pytest.raises(kit.KitError, match="lies below the pin's own fall capacitance"):
+        setup.external(Point("A", "Z", (("TE_B", 0),), "fall", "fall", 0.1, 0.0027 - 1e-7))
+
+
+def test_three_state_output_without_its_own_capacitance_fails():
+    setup = _setup({("Z", "rise"): 0.0031})
+    with pytest.raises(kit.KitError, match="has no own fall capacitance"):
+        setup.external(Point("A", "Z", (("TE_B", 0),), "fall", "fall", 0.1, 0.01))
 
 
 # Second method for the driver-off capacitance of Z: admittance at 1 MHz against charge over swing

@@ -176,10 +176,12 @@ def _groups(info):
 
 
 def _kit_setup():
+    """The sweep's deck with each point's load as the capacitance on Z: the test takes Z's declared
+    capacitance off the index itself."""
     liberty = kit.kit_liberty("tt")
     info = read_cells(liberty, [CELL])[CELL]
     return Setup(CELL, "tt", read_header(liberty), ["A", "TE_B"], kit.subckt_ports(CELL), info.tables, ("Z",),
-                 ("Z",), str(models_file("tt", [CELL])))
+                 ("Z",), str(models_file("tt", [CELL])), own={("Z", edge): 0.0 for edge in EDGES})
 
 
 def _states():

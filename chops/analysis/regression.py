@@ -38,7 +38,7 @@ OPENSTA_PS = 0.01
 
 MEANINGS = {
     "input_slew_ps": "input slew of the cell arc in the chained SPICE run (ps)",
-    "load_ff":       "own total capacitance of the net, wire and full-swing pins (fF)",
+    "load_ff":       "own total capacitance of the net, wire, full-swing pins and a three-state driver's own pin (fF)",
     "shielding":     "1 minus the own Ceff over that total",
     "slew_ratio":    "input over output slew of the cell arc in the chained SPICE run",
     "tail_ps":       "chained delay of the cell arc less its ramp rerun delay (ps)",

@@ -82,6 +82,7 @@ class Characteriser:
                 raise kit.KitError(f"{self.cell}: the kit has no index for arc {pin} to {output}")
             self.axes[pin, output] = tuple(list(axis) for axis in self.info.index[pin, output])
         self.results = {}
+        self.own_rows = {}
         self.phase = 0
         self.simulated = 0
 
@@ -313,30 +314,64 @@ class Characteriser:
         return rows
 
     # Pins of a three-state output with its driver off
-    def driver_off(self, output, rows, points, values, folder):
-        """The three-state output's own capacitance and the small-signal capacitance of each enable
-        pin, both with the driver off. An enable pin's written capacitance is the largest of its
-        small-signal figure and its charge over swing on both edges with the data pins at each level,
-        because a full swing of that pin turns the driver on."""
-        vdd = kit.corner(self.corner).vdd
-        scale = self.header.capacitance_scale
+    def off_states(self, output):
+        """The first level of the enable pins that turns the output's driver off, and that level with
+        the data pins at each of theirs."""
         disabled = Function(output.three_state)
         data = [pin for pin in self.inputs if pin not in disabled.inputs]
         off = [dict(zip(disabled.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(disabled.inputs))
                if disabled(**dict(zip(disabled.inputs, levels)))]
         if not off:
             raise kit.KitError(f"{self.cell}: three_state of {output.name} never turns the driver off")
-        states = [off[0] | dict(zip(data, levels)) for levels in itertools.product((0, 1), repeat=len(data))]
+        return off[0], [off[0] | dict(zip(data, levels)) for levels in itertools.product((0, 1), repeat=len(data))]
+
+    def own_capacitance(self):
+        """Each three-state output's own capacitance with its driver off, charge over swing on each
+        edge, the largest over the data pins' levels, measured before the sweep. The output's tables
+        are indexed by total_output_net_capacitance, which OpenSTA takes to include this declared
+        capacitance, so each point's deck loads the output with its index less the figure of its
+        output edge."""
+        vdd = kit.corner(self.corner).vdd
+        scale = self.header.capacitance_scale
+        self.own_rows = {}
+        for output in self.info.outputs:
+            if not output.three_state:
+                continue
+            off, states = self.off_states(output)
+            slews, _ = self.info.index[self.groups_of(output.name)[0]]
+            ramp = self.header.ramp_time(slews[len(slews) // 2], "rise") * self.header.time_scale
+            step = min(ramp / 40, 10e-12)
+            stop = 20e-12 + ramp + capacitance.SETTLE
+            points = [capacitance.CapPoint(output.name, tuple(sorted(state.items())), edge, ramp, stop, step)
+                      for state in states for edge in EDGES]
+            folder = self.build / "run" / self.corner / self.short / "own"
+            measured = capacitance.run(f"{self.short}_{output.name}_own", self.corner, self.inputs + [output.name],
+                                       f"Xdut {dut_ports(self.ports)} {self.cell}", points, vdd, folder,
+                                       models=self.models)
+            self.simulated += len(points)
+            row = {"state": sidestates.state_label(tuple(sorted(off.items()))), "charge": {}}
+            for edge in EDGES:
+                picked = [(value, point) for value, point in zip(measured, points) if point.edge == edge]
+                value, point = capacitance.largest(picked)
+                row[edge] = value / scale
+                row[f"{edge}_state"] = sidestates.state_label(point.side)
+                self.setup.own[output.name, edge] = row[edge]
+            for value, point in zip(measured, points):
+                row["charge"][f"{point.edge} {sidestates.state_label(point.side)}"] = value / scale
+            self.own_rows[output.name] = row
+
+    def driver_off(self, output, rows, points, values, folder):
+        """The three-state output's receiver split and small-signal capacitance, and the small-signal
+        capacitance of each enable pin, all with the driver off; the output's charge over swing is
+        own_capacitance's. An enable pin's written capacitance is the largest of its small-signal
+        figure and its charge over swing on both edges with the data pins at each level, because a
+        full swing of that pin turns the driver on."""
+        vdd = kit.corner(self.corner).vdd
+        scale = self.header.capacitance_scale
+        disabled = Function(output.three_state)
+        _, states = self.off_states(output)
         pins = self.inputs + [output.name]
         dut = f"Xdut {dut_ports(self.ports)} {self.cell}"
-
-        # Output pin, charge over swing
-        slews, loads = self.info.index[self.groups_of(output.name)[0]]
-        ramp = self.header.ramp_time(slews[len(slews) // 2], "rise") * self.header.time_scale
-        step = min(ramp / 40, 10e-12)
-        stop = 20e-12 + ramp + capacitance.SETTLE
-        output_points = [capacitance.CapPoint(output.name, tuple(sorted(state.items())), edge, ramp, stop, step)
-                         for state in states for edge in EDGES]
 
         # The same pin as a load on a bus, in two parts like a receiver: up to its delay threshold
         # and after it, in each data state, over the slews of the arcs into it
@@ -351,27 +386,20 @@ class Characteriser:
                     chosen.append(capacitance.CapPoint(output.name, tuple(sorted(state.items())), edge, span,
                                                        20e-12 + span + capacitance.SETTLE, min(span / 40, 10e-12)))
                 split_points[sidestates.state_label(tuple(sorted(state.items()))), edge] = chosen
-        every = output_points + [point for chosen in split_points.values() for point in chosen
-                                 if point not in output_points]
+        every = [point for chosen in split_points.values() for point in chosen]
         charges, splits = capacitance.run(f"{self.short}_{output.name}_off", self.corner, pins, dut, every, vdd,
                                           folder, models=self.models, thresholds=self.delay_shares())
         self.simulated += len(every)
         by_point = {point: (charge, split) for point, charge, split in zip(every, charges, splits)}
-        measured = [by_point[point][0] for point in output_points]
-        row = {"state": sidestates.state_label(tuple(sorted(off[0].items()))), "charge": {}, "off": {}}
+        if output.name not in self.own_rows:
+            raise kit.KitError(f"{self.cell}: the own capacitance of {output.name} was not measured")
+        row = dict(self.own_rows[output.name], off={})
         for (label, edge), chosen in sorted(split_points.items()):
             entry = row["off"].setdefault(label, {"index_1": axis})
             entry[f"receiver_capacitance1_{edge}"] = [by_point[point][1].first / scale for point in chosen]
             entry[f"receiver_capacitance2_{edge}"] = [by_point[point][1].second / scale for point in chosen]
             entry[f"settled_capacitance2_{edge}"] = [by_point[point][1].settled / scale for point in chosen]
             entry[f"charge_{edge}"] = [by_point[point][0] / scale for point in chosen]
-        for edge in EDGES:
-            picked = [(value, point) for value, point in zip(measured, output_points) if point.edge == edge]
-            value, point = capacitance.largest(picked)
-            row[edge] = value / scale
-            row[f"{edge}_state"] = sidestates.state_label(point.side)
-        for value, point in zip(measured, output_points):
-            row["charge"][f"{point.edge} {sidestates.state_label(point.side)}"] = value / scale
 
         # Output pin, small-signal at mid-rail as a second method
         ac_points = [(sidestates.state_label(tuple(sorted(state.items()))), state | {output.name: vdd / 2})
@@ -472,6 +500,7 @@ class Characteriser:
 
     def run(self):
         shutil.rmtree(self.build / "run" / self.corner / self.short, ignore_errors=True)
+        self.own_capacitance()
         self.simulate(self.grid_points(), "grid0")
         refinement = self.refine()
         unseen = self.unseen()
@@ -518,6 +547,8 @@ class Characteriser:
                             "three_state": pin.three_state} for name, pin in self.info.pins.items()},
             "pg_pins": self.info.pg_pins,
             "capacitance": pins,
+            "own_capacitance": {output: {edge: self.setup.own[output, edge] for edge in EDGES}
+                                for output in sorted({output for output, _ in self.setup.own})},
             "driver_shares": list(measure.SHARES),
             "groups": groups,
             "states": per_state,

@@ -170,6 +170,21 @@ class CellRecord:
         return Receiver(f"{kit.short_name(self.cell)} pin {pin} off [{state}]", entry, self.header.time_scale,
                         self.header.capacitance_scale)
 
+    def own(self, output, edge):
+        """An output pin's own capacitance for an edge in library units: the figure that its decks took
+        off each index, which OpenSTA adds to the net as the pin's declared capacitance. An output
+        that is not three-state declares none."""
+        pin = self.data.get("pins", {}).get(output)
+        if pin is None:
+            raise RecordError(f"{kit.short_name(self.cell)} has no pin {output}")
+        if not pin.get("three_state"):
+            return 0.0
+        value = self.data.get("own_capacitance", {}).get(output, {}).get(edge)
+        if value is None:
+            raise RecordError(f"{kit.short_name(self.cell)} pin {output}: {self.source} gives no own {edge} "
+                              "capacitance, so its tables' index cannot be read")
+        return float(value)
+
     def state(self, pin, output, state):
         for entry in self.data.get("states", []):
             if entry["pin"] == pin and entry["output"] == output and entry["state"] == state:

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from chops import jobs, kit
@@ -80,6 +80,24 @@ class Setup:
     pulled: tuple = ()
     outputs: tuple = ()
     models: str = None
+    # A three-state output's own capacitance by (output, edge), in library units. Its tables are
+    # indexed by total_output_net_capacitance, which OpenSTA takes to include the pin's declared
+    # capacitance, so a point's deck loads it with the index less the figure of the output edge
+    own: dict = field(default_factory=dict)
+
+    def external(self, point):
+        """The capacitance that a point's deck puts on its output, in library units."""
+        if point.output not in self.pulled:
+            return point.load
+        own = self.own.get((point.output, point.output_edge))
+        if own is None:
+            raise kit.KitError(f"{self.cell}: three-state output {point.output} has no own {point.output_edge} "
+                               "capacitance to take from its index")
+        external = point.load - own
+        if external < 0.0:
+            raise kit.KitError(f"{self.cell}: index {point.load:g} of {point.output} lies below the pin's own "
+                               f"{point.output_edge} capacitance {own:g}")
+        return external
 
     def loaded(self, output):
         """Outputs that carry the point's load; a cell with two outputs loads both alike."""
@@ -234,7 +252,7 @@ def render_points(setup, groups, folder, span=1.0, step_scale=1.0, halting=True)
             "index": number,
             "label": first.label,
             "sources": _sources(setup, first, start, ramp),
-            "loads": [f"{point.load * setup.header.capacitance_scale:.6e}" for point in group],
+            "loads": [f"{setup.external(point) * setup.header.capacitance_scale:.6e}" for point in group],
             "step": f"{step * step_scale:.4e}",
             "stop": f"{stop:.4e}",
             "pin": first.pin,

@@ -39,6 +39,7 @@ class StageFigures:
     pi_delay: float
     passes: int
     table: object
+    own: float = 0.0
     net_delays: dict = field(default_factory=dict)
     net_slews: dict = field(default_factory=dict)
     equivalent: dict = field(default_factory=dict)
@@ -177,12 +178,15 @@ class Calculator:
         driver = record.driver(pin, output, state, to_edge)
         levels = calc.Levels.of(self.header, to_edge, self.vdd)
 
-        total_c = self.full_swing(net, root)
+        # The record's tables are indexed by the total on the net with the driver pin's own declared
+        # capacitance (a three-state output), which the tree holds at its root as OpenSTA does
+        own = record.own(output, to_edge) * self.header.capacitance_scale
+        total_c = self.full_swing(net, root) + own
         guess = table.at(slew, total_c)[1]
         slews = {c.name.replace(":", "/"): guess for c in net.connections if c.name != root}
         for passes in range(1, calc.SLEW_PASSES + 1):
             loads = self.loads(net, root, to_edge, slews)
-            tree = build(net_name, net, root, loads)
+            tree = build(net_name, net, root, loads, own)
             caps = tree.caps()
             found, updates = calc.effective((tree.parent, tree.ohms), caps, driver, slew, levels, self.vdd, name)
             table.inside(name, load=found)
@@ -205,7 +209,7 @@ class Calculator:
         return StageFigures(
             name=name, timing_type=entry["timing_type"], slew=slew, ceff=found, updates=updates, delay=delay,
             out_slew=out_slew, total_c=total_c, total_c_delay=table.at(slew, total_c)[0], pi=(c1, r, c2),
-            pi_ceff=pi_ceff, pi_delay=table.at(slew, pi_ceff)[0], passes=passes, table=table,
+            pi_ceff=pi_ceff, pi_delay=table.at(slew, pi_ceff)[0], passes=passes, table=table, own=own,
             net_delays=solution.delays, net_slews=solution.slews, equivalent=solution.equivalent,
             elmore={pin_name: tree.elmore(pin_name, caps) for pin_name in solution.delays},
             models={load.pin: load.model for load in loads})

@@ -72,15 +72,26 @@ def stage_copy(number, variant, calculator, row, figures, other_loads):
         start = "vdd" if row["to_edge"] == "fall" else "0"
         copy.lines.append(f"Rhold_{prefix} {prefix}_out {start} {HOLD_OHMS:g}")
 
+    # The transistors hold the driver's own capacitance, which the own pi and Ceff count at the pin
     if variant == "pi":
         c1, r, c2 = figures.pi
+        c1 = external(c1, figures, "pi C1")
         copy.lines.append(f"C1_{prefix} {prefix}_out 0 {c1:.6e}")
         if r > 0.0:
             copy.lines.append(f"R_{prefix} {prefix}_out {prefix}_far {r:.6g}")
             copy.lines.append(f"C2_{prefix} {prefix}_far 0 {c2:.6e}")
     else:
-        copy.lines.append(f"Ceff_{prefix} {prefix}_out 0 {figures.ceff:.6e}")
+        copy.lines.append(f"Ceff_{prefix} {prefix}_out 0 {external(figures.ceff, figures, 'Ceff'):.6e}")
     return copy, (f"v({prefix}_in)", f"v({prefix}_out)")
+
+
+def external(value, figures, what):
+    """A capacitance at the driver pin less the driver's own declared capacitance."""
+    found = value - figures.own
+    if found < 0.0:
+        raise ReduceError(f"{figures.name}: {what} {value:.4e} F lies below the driver's own capacitance "
+                          f"{figures.own:.4e} F")
+    return found
 
 
 def other_output_loads(calculator, pins):

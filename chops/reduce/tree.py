@@ -32,15 +32,19 @@ class Load:
 
 class LoadTree:
     """The RC tree of a net rooted at its driver pin, with wire capacitance on every node and the
-    load pins at their nodes. Node 0 is the driver pin."""
+    load pins at their nodes. Node 0 is the driver pin, which holds the driver's own declared pin
+    capacitance (own, farads) where it has one."""
 
-    def __init__(self, name, rc_tree, loads):
+    def __init__(self, name, rc_tree, loads, own=0.0):
         self.name = name
         self.nodes = list(rc_tree.order)
         position = {node: number for number, node in enumerate(self.nodes)}
         self.parent = [-1] + [position[rc_tree.parent[node][0]] for node in self.nodes[1:]]
         self.ohms = np.array([0.0] + [rc_tree.parent[node][1] for node in self.nodes[1:]])
         self.wire = np.array([rc_tree.caps[node] for node in self.nodes])
+        if not own >= 0.0:
+            raise ReduceError(f"net {name}: the driver's own capacitance {own!r} F is not a capacitance")
+        self.own = own
         self.loads = [Load(rc_tree.place(load.node), load.pin, load.first, load.second) for load in loads]
         self.position = position
         for load in self.loads:
@@ -52,6 +56,7 @@ class LoadTree:
         """Capacitance of every node: wire plus each load's first capacitance, or its second for the
         load pins named in switched."""
         caps = self.wire.copy()
+        caps[0] += self.own
         for load in self.loads:
             value = load.second if load.pin in switched and not load.constant else load.first
             caps[self.position[load.node]] += value
@@ -121,12 +126,13 @@ def pi_model(y1, y2, y3):
     return max(c1, 0.0), r, c2
 
 
-def build(name, spef_net, root, loads):
-    """LoadTree of a SPEF net from the driver root (a SPEF node such as u1:Y)."""
+def build(name, spef_net, root, loads, own=0.0):
+    """LoadTree of a SPEF net from the driver root (a SPEF node such as u1:Y), with the driver's
+    own declared capacitance own (farads) at the root."""
     try:
         rc_tree = spef_net.tree(root if len(spef_net.drivers) > 1 else None)
     except SpefError as error:
         raise ReduceError(f"net {name}: {error}") from None
     if rc_tree.root != root:
         raise ReduceError(f"net {name} is driven from {rc_tree.root}, not {root}")
-    return LoadTree(name, rc_tree, loads)
+    return LoadTree(name, rc_tree, loads, own)

@@ -82,6 +82,9 @@ A cell whose tables miss the bound at its unseen points is left out of the libra
 specification that are not built yet stand there too, each with its reason, and CI prints the list.
 A key starts with one of `cells/`, `corners/`, `steps/`, `checks/`, `faults/`, `netlists/`, `paths/`
 and `playback/`, or is one of signoff's own `NAME:CHECK` keys, and no key may name an accuracy gate.
+A row of signoff's `arcs` or `reference` check stands only where signoff itself cannot judge the
+library: its reason starts with `tool:` and says what was seen, and the project's own check stands
+in.
 A listed miss that is measured in ps states its figure as the first number in ps of its reason, and
 the step that measures it fails when the miss grows past that figure or no longer misses.
 
