@@ -100,12 +100,26 @@ header of the kit's tt Liberty, which is read in place and never copied. Each fi
        also run under ``--root`` with S of u2 and A of u7 held at 0, and
        reduced with the code of commit 2248f81. The figures of sections 1.8
        and 4.5 come from it.
+   * - P
+     - ``make all WORKERS=6`` on a clean clone of commit 03f4dd4, eight
+       cores, 2026-12-21, which stopped after six cells on a clash of two
+       threads over the models file; then, on commit 59508ea, which mends
+       that and changes no figure, the other three cells and every step from
+       ``liberty`` to ``signoff``, which ended SIGNOFF PASS. The figures
+       before the ebufn_2 load convention in section 1.3 come from it.
    * - Q
      - ``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`` on a clean
        clone of commit bb989d4 with the eight cases and the routed fixture,
        two cores of a host whose other six ran other ngspice work,
        2026-12-21. It took 3,869 s and ended SIGNOFF PASS. The figures of
        section 2.4 and those of section 5 that name it come from it.
+   * - R
+     - ``make all WORKERS=7`` on a clean clone of commit 776b375, which
+       indexes the ebufn_2 tables by the total on Z, eight cores,
+       2026-12-21. Its signoff ran on the sample of the commit before, so
+       its rebuilt item failed, and its arcs item was read for ebufn_2.
+       Its library is the committed sample. The ebufn_2 figures of sections
+       1.2, 1.3 and 1.5 come from it.
 
 
 1.1  Method
@@ -201,11 +215,11 @@ The cells of chops_tt and their sweeps are listed below (run F).
      - 12
      - A1_N 8 by 7, A2_N 8 by 7, B1 9 by 7, B2 10 by 8
      - 4,436
-   * - ebufn_2
+   * - ebufn_2 (run R)
      - 3
      - 5
-     - A 7 by 7, TE_B 11 by 10
-     - 2,528
+     - A 7 by 7, TE_B 11 by 11
+     - 2,888
    * - buf_12 (run O)
      - 1
      - 1
@@ -275,11 +289,11 @@ with its errors (table minus direct run, run F).
      - B2, Y falling
      - -1.55
      - -0.35
-   * - ebufn_2
-     - 432
-     - 0.71
+   * - ebufn_2 (run R)
+     - 472
+     - 0.66
      - TE_B, Z falling (three_state_disable)
-     - -1.46
+     - -1.61
      - none
    * - buf_12 (run O)
      - 242
@@ -294,7 +308,11 @@ worst table lies 0.66 of the bound from signoff's slowest side state
 signoff does not simulate three_state_disable, and it compares capacitance
 only within a factor of 1.35. The median error of the library against the
 kit's tt tables is 13.6 % over 8,492 entries, within the specification's 25 %
-for plain netlists, and mux2i_2 lies furthest from the kit at 20.3 %. The
+for plain netlists, and mux2i_2 lies furthest from the kit at 20.3 %. In run R
+it is 14.4 % over 9,112 entries. ebufn_2's own median error against the kit
+moved from 6.0 % in run P to 12.4 % with the load convention of section 1.5,
+since the kit's tables are indexed by the total on Z as well: its tables now
+lie a median of 32 ps below the kit's, where they lay 14 ps below. The
 plain netlists carry no wiring parasitics, and the library's input
 capacitance lies below the kit's, as the table below shows. fa_1 lies
 furthest below, by 38 % to 42 %.
@@ -471,9 +489,44 @@ it. The largest of these is written. The figures are listed below.
      - 3.37
      -
 
-The figures are those of run F. The small-signal figure of Z is a second
-method that signoff does not apply, and its larger value lies within 6 % of
-the written charge figure.
+The figures are those of run F, and run R gives the same. The small-signal
+figure of Z is a second method that signoff does not apply, and its larger
+value lies within 6 % of the written charge figure.
+
+A timing table's index_2 is total_output_net_capacitance, and OpenSTA counts
+a driving three-state pin's declared capacitance in that total. Every ebufn_2
+table entry at index L, in A to Z, three_state_enable and three_state_disable
+alike, is therefore the cell simulated with Z loaded by L less Z's declared
+capacitance for the entry's output edge: 3.18 fF for the rise tables and
+2.91 fF for the fall tables, a release being named by the level it leaves.
+Z's capacitance is measured before the sweep for that reason, and refinement
+and the unseen points run at the same convention. The index is the kit's,
+from 3.25 fF, so the least load on Z is 0.08 fF rising and 0.34 fF falling.
+The own calculator holds the same figure at the root of each net that ebufn_2
+drives, as OpenSTA does, and the pi playback takes it off the pi's C1 and off
+Ceff, since the transistors hold Z's own capacitance.
+
+The figures below come from run R. OpenSTA reads ebufn_2 A to Z driving one
+inv_1 with no wire, TE_B at 0 and a 100 ps input transition, at 103.65 ps
+rising and 131.40 ps falling, against 102.32 ps and 129.25 ps in ngspice of
+the two kit subcircuits (+1.30 % and +1.67 %; tests/test_three_state_load.py
+holds the pair to 5 % or 2 ps). The same test reads the written tables at
+index L against the cell simulated at L less Z's capacitance, at the unseen
+points of the first load interval in every slew interval of each group and
+edge, and the worst of its 52 points lies 0.66 of the bound. The path of
+tristate_a1 from data rising to y_data falling, timed in OpenSTA on chops_tt
+with its side inputs as netlist constants, takes 330.3 ps against 314.79 ps
+in ngspice (+4.9 %).
+
+signoff's arcs item loads Z with the index itself, so it reads the ebufn_2
+tables about 3 fF light and finds them fast. In run R, 14 of its 16 ebufn_2
+delay and slew items miss, the furthest by -34.6 % (the slew of TE_B to Z
+falling at 242.4 ps and 4.958 fF, 21.16 ps in the table against 32.38 ps in
+its ngspice run). Read at the index plus Z's capacitance, the same tables
+give 31.90 ps there, and at five more of those items (A to Z rising and
+falling, TE_B to Z rising) they lie within 1.6 ps of signoff's ngspice
+figures. That item stands in signoff/pending with a reason that starts with
+'tool:', and the checks above stand in for it.
 
 1.6  Receiver models and driver waveforms
 -----------------------------------------
