@@ -518,14 +518,14 @@ tristate_a1 from data rising to y_data falling, timed in OpenSTA on chops_tt
 with its side inputs as netlist constants, takes 330.3 ps against 314.79 ps
 in ngspice (+4.9 %).
 
-signoff's arcs item loads Z with the index itself, so it reads the ebufn_2
-tables about 3 fF light and finds them fast. In run R, 14 of its 16 ebufn_2
+signoff's arcs item loads Z with the index itself, about 3 fF more than the
+ebufn_2 tables hold, so it finds them fast. In run R, 14 of its 16 ebufn_2
 delay and slew items miss, the furthest by -34.6 % (the slew of TE_B to Z
 falling at 242.4 ps and 4.958 fF, 21.16 ps in the table against 32.38 ps in
 its ngspice run). Read at the index plus Z's capacitance, the same tables
 give 31.90 ps there, and at five more of those items (A to Z rising and
-falling, TE_B to Z rising) they lie within 1.6 ps of signoff's ngspice
-figures. That item stands in signoff/pending with a reason that starts with
+falling, TE_B to Z rising, and the delay of TE_B to Z falling) they lie
+within 1.6 ps of signoff's ngspice figures. That item stands in signoff/pending with a reason that starts with
 'tool:', and the checks above stand in for it.
 
 1.6  Receiver models and driver waveforms
