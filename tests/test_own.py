@@ -303,7 +303,7 @@ def _tristate(tmp_path, own=True):
     if not own:
         path = build / "cells" / "ebufn_2.json"
         data = json.loads(path.read_text())
-        del data["own_capacitance"]
+        del data["capacitance"]["Z"]["rise"]
         path.write_text(json.dumps(data))
     return Calculator("tristate_a0", root=Path(__file__).parent / "cases", build=build)
 
@@ -330,7 +330,7 @@ def test_a_three_state_driver_holds_its_own_capacitance_at_the_root(tmp_path):
 
 def test_a_three_state_record_without_its_own_capacitance_fails(tmp_path):
     calculator = _tristate(tmp_path, own=False)
-    with pytest.raises(RecordError, match="gives no own rise capacitance"):
+    with pytest.raises(RecordError, match="gives no rise capacitance"):
         calculator.stage("u8", "A", "Z", "rise", "TE_B=0", 100 * PS)
 
 

@@ -136,7 +136,6 @@ def _ebufn_record():
     record["capacitance"] = {"A": _pin_cap(0.0021, 0.0019),
                              "TE_B": _pin_cap(0.0041, 0.0037, 0.0043, shift=0.002),
                              "Z": {"rise": 0.0032, "fall": 0.0029, "capacitance": 0.0032}}
-    record["own_capacitance"] = {"Z": {"rise": 0.0032, "fall": 0.0029}}
     tables = _tables(0.0)
     enable = {"rise": dict(tables["rise"], states=["A=1"]), "fall": dict(tables["fall"], states=["A=0"])}
     disable = {edge: {"delay": tables[edge]["delay"], "slowest": "-"} for edge in ("rise", "fall")}
@@ -191,22 +190,6 @@ def test_three_state_pin_without_a_capacitance_fails(tmp_path):
     record = _ebufn_record()
     del record["capacitance"]["Z"]
     with pytest.raises(kit.KitError, match="three-state pin Z has no capacitance"):
-        _write(tmp_path, [record])
-
-
-def test_three_state_pin_without_the_decks_own_capacitance_fails(tmp_path):
-    record = _ebufn_record()
-    del record["own_capacitance"]
-    with pytest.raises(kit.KitError, match="gives no own capacitance of three-state pin Z"):
-        _write(tmp_path, [record])
-
-
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_declared_capacitance_other_than_the_decks_fails(tmp_path, edge):
-    record = _ebufn_record()
-    record["own_capacitance"]["Z"] = {"rise": 0.0029, "fall": 0.0032} if edge == "rise" else {"rise": 0.0032,
-                                                                                              "fall": 0.0032}
-    with pytest.raises(kit.KitError, match=f"declares {edge}_capacitance .* but its decks took"):
         _write(tmp_path, [record])
 
 

@@ -327,10 +327,10 @@ class Characteriser:
 
     def own_capacitance(self):
         """Each three-state output's own capacitance with its driver off, charge over swing on each
-        edge, the largest over the data pins' levels, measured before the sweep. The output's tables
-        are indexed by total_output_net_capacitance, which OpenSTA takes to include this declared
-        capacitance, so each point's deck loads the output with its index less the figure of its
-        output edge."""
+        edge, the largest over the data pins' levels, measured before the sweep. It is the pin's
+        written capacitance, and the output's tables are indexed by total_output_net_capacitance,
+        which OpenSTA takes to include it, so each point's deck loads the output with its index less
+        the figure of its output edge."""
         vdd = kit.corner(self.corner).vdd
         scale = self.header.capacitance_scale
         self.own_rows = {}
@@ -547,8 +547,6 @@ class Characteriser:
                             "three_state": pin.three_state} for name, pin in self.info.pins.items()},
             "pg_pins": self.info.pg_pins,
             "capacitance": pins,
-            "own_capacitance": {output: {edge: self.setup.own[output, edge] for edge in EDGES}
-                                for output in sorted({output for output, _ in self.setup.own})},
             "driver_shares": list(measure.SHARES),
             "groups": groups,
             "states": per_state,

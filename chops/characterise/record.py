@@ -171,17 +171,17 @@ class CellRecord:
                         self.header.capacitance_scale)
 
     def own(self, output, edge):
-        """An output pin's own capacitance for an edge in library units: the figure that its decks took
-        off each index, which OpenSTA adds to the net as the pin's declared capacitance. An output
-        that is not three-state declares none."""
+        """An output pin's own capacitance for an edge in library units: its written capacitance,
+        which its decks took off each index and OpenSTA adds to the net. An output that is not
+        three-state declares none."""
         pin = self.data.get("pins", {}).get(output)
         if pin is None:
             raise RecordError(f"{kit.short_name(self.cell)} has no pin {output}")
         if not pin.get("three_state"):
             return 0.0
-        value = self.data.get("own_capacitance", {}).get(output, {}).get(edge)
+        value = self.data.get("capacitance", {}).get(output, {}).get(edge)
         if value is None:
-            raise RecordError(f"{kit.short_name(self.cell)} pin {output}: {self.source} gives no own {edge} "
+            raise RecordError(f"{kit.short_name(self.cell)} pin {output}: {self.source} gives no {edge} "
                               "capacitance, so its tables' index cannot be read")
         return float(value)
 

@@ -39,14 +39,12 @@ def opensta_pi(case, spef, net_name, root, edge, pins):
     """The own pi model of a net from its driver pin, with each pin at the Liberty capacitance that
     OpenSTA gives it for the edge and each output port at its SDC load."""
     net = spef.nets[net_name]
-    loads = []
+    loads, own = [], 0.0
     for connection in net.connections:
         if connection.name == root:
             # OpenSTA counts a driving pin's own capacitance where the Liberty gives it one (a
             # three-state output)
-            own = pins.get((connection.cell, connection.name.split(":")[1], edge))
-            if own:
-                loads.append(Load(connection.name, connection.name.replace(":", "/"), own))
+            own = pins.get((connection.cell, connection.name.split(":")[1], edge)) or 0.0
             continue
         if connection.kind == "P":
             load = case.outputs.get(connection.name)
@@ -59,7 +57,7 @@ def opensta_pi(case, spef, net_name, root, edge, pins):
             raise ReduceError(f"{case.name}: the kit Liberty gives pin {connection.name} ({connection.cell}) no "
                               "capacitance")
         loads.append(Load(connection.name, connection.name.replace(":", "/"), pins[key]))
-    tree = build(net_name, net, root, loads)
+    tree = build(net_name, net, root, loads, own)
     return pi_model(*tree.moments())
 
 

@@ -41,8 +41,6 @@ def trim(source, cell, keep):
         "source": f"{data['source']}, trimmed by tests/cases/records/trim.py",
         "pins": data["pins"], "driver_shares": data["driver_shares"],
         "capacitance": {pin: data["capacitance"][pin] for pin in keep["pins"]},
-        # A three-state output's own capacitance, which its tables' index includes
-        **({"own_capacitance": data["own_capacitance"]} if data["own_capacitance"] else {}),
         "states": states,
     })
 
